@@ -1,0 +1,58 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+RUN := $(PY)
+GDS := build/gds
+
+MOS_CELLS := nfet_0p42x0p15 nfet_2x0p15_nf4 nfet_1x8 pfet_0p42x0p15 pfet_2x0p15_nf4 pfet_1x8
+PRIMITIVES := $(MOS_CELLS) via_li1_met4 ptap_ring nwell_ring
+LAYOUTS := $(PRIMITIVES:%=$(GDS)/%.gds)
+
+.PHONY: all signoff test bench clean
+
+all: $(LAYOUTS)
+
+# SET-UP
+$(VENV)/done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --no-cache-dir --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
+
+# LAYOUTS
+$(GDS)/nfet_0p42x0p15.gds: ARGS := nfet_01v8 0.42 0.15 1
+$(GDS)/nfet_2x0p15_nf4.gds: ARGS := nfet_01v8 2 0.15 4
+$(GDS)/nfet_1x8.gds: ARGS := nfet_01v8 1 8 1
+$(GDS)/pfet_0p42x0p15.gds: ARGS := pfet_01v8 0.42 0.15 1
+$(GDS)/pfet_2x0p15_nf4.gds: ARGS := pfet_01v8 2 0.15 4
+$(GDS)/pfet_1x8.gds: ARGS := pfet_01v8 1 8 1
+$(MOS_CELLS:%=$(GDS)/%.gds): $(GDS)/%.gds: cells/mos_test.py isoplate/*.py $(VENV)/done
+	@mkdir -p $(GDS)
+	$(RUN) cells/mos_test.py $(ARGS) $* $@
+
+$(GDS)/via_li1_met4.gds: cells/via_test.py isoplate/*.py $(VENV)/done
+	@mkdir -p $(GDS)
+	$(RUN) cells/via_test.py li1 met4 1 via_li1_met4 $@
+
+$(GDS)/ptap_ring.gds: cells/ring_test.py isoplate/*.py $(VENV)/done
+	@mkdir -p $(GDS)
+	$(RUN) cells/ring_test.py ptap 2 ptap_ring $@
+
+$(GDS)/nwell_ring.gds: cells/ring_test.py isoplate/*.py $(VENV)/done
+	@mkdir -p $(GDS)
+	$(RUN) cells/ring_test.py nwell 2 nwell_ring $@
+
+# SIGN-OFF
+signoff: all
+	signoff run signoff/primitives.toml
+
+test: all
+	signoff run signoff/primitives.toml
+	@echo "signoff/pending:"
+	@cat signoff/pending
+	$(PY) -m pytest -q
+
+bench: $(VENV)/done
+	$(RUN) scripts/bench_generators.py
+
+clean:
+	rm -rf build

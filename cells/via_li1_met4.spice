@@ -1,0 +1,4 @@
+* via stack from li1 to met4 on the drain of an nfet_01v8 of W 0.42 um, L 0.15 um, in a p-tap ring
+.subckt via_li1_met4 D G S B
+XM1 D G S B sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+.ends

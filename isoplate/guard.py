@@ -1,0 +1,88 @@
+import math
+
+import klayout.db as kdb
+
+from isoplate import tech
+from isoplate.layout import Drawn
+from isoplate.via import cut_line
+
+# layers that a ring keeps its clearance from; wells and implants may reach under it
+OUTLINE = ["diff", "tap", "poly", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4", "capm"]
+
+
+def outline(drawn):
+    return drawn.bbox(OUTLINE)
+
+
+def box_units(box):
+    if isinstance(box, kdb.Box):
+        return box
+    left, bottom, right, top = (tech.on_grid("box edge", value) for value in box)
+    return kdb.Box(left, bottom, right, top)
+
+
+def ring(box, clearance, width, net, tap_implant, kit):
+    tech.check_kit(kit)
+    inner = box_units(box)
+    if inner.empty() or inner.width() <= 0 or inner.height() <= 0:
+        raise ValueError("a guard ring needs a box with area")
+    if clearance < 0:
+        raise ValueError(f"clearance = {clearance} um is negative")
+    gap = tech.on_grid("clearance", clearance)
+    if width is None:
+        width = tech.rule("licon.1") + 2 * tech.rule("licon.7")
+    if width < 0:
+        raise ValueError(f"ring width = {width} um is negative")
+    tap = tech.on_grid("ring width", width)
+    least = tech.dbu(tech.rule("licon.1") + 2 * tech.rule("licon.7"))
+    if tap < least:
+        raise ValueError(f"ring width = {width} um is below {tech.um(least):.2f} um (licon.1 with licon.7 on both sides)")
+
+    drawn = Drawn()
+    i = inner.enlarged(gap, gap)
+    o = i.enlarged(tap, tap)
+
+    def frame(layer, offset, across):
+        """A closed frame whose strips run at a distance offset outside the inner edge, each across wide."""
+        left, bottom, right, top = i.left - offset, i.bottom - offset, i.right + offset, i.top + offset
+        drawn.add(layer, left - across, bottom - across, right + across, bottom)
+        drawn.add(layer, left - across, top, right + across, top + across)
+        drawn.add(layer, left - across, bottom, left, top)
+        drawn.add(layer, right, bottom, right + across, top)
+
+    # TAP AND IMPLANT
+    frame("tap", 0, tap)
+    implant = tech.dbu(tech.rule("nsd.5a"))
+    frame(tap_implant, -implant, tap + 2 * implant)
+
+    # CONTACTS AND METAL
+    licon = tech.dbu(tech.rule("licon.1"))
+    middle = tech.snap((tap - licon) // 2)
+    frame("li1", middle, licon)
+    for cut in ("licon", "mcon"):
+        # Cuts stop short of the corners, where those of two sides would meet diagonally.
+        space = tech.dbu(tech.rule(tech.CUT_RULES[cut][1]))
+        corner = max(0, -tech.snap(-int(math.ceil(space / math.sqrt(2))) + middle))
+        cut_line(drawn, cut, i.left, i.right, i.bottom - middle - licon, corner, False)
+        cut_line(drawn, cut, i.left, i.right, i.top + middle, corner, False)
+        cut_line(drawn, cut, i.bottom, i.top, i.left - middle - licon, corner, True)
+        cut_line(drawn, cut, i.bottom, i.top, i.right + middle, corner, True)
+    m1 = tech.dbu(tech.rule("m1.5"))
+    frame("met1", middle - m1, licon + 2 * m1)
+    drawn.pin(net, "met1", kdb.Box(i.left, i.bottom - middle - licon - m1, i.right, i.bottom - middle + m1))
+    drawn.marks = {"inner": i, "outer": o}
+    return drawn
+
+
+def ptap_ring(box, clearance=0.4, width=None, net="B", kit="sky130"):
+    """Closed p-tap ring, one net, at a clearance (um) outside a box (um tuple or database-unit Box)."""
+    return ring(box, clearance, width, net, "psdm", kit)
+
+
+def nwell_ring(box, clearance=0.4, width=None, net="B", kit="sky130"):
+    """Closed n-tap ring in an n-well that also covers everything inside it."""
+    drawn = ring(box, clearance, width, net, "nsdm", kit)
+    well = tech.dbu(tech.rule("difftap.10"))
+    outer = drawn.marks["outer"]
+    drawn.add("nwell", outer.left - well, outer.bottom - well, outer.right + well, outer.top + well)
+    return drawn
