@@ -122,8 +122,9 @@ AREA_RULE = {"li1": "li.6", "met1": "m1.6", "met2": "m2.6", "met3": "m3.6", "met
 
 DEVICES = {"nfet_01v8": "nshort_model", "pfet_01v8": "pshort_model"}
 
-# Lengths above this abort ngspice at ss and 125 C on narrow devices (Pclm not
-# positive at W 0.42 um, L 19 um), though the last model bin ends at 20.2 um.
+# Narrow devices abort ngspice well inside the last model bin (20.2 um): "Pclm
+# not positive" for an nfet of W 0.42 um at ss from L 19 um, and for a pfet of
+# W 0.42 um at every corner at L 20.2 um (scripts/length_scan.sh).
 L_MAX_SAFE = 16.0
 
 

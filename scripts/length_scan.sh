@@ -4,12 +4,15 @@
 set -u
 work=${1:-build/length_scan}
 mkdir -p "$work"
+
+# ngspice leaves bsim4v5.out where a model check fails, so run inside the work folder
+cd "$work"
 for device in nfet pfet; do
   for corner in ss ff tt sf fs; do
     for temp in -40 125; do
       for width in 0.42 1 5; do
         for length in 16 16.5 17 18 19 20.2; do
-          deck="$work/${device}_${corner}_${temp}_${width}_${length}.sp"
+          deck="${device}_${corner}_${temp}_${width}_${length}.sp"
           cat > "$deck" <<DECK
 * length scan ${device} ${corner} ${temp} C w=${width} l=${length}
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ${corner}

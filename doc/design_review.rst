@@ -1,0 +1,120 @@
+Design review
+=============
+
+isoplate is to be proved on a 16 MHz Pierce crystal-oscillator core with two trimmed MIM load banks. So far only the release-1 primitives exist (tech.py, via.py, mos.py, guard.py and their test cells), and the primitives sign-off configuration runs DRC, LVS and extraction on them.
+
+The findings come from a design review of the plan. Their numbers come from short ngspice runs on the kit models with ideal stand-ins for the layout, from the kit's KLayout deck on small drawn cells and from Magic extractions of MIM test plates. None was run on an extracted block. The plan has been corrected for every finding, and each fix gets a test or run in the project. Where that part is not built yet, the last column says open and names the part of the plan that will cover it.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - 1
+     - The lossless Rneg formula overstates the margin. At ss, IREF - 5%, code 31 and 22 pF per side, a gm of 2.51 mS gives 313 Ohm by the formula but 277 Ohm in an .ac run once the gds of the nfet, the mirror and the switches load the drain.
+     - Blocks the rneg row.
+     - The Pierce nfet is sized on the .ac bench with the mirror, the switch bank and device capacitance in place, with a gm floor of about 2.75 mS at ss. The fixed load sits at the low end of its window.
+     - Open (gm/ID sizing script, rneg bench).
+   * - 2
+     - A Pierce nfet cut to a third of its width lowers Rneg too little to fail the row at most sizes (L 0.5 um, W 240 um goes from 388 to 326 Ohm, and L 0.15 um, W 80 um from 365 to 303 Ohm). It is caught at L 0.5 um, W 80 um (326 to 223 Ohm).
+     - The planted fault is likely to escape.
+     - The gm/ID script prints Rneg at ss for W and for W/3, and L = 0.5 um is preferred. The margin is never cut to catch the fault. If the right design lets it through, it is listed as a miss.
+     - Open (gm/ID sizing script, planted fault pierce_w_third).
+   * - 3
+     - A router pitch of 0.6 um on met3 and met4 breaks spacing at vias. A 0.33 um via pad beside a wire on the next track leaves 0.285 um (m4.2), two via2 pads leave 0.27 um (m3.2), and a 3.3 um wide net beside a track gets 0.3 um where 0.4 um is needed (m4.5ab).
+     - Blocks DRC.
+     - The met3 and met4 pitch is at least 0.63 um, or the neighbouring tracks are blocked at each via. Keep-outs for wide metal and for capm (1.34 um, capm.11 in Magic) come from tech.py.
+     - Open (dense routed test cell in the primitives configuration).
+   * - 4
+     - A one-unit LSB on each side cannot share a centroid. The two bit-0 units sit at least 15.1 um apart against a limit of one grid step, and ABAB centroids are one finger pitch apart by construction.
+     - The geometric check fails a correct bank.
+     - The LSB is drawn as two half units placed point-symmetrically about the centre, and every group has an even number of pieces. ABAB patterns are checked for mirror symmetry instead.
+     - Open (check.py tests on the clean bank and mirrors).
+   * - 5
+     - The swing was assumed to be a few hundred mV. A model core on the low-Q crystal swung XO from -0.02 to 1.80 V and XI from -0.46 to 1.97 V (ff, code 0). The second harmonic at XO (9 to 12%) moves a mean detector to 46.8% duty.
+     - Risk to the duty cycle and to the off-state load.
+     - The core must bound its amplitude. Off bottom plates are biased through far more than 24 kOhm, the buffer taps XI, and duty is measured on the whole block with the crystal at codes 0 and 31.
+     - Open (duty bench, start-up bench at codes 0 and 31).
+   * - 6
+     - CI runs out of time. Each ngspice run spends 3.4 s reading the kit library, a transient costs 1 to 7 s per simulated us, and a trnoise run at 1 kHz offset on the real crystal takes hours per corner.
+     - Blocks the 60-minute CI.
+     - Every bench has a written time budget. The block is extracted with "c" and the bank with "rc". Start-up runs at 3 corners and phase noise at tt only. CI runs the short noise form from a saved steady state, and the long run is a make target outside CI.
+     - Open (bench timings in the CI log).
+   * - 7
+     - Magic extracts a capm plate as one lumped device without plate resistance, and the Rs study would then see only how the buses are drawn. A full-length met4 strap on a 2.2 x 33 um strip adds 4.4 to 5.2% of C.
+     - Likely fails rs_falling or mim_formula.
+     - Strips have one fixed width of 6 um or more, and each is fed by one met4 strap over a via3 column along its length (1.6% of C at tt). Rs then falls as 1/N².
+     - Open (segments bench, segmentation study note).
+   * - 8
+     - A switch of W/L 13 per unit is 41 Ohm at ss, 1.62 V and 125 C, which gives the MSB group a Q of about 32.
+     - Risk to rneg.
+     - About W/L 18 per unit (2.7 um at 0.15 um), with the larger off-state drain junction in the budget.
+     - Open (Q from the load bench, rneg bench).
+   * - 9
+     - With a fixed part of 5.2 pF, code 31 at cap low reaches only 0.878 x 5.2 + 11.37 = 15.94 pF.
+     - Fails load_high.
+     - The part that scales with the cap corners (fixed units and off-state residue) lies between 5.3 and 6.8 pF at the typical corner.
+     - Open (load bench at ff).
+   * - 10
+     - One triode bias device of W 0.42 um and L 20 um gives 538 kOhm at tt and 249 kOhm at ff, and at ss a length of 19 um or more aborts ngspice (Pclm not positive).
+     - Voids every ss run.
+     - The bias is a stack of devices of L 16 um or less. isoplate.mos rejects a finger outside the model bins read from the kit's model file, and any length above the safe length held in tech.L_MAX_SAFE (16 um).
+     - tests/test_mos.py, which expects mos("nfet_01v8", 0.42, 19) to be rejected.
+   * - 11
+     - A miswire planted as a swap of the MSB switches of the two sides changes nothing, because TRIM[4] drives both.
+     - The fault would not register.
+     - The patch changes a bit weight instead. The MSB switch drives the bit-3 units.
+     - Open (planted fault msb_miswired).
+   * - 12
+     - The locked pending row xosc:faults:* would hide a regression in a fault that is already caught.
+     - Risk.
+     - The row is narrowed to the one fault that is not caught as soon as the first fault is built.
+     - Open (the pending list, once the first fault is built).
+
+The safe length of finding 10 comes from scripts/length_scan.sh, which was run over nfet_01v8 and pfet_01v8 at the ss, ff, tt, sf and fs corners, at -40 and 125 C, for W of 0.42, 1 and 5 um and L from 16 to 20.2 um. Aborts occurred only at W 0.42 um:
+
+- nfet at ss for L 19 and 20.2 um, at both temperatures
+- pfet at every corner for L 20.2 um
+
+No device aborted at L 18 um or below.
+
+Cases from the second review
+----------------------------
+
+The second review of the corrected plan found five cases that the first table leaves open. None of the parts involved is built yet. Each rule has been written into the reason of its row in the pending list, where it stays until the part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 56 12 28
+
+   * - No.
+     - Case
+     - Status
+     - Where the rule now stands
+   * - 1
+     - The core must bound its amplitude, but no bound is given. Peak limits on XI, XO and XO - XI are to be stated and measured in the duty transients at every corner and code. Note that the Pierce nfet is a 1.8 V device (1.95 V maximum) and ngspice models no breakdown. An overstress will therefore not stop a simulation.
+     - Not built yet.
+     - Pending rows unbuilt:netlist:core and xosc:spec:duty*.
+   * - 2
+     - An off bottom plate must not float. It is biased near mid-supply through a resistance far above 24 kOhm, and the peaks at the off switch drains are checked in the duty transients.
+     - Not built yet.
+     - Pending row unbuilt:generator:cc_bank (the drain peaks also in xosc:spec:duty*).
+   * - 3
+     - The "c" extraction of the block carries no wiring resistance, which rneg would then miss. Series resistance r on each side lowers Rneg by about 2r(11/14)² = 1.23r at 22 pF per side and C0 of 3 pF. rneg therefore runs on an "rc" extraction of the whole block, kept apart from the "c" netlist of the transients, and a wiring-resistance budget is set for XI, XO and the bank returns.
+     - Not built yet.
+     - Pending row xosc:spec:rneg*.
+   * - 4
+     - IREF is drawn through P1 from VDDA, and the pin voltage falls as VSG rises. The block's port table is to give a least IREF pin voltage, agreed as the compliance of the bias generator. P1 is sized to keep the pin above it at ss and 10.5 uA, and the supply bench fails below it.
+     - Not built yet.
+     - Pending row xosc:spec:core_current*.
+   * - 5
+     - The short noise form fits a record well under 1 ms into its budget, which cannot resolve a 1 kHz offset. The figure comes from device noise at 1 kHz, flicker included, weighted by the simulated phase sensitivity, and is checked once against the long run. It is never extrapolated from the short record.
+     - Not built yet.
+     - Pending row unbuilt:stretch:phase_noise.

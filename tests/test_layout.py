@@ -1,0 +1,57 @@
+import klayout.db as kdb
+import pytest
+
+from isoplate import guard
+from isoplate.layout import Drawn, write_gds
+from isoplate.mos import mos
+from isoplate.via import via_stack
+
+CELLS = {
+    "mos": (lambda: mos("pfet_01v8", 2, 0.15, 4), ["D", "G", "S"]),
+    "via": (lambda: via_stack("li1", "met4", 1, 1), ["li1", "met4"]),
+    "ring": (lambda: guard.nwell_ring((0, 0, 2, 2)), ["B"]),
+}
+
+
+# REPEATABILITY
+@pytest.mark.parametrize("cell", sorted(CELLS))
+def test_same_parameters_same_bytes(tmp_path, cell):
+    generate, ports = CELLS[cell]
+    first, second = tmp_path / "first.gds", tmp_path / "second.gds"
+    write_gds(first, cell, generate(), ports)
+    write_gds(second, cell, generate(), ports)
+    assert first.read_bytes() == second.read_bytes()
+
+
+# PORTS
+def test_write_gds_rejects_port_without_pin(tmp_path):
+    with pytest.raises(ValueError, match="no pin"):
+        write_gds(tmp_path / "cell.gds", "cell", mos("nfet_01v8", 1, 0.15), ["D", "X"])
+
+
+def test_write_gds_rejects_pin_off_metal(tmp_path):
+    drawn = mos("nfet_01v8", 1, 0.15)
+    drawn.pin("P", "poly", kdb.Box(0, 0, 150, 150))
+    with pytest.raises(ValueError, match="not on a metal"):
+        write_gds(tmp_path / "cell.gds", "cell", drawn, ["P"])
+
+
+# SHAPES
+def test_add_rejects_off_grid_edge():
+    with pytest.raises(ValueError, match="off the grid"):
+        Drawn().add("met1", 0, 0, 503, 500)
+
+
+def test_add_rejects_empty_box():
+    with pytest.raises(ValueError, match="empty"):
+        Drawn().add("met1", 0, 0, 0, 500)
+
+
+def test_add_rejects_inverted_box():
+    with pytest.raises(ValueError, match="empty"):
+        Drawn().add("met1", 500, 0, 0, 500)
+
+
+def test_add_rejects_unknown_layer():
+    with pytest.raises(ValueError, match="unknown layer"):
+        Drawn().add("met9", 0, 0, 500, 500)

@@ -1,0 +1,100 @@
+import klayout.db as kdb
+import pytest
+
+from isoplate import tech
+from isoplate.via import via_stack
+
+LEVELS = [("li1", "met1"), ("met1", "met2"), ("met2", "met3"), ("met3", "met4")]
+
+
+def boxes(drawn, layer):
+    return [box for name, box in drawn.shapes if name == layer]
+
+
+def least_enclosure(pair):
+    """(all sides, one direction) of a CUT_RULES pair in database units; no rule is no enclosure."""
+    every, one = pair
+    every = tech.dbu(tech.rule(every)) if every else 0
+    one = tech.dbu(tech.rule(one)) if one else every
+    return every, one
+
+
+@pytest.fixture(scope="module")
+def stack():
+    return via_stack("li1", "met4", 1, 1)
+
+
+# BAD INPUTS
+def test_rejects_top_below_bottom():
+    with pytest.raises(ValueError, match="goes down"):
+        via_stack("met2", "met1", 1, 1)
+
+
+def test_rejects_same_metal():
+    with pytest.raises(ValueError, match="goes down or nowhere"):
+        via_stack("met1", "met1", 1, 1)
+
+
+def test_rejects_unknown_metal():
+    with pytest.raises(ValueError, match="met5"):
+        via_stack("li1", "met5", 1, 1)
+
+
+def test_rejects_off_grid_width():
+    with pytest.raises(ValueError, match="grid"):
+        via_stack("li1", "met4", 1.002, 1)
+
+
+def test_rejects_negative_width():
+    with pytest.raises(ValueError, match="negative"):
+        via_stack("li1", "met4", -1, 1)
+
+
+def test_rejects_width_off_10_nm():
+    with pytest.raises(ValueError, match="10 nm"):
+        via_stack("li1", "met4", 1.005, 1)
+
+
+def test_rejects_small_box_naming_rule():
+    with pytest.raises(ValueError) as error:
+        via_stack("li1", "met4", 0.25, 0.25)
+    assert any(name in str(error.value) for name in tech.RULES)
+
+
+def test_rejects_box_without_room_for_a_cut():
+    # 0.3 um leaves 0.13 um between the 0.085 um one-direction enclosures, short of a 0.15 um via
+    with pytest.raises(ValueError, match=r"no via \(via\.1a"):
+        via_stack("li1", "met2", 0.3, 0.3)
+
+
+def test_rejects_other_kit():
+    with pytest.raises(ValueError, match="nokit"):
+        via_stack("li1", "met4", 1, 1, kit="nokit")
+
+
+# LI1 TO MET4
+def test_accepts_li1_to_met4(stack):
+    for metal in tech.METALS:
+        assert stack.pins[metal].layer == metal
+        assert boxes(stack, metal) == [kdb.Box(0, 0, 1000, 1000)]
+    for cut in ("mcon", "via", "via2", "via3"):
+        assert boxes(stack, cut)
+
+
+@pytest.mark.parametrize("lower, upper", LEVELS)
+def test_cut_array_centred(stack, lower, upper):
+    cuts = kdb.Region(boxes(stack, tech.CUTS[(lower, upper)]))
+    assert cuts.bbox().center() == kdb.Box(0, 0, 1000, 1000).center()
+
+
+@pytest.mark.parametrize("lower, upper", LEVELS)
+def test_cuts_enclosed_by_both_metals(stack, lower, upper):
+    cut = tech.CUTS[(lower, upper)]
+    _, _, below, above = tech.CUT_RULES[cut]
+    for metal, pair in ((lower, below), (upper, above)):
+        every, one = least_enclosure(pair)
+        (landing,) = boxes(stack, metal)
+        for box in boxes(stack, cut):
+            x = min(box.left - landing.left, landing.right - box.right)
+            y = min(box.bottom - landing.bottom, landing.top - box.top)
+            assert (x >= every and y >= one) or (x >= one and y >= every), (cut, metal, box)

@@ -1,0 +1,48 @@
+# isoplate
+
+isoplate is a Python library of SKY130 layout generators written on klayout.db. Each generator draws a device or structure from layers on the 5 nm grid, returns its pins and the SPICE line of what it drew, and raises `ValueError` naming the rule for a size below a rule, off the grid or negative. The library is to be proved on a 16 MHz Pierce crystal-oscillator core with two trimmed MIM load banks. Release 1 holds the primitives below.
+
+| Module | Contents |
+|---|---|
+| `isoplate/tech.py` | layers, grid, every rule value a generator uses (by its rule name), the kit's model bins |
+| `isoplate/via.py` | `via_stack(bottom, top, width, height)`, li1 up to met4, largest legal centred cut array per level |
+| `isoplate/mos.py` | `mos(kind, w, l, nf)`, nfet_01v8 and pfet_01v8 with shared diffusion, gate strap and met1 rails |
+| `isoplate/guard.py` | `ptap_ring` and `nwell_ring`, closed rings around a box, one net each |
+| `isoplate/layout.py` | the shape container and the GDS writer with port labels |
+| `isoplate/spice.py` | reader for the SPICE subset of our schematics |
+
+## Set-up and use
+
+Two commands do all set-up on a fresh machine. Each makes a virtual environment in `.venv` with the Python packages of `pyproject.toml`, and builds every layout into `build/`.
+
+```
+make signoff    # build every layout and sign off signoff/primitives.toml
+make test       # the same sign-off, the open items, then pytest
+```
+
+`make` alone builds the layouts. `.ci/run` calls `make test` on a clean clone.
+
+The flow needs these tools on the machine, which no package registry serves:
+
+- `signoff`, the project's sign-off command. It runs the kit's KLayout DRC deck and Magic's full rules, matches each layout against its schematic with netgen, and extracts it with Magic. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+- Magic, netgen, KLayout and ngspice, which `signoff` calls.
+- The SKY130 kit (`sky130A`) under `$PDK_ROOT`. `tech.py` reads the model bins from its model files.
+
+The Python packages (klayout, numpy, scipy, pytest) come from PyPI at the versions pinned in `pyproject.toml`.
+
+## Test cells
+
+Each test cell has a generator script in `cells/` and a hand-written schematic `cells/<cell>.spice`. The ports are labelled on metal in the top cell.
+
+| Cell | Generator | Contents |
+|---|---|---|
+| `nfet_0p42x0p15`, `nfet_2x0p15_nf4`, `nfet_1x8` | `cells/mos_test.py` | nfet_01v8 at W/L 0.42/0.15, 2/0.15 in 4 fingers and 1/8 um, in a p-tap ring |
+| `pfet_0p42x0p15`, `pfet_2x0p15_nf4`, `pfet_1x8` | `cells/mos_test.py` | pfet_01v8 at the same sizes, in an n-well ring |
+| `via_li1_met4` | `cells/via_test.py` | a 1 x 1 um stack from li1 to met4 on the drain of a small nfet, with D labelled on met4 |
+| `ptap_ring`, `nwell_ring` | `cells/ring_test.py` | lone rings around an empty 2 x 2 um box |
+
+The two lone rings hold no device, and signoff's LVS refuses a schematic without one. Their LVS items therefore stand open in `signoff/pending` with a reason that starts with `tool:`, and `tests/test_guard.py` traces each ring as one closed net under its label instead.
+
+## Open items
+
+Every row, cell, bench, view and fault that is not built or met yet stands in `signoff/pending`, which CI prints. The locked copy of the specification's limits and corners lives in `signoff/*.limits.toml` and must equal the shared lock.
