@@ -8,7 +8,9 @@ MOS_CELLS := nfet_0p42x0p15 nfet_2x0p15_nf4 nfet_1x8 pfet_0p42x0p15 pfet_2x0p15_
 PRIMITIVES := $(MOS_CELLS) via_li1_met4 ptap_ring nwell_ring
 LAYOUTS := $(PRIMITIVES:%=$(GDS)/%.gds)
 
-.PHONY: all signoff test bench clean
+SOURCES := isoplate/*.py isoplate/model_limits.csv $(VENV)/done
+
+.PHONY: all signoff test bench model-limits clean
 
 all: $(LAYOUTS)
 
@@ -25,21 +27,21 @@ $(GDS)/nfet_1x8.gds: ARGS := nfet_01v8 1 8 1
 $(GDS)/pfet_0p42x0p15.gds: ARGS := pfet_01v8 0.42 0.15 1
 $(GDS)/pfet_2x0p15_nf4.gds: ARGS := pfet_01v8 2 0.15 4
 $(GDS)/pfet_1x8.gds: ARGS := pfet_01v8 1 8 1
-$(MOS_CELLS:%=$(GDS)/%.gds): $(GDS)/%.gds: cells/mos_test.py isoplate/*.py $(VENV)/done
+$(MOS_CELLS:%=$(GDS)/%.gds): $(GDS)/%.gds: cells/mos_cell.py $(SOURCES)
 	@mkdir -p $(GDS)
-	$(RUN) cells/mos_test.py $(ARGS) $* $@
+	$(RUN) cells/mos_cell.py $(ARGS) $* $@
 
-$(GDS)/via_li1_met4.gds: cells/via_test.py isoplate/*.py $(VENV)/done
+$(GDS)/via_li1_met4.gds: cells/via_cell.py $(SOURCES)
 	@mkdir -p $(GDS)
-	$(RUN) cells/via_test.py li1 met4 1 via_li1_met4 $@
+	$(RUN) cells/via_cell.py li1 met4 1 via_li1_met4 $@
 
-$(GDS)/ptap_ring.gds: cells/ring_test.py isoplate/*.py $(VENV)/done
+$(GDS)/ptap_ring.gds: cells/ring_cell.py $(SOURCES)
 	@mkdir -p $(GDS)
-	$(RUN) cells/ring_test.py ptap 2 ptap_ring $@
+	$(RUN) cells/ring_cell.py ptap 2 ptap_ring $@
 
-$(GDS)/nwell_ring.gds: cells/ring_test.py isoplate/*.py $(VENV)/done
+$(GDS)/nwell_ring.gds: cells/ring_cell.py $(SOURCES)
 	@mkdir -p $(GDS)
-	$(RUN) cells/ring_test.py nwell 2 nwell_ring $@
+	$(RUN) cells/ring_cell.py nwell 2 nwell_ring $@
 
 # SIGN-OFF
 signoff: all
@@ -53,6 +55,10 @@ test: all
 
 bench: $(VENV)/done
 	$(RUN) scripts/bench_generators.py
+
+# the bins where ngspice's model check can fail, read from the kit with ngspice
+model-limits: $(VENV)/done
+	$(RUN) scripts/model_limits.py isoplate/model_limits.csv
 
 clean:
 	rm -rf build

@@ -65,8 +65,8 @@ Findings
    * - 10
      - One triode bias device of W 0.42 um and L 20 um gives 538 kOhm at tt and 249 kOhm at ff, and at ss a length of 19 um or more aborts ngspice (Pclm not positive).
      - Voids every ss run.
-     - The bias is a stack of devices of L 16 um or less. isoplate.mos rejects a finger outside the model bins read from the kit's model file, and any length above the safe length held in tech.L_MAX_SAFE (16 um).
-     - tests/test_mos.py, which expects mos("nfet_01v8", 0.42, 19) to be rejected.
+     - The bias is a stack of devices of L 16 um or less. isoplate.mos rejects a finger outside the model bins read from the kit's model file, and any size at which ngspice's model check fails at one of the five process corners.
+     - tests/test_mos.py, which expects mos("nfet_01v8", 0.42, 19) to be rejected, and tests/test_model_limits.py.
    * - 11
      - A miswire planted as a swap of the MSB switches of the two sides changes nothing, because TRIM[4] drives both.
      - The fault would not register.
@@ -78,12 +78,12 @@ Findings
      - The row is narrowed to the one fault that is not caught as soon as the first fault is built.
      - Open (the pending list, once the first fault is built).
 
-The safe length of finding 10 comes from scripts/length_scan.sh, which was run over nfet_01v8 and pfet_01v8 at the ss, ff, tt, sf and fs corners, at -40 and 125 C, for W of 0.42, 1 and 5 um and L from 16 to 20.2 um. Aborts occurred only at W 0.42 um:
+A first probe of finding 10 was scripts/length_scan.sh, run over nfet_01v8 and pfet_01v8 at the ss, ff, tt, sf and fs corners, at -40 and 125 C, for W of 0.42, 1 and 5 um and L from 16 to 20.2 um. It found aborts only at W 0.42 um:
 
 - nfet at ss for L 19 and 20.2 um, at both temperatures
 - pfet at every corner for L 20.2 um
 
-No device aborted at L 18 um or below.
+A second probe then found aborts well inside the bins and far below 16 um, all on "Pclm is not positive": pfet at ff with W from 0.51 to 0.55 um from L of about 7 um, and with W of 7 um at L 8 um. A blanket length limit therefore cannot serve. The check now follows the model itself. scripts/model_limits.py asks ngspice for the binned coefficients of every bin at the five process corners, and keeps the bins in which a checked parameter (Pclm among them) can reach its limit. The table goes into isoplate/model_limits.csv, and mos() evaluates the parameter at the requested size in the bin that ngspice takes, which is the last bin of the model file that holds the size. By the table, the pfet at ff aborts from L 7.7 to 18.1 um at W 0.51 um and from L 6.2 to 19.65 um at W 0.55 um. It also holds one region that neither probe had tried, the pfet at ss with W just above 1 um from L 5.95 um. tests/test_model_limits.py runs ngspice on eight sizes on both sides of these regions. The predicted Pclm agreed with the value that ngspice printed within 0.5% in every refused case (0.08% to 0.45%, from the six digits that showmod prints), and every size predicted to run did run. Pclm does not depend on temperature, so the table is taken at the nominal temperature.
 
 Cases from the second review
 ----------------------------

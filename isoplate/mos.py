@@ -28,8 +28,11 @@ def mos(kind, w, l, nf=1, name="1", kit="sky130"):
     tech.at_least("l", l, "poly.1a")
     if not tech.in_bins(short, finger, l):
         raise ValueError(f"{short} finger w = {fmt(finger)} um, l = {fmt(l)} um lies outside the kit's model bins")
-    if l > tech.L_MAX_SAFE:
-        raise ValueError(f"{short} l = {fmt(l)} um is above {fmt(tech.L_MAX_SAFE)} um, where ngspice aborts at ss")
+    faults = tech.model_faults(short, finger, l)
+    if faults:
+        corner, parameter, value = faults[0]
+        raise ValueError(f"{short} finger w = {fmt(finger)} um, l = {fmt(l)} um fails ngspice's model check "
+                         f"at {corner} ({parameter} = {value:.3g}, too close to its limit), so ngspice aborts there")
 
     W = tech.dbu(finger)
     L = tech.dbu(l)

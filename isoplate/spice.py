@@ -34,8 +34,9 @@ def lines(text):
 
 
 def number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    found = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "mil": 25.4e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+             "g": 1e9, "t": 1e12}
+    found = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|mil|[fpnumkgt])?[a-z]*", text.strip().lower())
     if not found:
         raise ValueError(f"not a number: {text!r}")
     return float(found.group(1)) * scale.get(found.group(2) or "", 1.0)

@@ -1,3 +1,4 @@
+import csv
 import os
 import re
 from functools import lru_cache
@@ -122,12 +123,6 @@ AREA_RULE = {"li1": "li.6", "met1": "m1.6", "met2": "m2.6", "met3": "m3.6", "met
 
 DEVICES = {"nfet_01v8": "nshort_model", "pfet_01v8": "pshort_model"}
 
-# Narrow devices abort ngspice well inside the last model bin (20.2 um): "Pclm
-# not positive" for an nfet of W 0.42 um at ss from L 19 um, and for a pfet of
-# W 0.42 um at every corner at L 20.2 um (scripts/length_scan.sh).
-L_MAX_SAFE = 16.0
-
-
 def rule(name):
     return RULES[name]
 
@@ -159,10 +154,10 @@ def snap(units):
     return (units // GRID) * GRID
 
 
-def at_least(what, value, rule_name, scale=1.0):
+def at_least(what, value, rule_name):
+    limit = RULES[rule_name]
     if value < 0:
-        raise ValueError(f"{what} = {value} um is negative")
-    limit = RULES[rule_name] * scale
+        raise ValueError(f"{what} = {value} um is negative, below {rule_name} ({limit:g} um)")
     if value < limit - 1e-9:
         raise ValueError(f"{what} = {value} um is below {rule_name} ({limit:g} um)")
 
@@ -212,3 +207,57 @@ def in_bins(kind, w, l):
     """True when a finger of width w and length l (um) falls inside a model bin."""
     eps = 1e-6
     return any(lmin - eps <= l <= lmax + eps and wmin - eps <= w <= wmax + eps for lmin, lmax, wmin, wmax in model_bins(kind))
+
+
+LIMITS = Path(__file__).with_name("model_limits.csv")
+LIMIT_COLUMNS = ["device", "corner", "bin", "lmin", "lmax", "wmin", "wmax", "lint", "wint", "xl", "xw",
+                 "parameter", "sign", "p0", "pl", "pw", "pp"]
+
+
+@lru_cache(maxsize=None)
+def model_limits(path=LIMITS):
+    """Bins in which a BSIM4 parameter check can refuse a size, as tabulated by scripts/model_limits.py."""
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(line for line in handle if not line.startswith("#"))
+        if reader.fieldnames != LIMIT_COLUMNS:
+            raise RuntimeError(f"{Path(path).name}: columns {reader.fieldnames} are not {LIMIT_COLUMNS}")
+        rows = list(reader)
+    if not rows:
+        raise RuntimeError(f"{Path(path).name} holds no rows")
+    parsed = []
+    for number, row in enumerate(rows, 1):
+        try:
+            values = {key: float(row[key]) for key in LIMIT_COLUMNS[3:11] + LIMIT_COLUMNS[13:]}
+            values["bin"] = int(row["bin"])
+        except (TypeError, ValueError):
+            raise RuntimeError(f"{Path(path).name}: row {number} is not readable: {row}")
+        if row["device"] not in DEVICES or row["sign"] not in ("positive", "non-negative"):
+            raise RuntimeError(f"{Path(path).name}: row {number} names an unknown device or sign: {row}")
+        parsed.append({**row, **values})
+    return tuple(parsed)
+
+
+def model_faults(kind, w, l):
+    """(corner, parameter, value) for each check that ngspice would fail on a finger of w x l um.
+
+    ngspice takes the last bin of the model file that holds the size, edges included.
+    """
+    short = device_name(kind)
+    eps = 1e-6
+    holding = [number for number, (lmin, lmax, wmin, wmax) in enumerate(model_bins(short), 1)
+               if lmin - eps <= l <= lmax + eps and wmin - eps <= w <= wmax + eps]
+    if not holding:
+        return []
+    faults = []
+    for row in model_limits():
+        if row["device"] != short or row["bin"] != max(holding):
+            continue
+        length = l * 1e-6 + row["xl"] - 2 * row["lint"]
+        width = w * 1e-6 + row["xw"] - 2 * row["wint"]
+        terms = [row["p0"], row["pl"] / length, row["pw"] / width, row["pp"] / (length * width)]
+        value = sum(terms)
+        # showmod prints six digits, so a value this close to the limit counts as failing
+        margin = 1e-4 * sum(abs(term) for term in terms)
+        if value <= margin if row["sign"] == "positive" else value < margin:
+            faults.append((row["corner"], row["parameter"], value))
+    return faults

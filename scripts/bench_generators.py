@@ -3,35 +3,12 @@ import tempfile
 import time
 from pathlib import Path
 
-from isoplate import guard, layout, tech
-from isoplate.mos import mos
-from isoplate.via import via_stack
+from isoplate import layout
+from isoplate.structures import mos_structure as mos_cell
+from isoplate.structures import ring_structure as ring_cell
+from isoplate.structures import via_structure as via_cell
 
 REPEATS = 20
-
-
-# CELL BUILDS
-def mos_cell(kind, w, l, nf):
-    device = mos(kind, w, l, nf)
-    ring = guard.nwell_ring if kind.startswith("p") else guard.ptap_ring
-    return device.merge(ring(guard.outline(device), net="B")), ["D", "G", "S", "B"]
-
-
-def via_cell(bottom, top, size):
-    device = mos("nfet_01v8", 0.42, 0.15, 1)
-    drain = device.pins["D"].box
-    space = tech.dbu(tech.rule("m3.2"))
-    stack = via_stack(bottom, top, size, size).moved(device.bbox().right + space, drain.bottom)
-    device.add("met1", drain.left, drain.bottom, stack.pins["met1"].box.left, drain.top)
-    cell = device.merge(stack)
-    cell.pin("D", top, stack.pins[top].box)
-    cell.merge(guard.ptap_ring(guard.outline(cell), net="B"))
-    return cell, ["D", "G", "S", "B"]
-
-
-def ring_cell(kind, size):
-    ring = guard.ptap_ring if kind == "ptap" else guard.nwell_ring
-    return ring((0, 0, size, size), net="B"), ["B"]
 
 
 # the primitive test cells, with the arguments that the Makefile passes

@@ -46,7 +46,7 @@ def build(kind, directory):
     """A lone ring cell built as the Makefile builds it."""
     name = f"{kind}_ring"
     path = directory / f"{name}.gds"
-    subprocess.run([sys.executable, "cells/ring_test.py", kind, "2", name, str(path)], cwd=ROOT, check=True)
+    subprocess.run([sys.executable, "cells/ring_cell.py", kind, "2", name, str(path)], cwd=ROOT, check=True)
     layout = kdb.Layout()
     layout.read(str(path))
     return layout

@@ -44,8 +44,8 @@ def device(text):
         pytest.param("nfet_01v8", 1, 0.15, 0, "fingers", id="nf-zero"),
         pytest.param("nfet_01v8", 1, 0.15, 1.5, "fingers", id="nf-fraction"),
         pytest.param("nfet_03v3", 1, 0.15, 1, "unknown device", id="wrong-device"),
-        pytest.param("nfet_01v8", 0.42, 19, 1, "ngspice", id="l-19-above-safe-length"),
-        pytest.param("pfet_01v8", 0.42, 19, 1, "ngspice", id="pfet-l-19-above-safe-length"),
+        pytest.param("nfet_01v8", 0.42, 19, 1, "model check at ss", id="l-19-aborts-at-ss"),
+        pytest.param("pfet_01v8", 0.42, 20, 1, "model check at tt", id="pfet-l-20-aborts"),
         pytest.param("nfet_01v8", 0.42, 20.5, 1, "model bins", id="l-outside-bins"),
     ],
 )
@@ -54,17 +54,19 @@ def test_rejects(kind, w, l, nf, match):
         mos(kind, w, l, nf)
 
 
+def test_accepts_long_pfet_that_runs_at_every_corner():
+    assert mos("pfet_01v8", 0.42, 19, 1).spice.endswith("w=0.42 l=19 nf=1")
+
+
 def test_rejects_other_kit():
     with pytest.raises(ValueError, match="nokit"):
         mos("nfet_01v8", 1, 0.15, 1, kit="nokit")
 
 
-# ngspice stops on these at ff with "Pclm = ... is not positive", though they lie inside the
-# model bins and below the safe length
-@pytest.mark.xfail(reason="mos accepts pfet_01v8 sizes at which ngspice aborts at ff", strict=False)
+# ngspice stops on these at ff with "Pclm = ... is not positive", though they lie inside the model bins
 @pytest.mark.parametrize("w, l", [(0.52, 8), (0.55, 8), (0.55, 7), (7, 8)])
 def test_rejects_pfet_size_that_aborts_ngspice_at_ff(w, l):
-    with pytest.raises(ValueError):
+    with pytest.raises(ValueError, match="model check at ff"):
         mos("pfet_01v8", w, l, 1)
 
 

@@ -60,7 +60,6 @@ def test_number_reads_suffix(text, value):
     assert spice.number(text) == pytest.approx(value)
 
 
-@pytest.mark.xfail(reason="number drops the tera suffix and reads mil as milli", strict=False)
 @pytest.mark.parametrize("text, value", [("1t", 1e12), ("2mil", 50.8e-6)])
 def test_number_reads_tera_and_mil(text, value):
     assert spice.number(text) == pytest.approx(value)

@@ -35,7 +35,6 @@ def test_at_least_rejects_negative():
         tech.at_least("w", -0.42, "difftap.2")
 
 
-@pytest.mark.xfail(reason="at_least reports a negative value without naming the rule it was checked against", strict=False)
 def test_at_least_names_rule_for_negative():
     with pytest.raises(ValueError, match=r"difftap\.2"):
         tech.at_least("w", -0.42, "difftap.2")

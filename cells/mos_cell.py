@@ -1,7 +1,7 @@
 import argparse
 
-from isoplate import guard, layout
-from isoplate.mos import mos
+from isoplate import layout
+from isoplate.structures import mos_structure
 
 parser = argparse.ArgumentParser(description="MOS test structure in its guard ring")
 parser.add_argument("kind", choices=["nfet_01v8", "pfet_01v8"])
@@ -12,7 +12,4 @@ parser.add_argument("name")
 parser.add_argument("gds")
 args = parser.parse_args()
 
-device = mos(args.kind, args.w, args.l, args.nf)
-ring = guard.nwell_ring if args.kind.startswith("p") else guard.ptap_ring
-cell = device.merge(ring(guard.outline(device), net="B"))
-layout.write_gds(args.gds, args.name, cell, ["D", "G", "S", "B"])
+layout.write_gds(args.gds, args.name, *mos_structure(args.kind, args.w, args.l, args.nf))

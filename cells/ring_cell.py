@@ -1,6 +1,7 @@
 import argparse
 
-from isoplate import guard, layout
+from isoplate import layout
+from isoplate.structures import ring_structure
 
 parser = argparse.ArgumentParser(description="lone guard ring around an empty box")
 parser.add_argument("kind", choices=["ptap", "nwell"])
@@ -9,5 +10,4 @@ parser.add_argument("name")
 parser.add_argument("gds")
 args = parser.parse_args()
 
-ring = guard.ptap_ring if args.kind == "ptap" else guard.nwell_ring
-layout.write_gds(args.gds, args.name, ring((0, 0, args.size, args.size), net="B"), ["B"])
+layout.write_gds(args.gds, args.name, *ring_structure(args.kind, args.size))

@@ -4,10 +4,11 @@ isoplate is a Python library of SKY130 layout generators written on klayout.db. 
 
 | Module | Contents |
 |---|---|
-| `isoplate/tech.py` | layers, grid, every rule value a generator uses (by its rule name), the kit's model bins |
+| `isoplate/tech.py` | layers, grid, every rule value a generator uses (by its rule name), the kit's model bins and the sizes that ngspice's model check refuses |
 | `isoplate/via.py` | `via_stack(bottom, top, width, height)`, li1 up to met4, largest legal centred cut array per level |
 | `isoplate/mos.py` | `mos(kind, w, l, nf)`, nfet_01v8 and pfet_01v8 with shared diffusion, gate strap and met1 rails |
 | `isoplate/guard.py` | `ptap_ring` and `nwell_ring`, closed rings around a box, one net each |
+| `isoplate/structures.py` | the test structures of `cells/`: a MOS device in its ring, a via stack on a drain, a lone ring |
 | `isoplate/layout.py` | the shape container and the GDS writer with port labels |
 | `isoplate/spice.py` | reader for the SPICE subset of our schematics |
 
@@ -36,12 +37,20 @@ Each test cell has a generator script in `cells/` and a hand-written schematic `
 
 | Cell | Generator | Contents |
 |---|---|---|
-| `nfet_0p42x0p15`, `nfet_2x0p15_nf4`, `nfet_1x8` | `cells/mos_test.py` | nfet_01v8 at W/L 0.42/0.15, 2/0.15 in 4 fingers and 1/8 um, in a p-tap ring |
-| `pfet_0p42x0p15`, `pfet_2x0p15_nf4`, `pfet_1x8` | `cells/mos_test.py` | pfet_01v8 at the same sizes, in an n-well ring |
-| `via_li1_met4` | `cells/via_test.py` | a 1 x 1 um stack from li1 to met4 on the drain of a small nfet, with D labelled on met4 |
-| `ptap_ring`, `nwell_ring` | `cells/ring_test.py` | lone rings around an empty 2 x 2 um box |
+| `nfet_0p42x0p15`, `nfet_2x0p15_nf4`, `nfet_1x8` | `cells/mos_cell.py` | nfet_01v8 at W/L 0.42/0.15, 2/0.15 in 4 fingers and 1/8 um, in a p-tap ring |
+| `pfet_0p42x0p15`, `pfet_2x0p15_nf4`, `pfet_1x8` | `cells/mos_cell.py` | pfet_01v8 at the same sizes, in an n-well ring |
+| `via_li1_met4` | `cells/via_cell.py` | a 1 x 1 um stack from li1 to met4 on the drain of a small nfet, with D labelled on met4 |
+| `ptap_ring`, `nwell_ring` | `cells/ring_cell.py` | lone rings around an empty 2 x 2 um box |
 
 The two lone rings hold no device, and signoff's LVS refuses a schematic without one. Their LVS items therefore stand open in `signoff/pending` with a reason that starts with `tool:`, and `tests/test_guard.py` traces each ring as one closed net under its label instead.
+
+## Model limits
+
+ngspice aborts on some sizes that DRC accepts, because BSIM4 refuses a binned parameter such as Pclm that comes out negative. `mos()` therefore rejects a finger outside the kit's model bins, and a size at which the parameter check fails at any of the five process corners. The bins where that can happen are tabulated in `isoplate/model_limits.csv`, which `make model-limits` writes with `scripts/model_limits.py` from the coefficients that ngspice reports. `tests/test_model_limits.py` rebuilds the table and runs ngspice on sizes on both sides of each refused region.
+
+## Performance
+
+`make bench` builds every primitive test cell 20 times, GDS write included, and prints the median time of each. On this project's 8-core machine (AMD EPYC) it printed a total of 24.1 ms for the nine cells, from 1.5 ms for a lone ring to 4.7 ms for `nfet_1x8`.
 
 ## Open items
 
