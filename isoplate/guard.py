@@ -26,9 +26,9 @@ def ring(box, clearance, width, net, tap_implant, kit):
     inner = box_units(box)
     if inner.empty() or inner.width() <= 0 or inner.height() <= 0:
         raise ValueError("a guard ring needs a box with area")
-    if clearance < 0:
-        raise ValueError(f"clearance = {clearance} um is negative")
     gap = tech.on_grid("clearance", clearance)
+    # The box is an outline that may end on diffusion, so the ring keeps at least the diffusion spacing.
+    tech.at_least("clearance", clearance, "difftap.3")
     if width is None:
         width = tech.rule("licon.1") + 2 * tech.rule("licon.7")
     if width < 0:

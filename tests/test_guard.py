@@ -65,6 +65,13 @@ def test_rejects_negative_clearance(ring):
 
 
 @pytest.mark.parametrize("ring", RINGS)
+def test_rejects_clearance_below_diffusion_spacing(ring):
+    assert ring((0, 0, 2, 2), clearance=0.27)
+    with pytest.raises(ValueError, match=r"difftap\.3"):
+        ring((0, 0, 2, 2), clearance=0.265)
+
+
+@pytest.mark.parametrize("ring", RINGS)
 def test_rejects_off_grid_clearance(ring):
     with pytest.raises(ValueError, match="grid"):
         ring((0, 0, 2, 2), clearance=0.401)

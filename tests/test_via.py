@@ -67,6 +67,39 @@ def test_rejects_box_without_room_for_a_cut():
         via_stack("li1", "met2", 0.3, 0.3)
 
 
+# the narrowest strip of each level fails 10 nm narrower
+EDGES = [
+    ("li1", "met1", 0.23, r"no mcon \(ct\.1"),
+    ("met1", "met2", 0.26, r"no via \(via\.1a"),
+    ("met2", "met3", 0.33, r"no via2 \(via2\.1a"),
+    ("met3", "met4", 0.33, r"no via3 \(via3\.1"),
+]
+
+
+@pytest.mark.parametrize("bottom, top, width, match", EDGES)
+def test_narrowest_strip_holds_a_cut(bottom, top, width, match):
+    assert via_stack(bottom, top, width, 1)
+
+
+@pytest.mark.parametrize("bottom, top, width, match", EDGES)
+def test_strip_10_nm_narrower_holds_no_cut(bottom, top, width, match):
+    with pytest.raises(ValueError, match=match):
+        via_stack(bottom, top, round(width - 0.01, 3), 1)
+
+
+# m4.4a equals m3.6, and met3 is checked first
+@pytest.mark.parametrize("top, side, match", [("met1", 0.28, r"m1\.6"), ("met3", 0.48, r"m3\.6")])
+def test_square_below_top_metal_area(top, side, match):
+    assert via_stack("li1", top, round(side + 0.01, 3), round(side + 0.01, 3))
+    with pytest.raises(ValueError, match=match):
+        via_stack("li1", top, side, side)
+
+
+def test_strip_below_met3_width():
+    with pytest.raises(ValueError, match=r"m3\.1"):
+        via_stack("met2", "met3", 0.29, 1)
+
+
 def test_rejects_other_kit():
     with pytest.raises(ValueError, match="nokit"):
         via_stack("li1", "met4", 1, 1, kit="nokit")
