@@ -16,6 +16,8 @@ MOS_CELLS = {
     "pfet_0p42x0p15": ("pfet_01v8", 0.42, 0.15, 1),
     "pfet_2x0p15_nf4": ("pfet_01v8", 2, 0.15, 4),
     "pfet_1x8": ("pfet_01v8", 1, 8, 1),
+    "nfet_80x0p5_nf16": ("nfet_01v8", 80, 0.5, 16),
+    "pfet_16x4_nf4": ("pfet_01v8", 16, 4, 4),
 }
 
 

@@ -39,6 +39,7 @@ Each test cell has a generator script in `cells/` and a hand-written schematic `
 |---|---|---|
 | `nfet_0p42x0p15`, `nfet_2x0p15_nf4`, `nfet_1x8` | `cells/mos_cell.py` | nfet_01v8 at W/L 0.42/0.15, 2/0.15 in 4 fingers and 1/8 um, in a p-tap ring |
 | `pfet_0p42x0p15`, `pfet_2x0p15_nf4`, `pfet_1x8` | `cells/mos_cell.py` | pfet_01v8 at the same sizes, in an n-well ring |
+| `nfet_80x0p5_nf16`, `pfet_16x4_nf4` | `cells/mos_cell.py` | the sizes planned for the Pierce nfet (80/0.5 um in 16 fingers) and the bias mirror (16/4 um in 4 fingers) |
 | `via_li1_met4` | `cells/via_cell.py` | a 1 x 1 um stack from li1 to met4 on the drain of a small nfet, with D labelled on met4 |
 | `ptap_ring`, `nwell_ring` | `cells/ring_cell.py` | lone rings around an empty 2 x 2 um box |
 
@@ -50,7 +51,7 @@ ngspice aborts on some sizes that DRC accepts, because BSIM4 refuses a binned pa
 
 ## Performance
 
-`make bench` builds every primitive test cell 20 times, GDS write included, and prints the median time of each. On this project's 8-core machine (AMD EPYC) it printed a total of 24.1 ms for the nine cells, from 1.5 ms for a lone ring to 4.7 ms for `nfet_1x8`.
+`make bench` builds every primitive test cell 20 times, GDS write included, and prints the median time of each. On this project's 8-core machine (AMD EPYC, load average under 1.2) it printed a total of 42.3 ms for the eleven cells, from 1.4 ms for a lone ring to 13.3 ms for `nfet_80x0p5_nf16` with its 825 shapes.
 
 ## Open items
 
