@@ -29,14 +29,13 @@ def ring(box, clearance, width, net, tap_implant, kit):
     gap = tech.on_grid("clearance", clearance)
     # The box is an outline that may end on diffusion, so the ring keeps at least the diffusion spacing.
     tech.at_least("clearance", clearance, "difftap.3")
-    if width is None:
-        width = tech.rule("licon.1") + 2 * tech.rule("licon.7")
+    least = tech.rule("licon.1") + 2 * tech.rule("licon.7")
+    width = least if width is None else width
     if width < 0:
         raise ValueError(f"ring width = {width} um is negative")
     tap = tech.on_grid("ring width", width)
-    least = tech.dbu(tech.rule("licon.1") + 2 * tech.rule("licon.7"))
-    if tap < least:
-        raise ValueError(f"ring width = {width} um is below {tech.um(least):.2f} um (licon.1 with licon.7 on both sides)")
+    if tap < tech.dbu(least):
+        raise ValueError(f"ring width = {width} um is below {least:.2f} um (licon.1 with licon.7 on both sides)")
 
     drawn = Drawn()
     i = inner.enlarged(gap, gap)
@@ -62,7 +61,7 @@ def ring(box, clearance, width, net, tap_implant, kit):
     for cut in ("licon", "mcon"):
         # Cuts stop short of the corners, where those of two sides would meet diagonally.
         space = tech.dbu(tech.rule(tech.CUT_RULES[cut][1]))
-        corner = max(0, -tech.snap(-int(math.ceil(space / math.sqrt(2))) + middle))
+        corner = max(0, tech.snap_up(math.ceil(space / math.sqrt(2)) - middle))
         cut_line(drawn, cut, i.left, i.right, i.bottom - middle - licon, corner, False)
         cut_line(drawn, cut, i.left, i.right, i.top + middle, corner, False)
         cut_line(drawn, cut, i.bottom, i.top, i.left - middle - licon, corner, True)

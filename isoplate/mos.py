@@ -55,24 +55,24 @@ def mos(kind, w, l, nf=1, name="1", kit="sky130"):
     m1_end = tech.dbu(tech.rule("m1.5"))
     li_end = tech.dbu(tech.rule("li.5"))
     strips = []
+    li_top = W
     for index in range(nf + 1):
         left = index * pitch + to_gate
         first, last = cut_line(drawn, "licon", 0, W, left, tech.dbu(tech.rule("licon.5a")), True)
         li_bottom = min(0, first - li_end)
-        li_top = max(W, last + li_end)
-        drawn.add("li1", left, li_bottom, left + licon, li_top)
-        low, high = cut_line(drawn, "mcon", li_bottom, li_top, left, 0, True)
+        column_top = max(W, last + li_end)
+        li_top = max(li_top, column_top)
+        drawn.add("li1", left, li_bottom, left + licon, column_top)
+        low, high = cut_line(drawn, "mcon", li_bottom, column_top, left, 0, True)
         strips.append((left - m1_side, low - m1_end, left + mcon + m1_side, high + m1_end))
     strip_top = max(strip[3] for strip in strips)
-    li_top = max(shape.top for layer, shape in drawn.shapes if layer == "li1")
 
     # GATE STRAP
-    poly_licon_bottom = max(
+    poly_licon_bottom = tech.snap_up(max(
         W + tech.dbu(tech.rule("licon.9" if doped == "psdm" else "licon.14")),
         li_top + tech.dbu(tech.rule("li.3")) + li_end,
         strip_top + tech.dbu(tech.rule("m1.2")) + m1_end,
-    )
-    poly_licon_bottom = -tech.snap(-poly_licon_bottom)
+    ))
     bar_bottom = poly_licon_bottom - tech.dbu(tech.rule("licon.8a"))
     bar_top = poly_licon_bottom + licon + tech.dbu(tech.rule("licon.8a"))
     endcap = tech.dbu(tech.rule("poly.8"))

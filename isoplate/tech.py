@@ -154,6 +154,10 @@ def snap(units):
     return (units // GRID) * GRID
 
 
+def snap_up(units):
+    return -snap(-units)
+
+
 def at_least(what, value, rule_name):
     limit = RULES[rule_name]
     if value < 0:

@@ -93,14 +93,11 @@ def via_stack(bottom, top, width, height, kit="sky130"):
         area_rule = tech.AREA_RULE[metal]
         if width * height < tech.rule(area_rule) - 1e-9:
             raise ValueError(f"{metal} landing of {width * height:.4f} um2 is below {area_rule} ({tech.rule(area_rule)} um2)")
+    for metal in metals:
+        drawn.pin(metal, metal, drawn.add(metal, 0, 0, w, h))
     for lower, upper in zip(metals, metals[1:]):
         cut = tech.CUTS[(lower, upper)]
-        if not cuts(Drawn(), cut, 0, 0, w, h):
+        if not cuts(drawn, cut, 0, 0, w, h):
             size_rule = tech.CUT_RULES[cut][0]
             raise ValueError(f"via stack {width} x {height} um holds no {cut} ({size_rule} with its enclosures)")
-    for metal in metals:
-        box = drawn.add(metal, 0, 0, w, h)
-        drawn.pin(metal, metal, box)
-    for lower, upper in zip(metals, metals[1:]):
-        cuts(drawn, tech.CUTS[(lower, upper)], 0, 0, w, h)
     return drawn
