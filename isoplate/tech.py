@@ -207,10 +207,15 @@ def model_bins(kind):
     return tuple(bins)
 
 
-def in_bins(kind, w, l):
-    """True when a finger of width w and length l (um) falls inside a model bin."""
+def holding_bins(kind, w, l):
+    """Numbers (from 1, in file order) of the model bins that hold a finger of width w and length l (um), edges included."""
     eps = 1e-6
-    return any(lmin - eps <= l <= lmax + eps and wmin - eps <= w <= wmax + eps for lmin, lmax, wmin, wmax in model_bins(kind))
+    return [number for number, (lmin, lmax, wmin, wmax) in enumerate(model_bins(kind), 1)
+            if lmin - eps <= l <= lmax + eps and wmin - eps <= w <= wmax + eps]
+
+
+def in_bins(kind, w, l):
+    return bool(holding_bins(kind, w, l))
 
 
 LIMITS = Path(__file__).with_name("model_limits.csv")
@@ -247,21 +252,26 @@ def model_faults(kind, w, l):
     ngspice takes the last bin of the model file that holds the size, edges included.
     """
     short = device_name(kind)
-    eps = 1e-6
-    holding = [number for number, (lmin, lmax, wmin, wmax) in enumerate(model_bins(short), 1)
-               if lmin - eps <= l <= lmax + eps and wmin - eps <= w <= wmax + eps]
+    holding = holding_bins(short, w, l)
     if not holding:
         return []
+    taken = max(holding)
     faults = []
     for row in model_limits():
-        if row["device"] != short or row["bin"] != max(holding):
+        if row["device"] != short or row["bin"] != taken:
             continue
         length = l * 1e-6 + row["xl"] - 2 * row["lint"]
         width = w * 1e-6 + row["xw"] - 2 * row["wint"]
-        terms = [row["p0"], row["pl"] / length, row["pw"] / width, row["pp"] / (length * width)]
-        value = sum(terms)
-        # showmod prints six digits, so a value this close to the limit counts as failing
-        margin = 1e-4 * sum(abs(term) for term in terms)
-        if value <= margin if row["sign"] == "positive" else value < margin:
+        value, failing = binned_check(row["sign"], row["p0"], row["pl"], row["pw"], row["pp"], length, width)
+        if failing:
             faults.append((row["corner"], row["parameter"], value))
     return faults
+
+
+def binned_check(sign, p0, pl, pw, pp, length, width):
+    """A binned BSIM4 parameter at an effective length and width (m), and whether it fails its check."""
+    terms = [p0, pl / length, pw / width, pp / (length * width)]
+    value = sum(terms)
+    # showmod prints six digits, so a value this close to the limit counts as failing
+    margin = 1e-4 * sum(abs(term) for term in terms)
+    return value, (value <= margin if sign == "positive" else value < margin)

@@ -94,11 +94,10 @@ def main():
                     if row["binunit"] != 2:
                         raise RuntimeError(f"{device} {corner} bin {row['bin']}: binunit {row['binunit']}, not handled")
                     for name, sign in CHECKS.items():
-                        values = [row[name] + row["l" + name] / length + row["w" + name] / width
-                                  + row["p" + name] / (length * width)
-                                  for length, width in corners_of(row, bins[index])]
-                        worst = min(values)
-                        if worst <= 0 if sign == "positive" else worst < 0:
+                        coefficients = [row[prefix + name] for prefix in ("", "l", "w", "p")]
+                        # the parameter is bilinear in 1/L and 1/W, so its extremes lie at the bin's corners
+                        if any(tech.binned_check(sign, *coefficients, length, width)[1]
+                               for length, width in corners_of(row, bins[index])):
                             lmin, lmax, wmin, wmax = bins[index]
                             rows.append([device, corner, row["bin"], lmin, lmax, wmin, wmax, row["lint"], row["wint"],
                                          row["xl"], row["xw"], name, sign, row[name], row["l" + name],
