@@ -4,7 +4,8 @@ PY := $(VENV)/bin/python
 RUN := $(PY)
 GDS := build/gds
 
-MOS_CELLS := nfet_0p42x0p15 nfet_2x0p15_nf4 nfet_1x8 nfet_80x0p5_nf16 pfet_0p42x0p15 pfet_2x0p15_nf4 pfet_1x8 pfet_16x4_nf4
+MOS_CELLS := nfet_0p42x0p15 nfet_2x0p15_nf4 nfet_1x8 nfet_80x0p5_nf16 nfet_548p9x2_nf20 \
+	pfet_0p42x0p15 pfet_2x0p15_nf4 pfet_1p2x8 pfet_16x4_nf4 pfet_548p9x2_nf20
 PRIMITIVES := $(MOS_CELLS) via_li1_met4 ptap_ring nwell_ring
 LAYOUTS := $(PRIMITIVES:%=$(GDS)/%.gds)
 
@@ -25,10 +26,12 @@ $(GDS)/nfet_0p42x0p15.gds: ARGS := nfet_01v8 0.42 0.15 1
 $(GDS)/nfet_2x0p15_nf4.gds: ARGS := nfet_01v8 2 0.15 4
 $(GDS)/nfet_1x8.gds: ARGS := nfet_01v8 1 8 1
 $(GDS)/nfet_80x0p5_nf16.gds: ARGS := nfet_01v8 80 0.5 16
+$(GDS)/nfet_548p9x2_nf20.gds: ARGS := nfet_01v8 548.9 2 20
 $(GDS)/pfet_0p42x0p15.gds: ARGS := pfet_01v8 0.42 0.15 1
 $(GDS)/pfet_2x0p15_nf4.gds: ARGS := pfet_01v8 2 0.15 4
-$(GDS)/pfet_1x8.gds: ARGS := pfet_01v8 1 8 1
+$(GDS)/pfet_1p2x8.gds: ARGS := pfet_01v8 1.2 8 1
 $(GDS)/pfet_16x4_nf4.gds: ARGS := pfet_01v8 16 4 4
+$(GDS)/pfet_548p9x2_nf20.gds: ARGS := pfet_01v8 548.9 2 20
 $(MOS_CELLS:%=$(GDS)/%.gds): $(GDS)/%.gds: cells/mos_cell.py $(SOURCES)
 	@mkdir -p $(GDS)
 	$(RUN) cells/mos_cell.py $(ARGS) $* $@

@@ -1,7 +1,7 @@
 Design review
 =============
 
-isoplate is to be proved on a 16 MHz Pierce crystal-oscillator core with two trimmed MIM load banks. So far only the release-1 primitives exist (tech.py, via.py, mos.py, guard.py and their test cells), and the primitives sign-off configuration runs DRC, LVS and extraction on them.
+isoplate is to be proved on a 16 MHz Pierce crystal-oscillator core with two trimmed MIM load banks. So far only the release-1 primitives exist (tech.py, models.py, via.py, mos.py, guard.py and their test cells), and the primitives sign-off configuration runs DRC, LVS and extraction on them.
 
 The findings come from a design review of the plan. Their numbers come from short ngspice runs on the kit models with ideal stand-ins for the layout, from the kit's KLayout deck on small drawn cells and from Magic extractions of MIM test plates. None was run on an extracted block. The plan has been corrected for every finding, and each fix gets a test or run in the project. Where that part is not built yet, the last column says open and names the part of the plan that will cover it.
 
@@ -65,8 +65,8 @@ Findings
    * - 10
      - One triode bias device of W 0.42 um and L 20 um gives 538 kOhm at tt and 249 kOhm at ff, and at ss a length of 19 um or more aborts ngspice (Pclm not positive).
      - Voids every ss run.
-     - The bias is a stack of devices of L 16 um or less. isoplate.mos rejects a finger outside the model bins read from the kit's model file, and any size at which ngspice's model check fails at one of the five process corners.
-     - tests/test_mos.py, which expects mos("nfet_01v8", 0.42, 19) to be rejected, and tests/test_model_limits.py.
+     - The bias is a stack of devices of L 16 um or less. isoplate.mos takes the bin as ngspice takes it under signoff's set-up, and rejects a size that no bin holds, one whose schematic line and extracted fingers take different bins, and one whose bin fails ngspice's model check at any of the five process corners.
+     - tests/test_model_limits.py, which runs 48 sizes of 1 to 21 fingers through ngspice under signoff's .spiceinit with the model check on, at all five corners, and tests/test_mos.py, which expects mos("nfet_01v8", 0.42, 19) to be rejected.
    * - 11
      - A miswire planted as a swap of the MSB switches of the two sides changes nothing, because TRIM[4] drives both.
      - The fault would not register.
@@ -83,12 +83,23 @@ A first probe of finding 10 was scripts/length_scan.sh, run over nfet_01v8 and p
 - nfet at ss for L 19 and 20.2 um, at both temperatures
 - pfet at every corner for L 20.2 um
 
-A second probe then found aborts well inside the bins and far below 16 um, all on "Pclm is not positive": pfet at ff with W from 0.51 to 0.55 um from L of about 7 um, and with W of 7 um at L 8 um. A blanket length limit therefore cannot serve. The check now follows the model itself. scripts/model_limits.py asks ngspice for the binned coefficients of every bin at the five process corners, and keeps the bins in which a checked parameter (Pclm among them) can reach its limit. The table goes into isoplate/model_limits.csv, and mos() evaluates the parameter at the requested size in the bin that ngspice takes, which is the last bin of the model file that holds the size. By the table, the pfet at ff aborts from L 7.7 to 18.1 um at W 0.51 um and from L 6.2 to 19.65 um at W 0.55 um. It also holds one region that neither probe had tried, the pfet at ss with W just above 1 um from L 5.95 um. tests/test_model_limits.py runs ngspice on eight sizes on both sides of these regions. The predicted Pclm agreed with the value that ngspice printed within 0.5% in every refused case (0.08% to 0.45%, from the six digits that showmod prints), and every size predicted to run did run. Pclm does not depend on temperature, so the table is taken at the nominal temperature.
+A second probe then found aborts well inside the bins and far below 16 um, all on "Pclm is not positive": pfet at ff with W from 0.51 to 0.55 um from L of about 7 um, and with W of 7 um at L 8 um. W of 0.55 and 7 um are lower bin edges, which ngspice under signoff's set-up counts in the upper bin, and there those sizes run. A blanket length limit therefore cannot serve, and the check follows the model itself. scripts/model_limits.py asks ngspice for the binned coefficients of every bin at the five process corners, and keeps the bins in which a checked parameter (Pclm among them) can reach its limit. The table goes into isoplate/model_limits.csv, and mos() evaluates the parameter at the requested size in the bin that ngspice takes. Pclm does not depend on temperature, so the table is taken at the nominal temperature. Both probes ran ngspice without signoff's .spiceinit. scripts/length_scan.sh now runs under it and has not been run again since.
+
+The bin must be the one that ngspice takes as signoff runs it. signoff's .spiceinit sets ngbehavior=hsa, under which ngspice bins on the finger width w/nf, and ng_nomodcheck, under which a negative Pclm runs on without a word. Before it binds a model, ngspice drops every bin card that cannot hold the instance. That test takes scale times w/nf in single precision and holds a size from a bin's lower edges up to but not including its upper ones. In probe runs on 2026-12-23, not committed, of 169 sizes (nfet and pfet, finger edges at 1 to 20 fingers, every length edge), this rule gave the bin that ngspice took, or its refusal, in every case, where binning in double precision missed 23. It has these consequences:
+
+- A finger of 0.42 um written as nfet 2.1/0.15 um in 5 fingers (also 10, 20 and 21) rounds below the lowest bin, and ngspice stops with "could not find a valid modelname".
+- L of 20.2 um, the top edge of the last bins, is held by no bin, so ngspice stops there too. The repair asked for the top edges to be held, and ngspice refuses them.
+- A finger of 3 or 7 um at some finger counts (nfet 15/1 um in 5 fingers, 49/1 um in 7) rounds into the lower bin on the schematic line, while Magic writes each finger as its own device of nf 1 and those take the upper bin. mos() refuses such a size, so that the schematic and the extracted netlist simulate one model.
+- A pfet of W 1 um and L 16 um lies on the edge between two bins. ngspice takes the bin of W 1 to 3 um, where Pclm is -0.00876 at ss, so that size is refused. The old test cell pfet_1x8 sat in the same bin and is replaced by pfet_1p2x8.
+
+The table's margin had been 1e-4 of the parameter's terms, which refused pfet 0.42/20 um at tt, where Pclm is +1.3e-4 and ngspice runs. The margin is now the rounding of the six digits that showmod prints, 5e-6 of the terms, and that size is refused at ss only.
+
+tests/test_model_limits.py holds 48 sizes: every size above, and sizes on both sides of each refused region with 1 and 2 fingers. For each corner, one deck holds the schematic line and one extracted finger of every size that is to run there, and it must run with showmod naming the predicted bin of each instance. Each refused size runs alone at each corner where it is to fail, and must stop ngspice, with the printed Pclm within 2% or 5e-5 of the predicted value.
 
 Cases from the second review
 ----------------------------
 
-The second review of the corrected plan found five cases that the first table leaves open. None of the parts involved is built yet. Each rule has been written into the reason of its row in the pending list, where it stays until the part lands.
+The second review of the corrected plan found five cases that the first table leaves open. None of the parts involved is built yet. Each rule stands in a row of the pending list, in the row's reason where the locked list had no row of its own for it, until the part lands.
 
 .. list-table::
    :header-rows: 1
@@ -101,11 +112,11 @@ The second review of the corrected plan found five cases that the first table le
    * - 1
      - The core must bound its amplitude, but no bound is given. Peak limits on XI, XO and XO - XI are to be stated and measured in the duty transients at every corner and code. Note that the Pierce nfet is a 1.8 V device (1.95 V maximum) and ngspice models no breakdown. An overstress will therefore not stop a simulation.
      - Not built yet.
-     - Pending rows unbuilt:netlist:core and xosc:spec:duty*.
+     - Pending rows unbuilt:netlist:regulator, xosc:spec:swing_dg*, xosc:spec:node_floor* and xosc:spec:drive_level*.
    * - 2
      - An off bottom plate must not float. It is biased near mid-supply through a resistance far above 24 kOhm, and the peaks at the off switch drains are checked in the duty transients.
      - Not built yet.
-     - Pending row unbuilt:generator:cc_bank (the drain peaks also in xosc:spec:duty*).
+     - Pending row unbuilt:generator:cc_bank (the drain peaks in xosc:spec:node_floor*).
    * - 3
      - The "c" extraction of the block carries no wiring resistance, which rneg would then miss. Series resistance r on each side lowers Rneg by about 2r(11/14)² = 1.23r at 22 pF per side and C0 of 3 pF. rneg therefore runs on an "rc" extraction of the whole block, kept apart from the "c" netlist of the transients, and a wiring-resistance budget is set for XI, XO and the bank returns.
      - Not built yet.
@@ -113,7 +124,7 @@ The second review of the corrected plan found five cases that the first table le
    * - 4
      - IREF is drawn through P1 from VDDA, and the pin voltage falls as VSG rises. The block's port table is to give a least IREF pin voltage, agreed as the compliance of the bias generator. P1 is sized to keep the pin above it at ss and 10.5 uA, and the supply bench fails below it.
      - Not built yet.
-     - Pending row xosc:spec:core_current*.
+     - Pending row xosc:spec:iref_headroom*.
    * - 5
      - The short noise form fits a record well under 1 ms into its budget, which cannot resolve a 1 kHz offset. The figure comes from device noise at 1 kHz, flicker included, weighted by the simulated phase sensitivity, and is checked once against the long run. It is never extrapolated from the short record.
      - Not built yet.

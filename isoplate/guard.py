@@ -69,7 +69,8 @@ def ring(box, clearance, width, net, tap_implant, kit):
     m1 = tech.dbu(tech.rule("m1.5"))
     frame("met1", middle - m1, licon + 2 * m1)
     drawn.pin(net, "met1", kdb.Box(i.left, i.bottom - middle - licon - m1, i.right, i.bottom - middle + m1))
-    drawn.marks = {"inner": i, "outer": o}
+    centre = middle + licon // 2
+    drawn.marks = {"inner": i, "outer": o, "contacts": i.enlarged(centre, centre)}
     return drawn
 
 
@@ -85,3 +86,36 @@ def nwell_ring(box, clearance=0.4, width=None, net="B", kit="sky130"):
     outer = drawn.marks["outer"]
     drawn.add("nwell", outer.left - well, outer.bottom - well, outer.right + well, outer.top + well)
     return drawn
+
+
+def reach(drawn, ring):
+    """Greatest distance (database units) from any diffusion of drawn to the centre line of the nearest contact row of a ring around it.
+
+    Magic's full rules grow the tap contacts by 14.915 um and flag diffusion outside, which is the 15 um of the
+    latch-up rules counted from the contact centres.
+    """
+    if "contacts" not in ring.marks:
+        raise ValueError("the ring carries no contact rows to measure from")
+    contacts = ring.marks["contacts"]
+
+    def deepest(low, high, start, end):
+        # distance to the nearer of two parallel rows, at the point of [low, high] nearest their middle
+        point = min(max((start + end) / 2, low), high)
+        return min(point - start, end - point)
+
+    diffusion = [box for layer, box in drawn.shapes if layer == "diff"]
+    if not diffusion:
+        raise ValueError("no diffusion to measure")
+    for box in diffusion:
+        if not contacts.contains(box.p1) or not contacts.contains(box.p2):
+            raise ValueError(f"diffusion {box} lies outside the ring's contact rows")
+    return max(min(deepest(box.left, box.right, contacts.left, contacts.right),
+                   deepest(box.bottom, box.top, contacts.bottom, contacts.top)) for box in diffusion)
+
+
+def check_reach(drawn, ring, rule_name):
+    """Raise ValueError naming the latch-up rule where diffusion of drawn lies too far from the ring's contacts."""
+    distance = reach(drawn, ring)
+    if distance >= tech.dbu(tech.rule(rule_name)):
+        raise ValueError(f"diffusion lies {tech.um(distance):.3f} um from the tap contacts of its ring, not below "
+                         f"{rule_name} ({tech.rule(rule_name):g} um); use narrower fingers")

@@ -54,6 +54,9 @@ class Drawn:
         return moved
 
     def merge(self, other):
+        shared = sorted(set(self.pins) & set(other.pins))
+        if shared:
+            raise ValueError(f"both parts hold a pin named {', '.join(shared)}")
         self.shapes.extend(other.shapes)
         self.pins.update(other.pins)
         if other.spice:

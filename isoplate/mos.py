@@ -1,10 +1,7 @@
-from isoplate import tech
+from isoplate import models, tech
 from isoplate.layout import Drawn
+from isoplate.spice import size_text
 from isoplate.via import cut_line
-
-
-def fmt(value):
-    return f"{value:.3f}".rstrip("0").rstrip(".")
 
 
 def mos(kind, w, l, nf=1, name="1", kit="sky130"):
@@ -23,16 +20,10 @@ def mos(kind, w, l, nf=1, name="1", kit="sky130"):
     tech.on_grid("w", w)
     tech.on_grid("l", l)
     finger = w / nf
-    tech.on_grid(f"finger width w/nf ({fmt(w)}/{nf})", round(finger, 6))
+    tech.on_grid(f"finger width w/nf ({size_text(w)}/{nf})", round(finger, 6))
     tech.at_least("finger width w/nf", finger, "difftap.2")
     tech.at_least("l", l, "poly.1a")
-    if not tech.in_bins(short, finger, l):
-        raise ValueError(f"{short} finger w = {fmt(finger)} um, l = {fmt(l)} um lies outside the kit's model bins")
-    faults = tech.model_faults(short, finger, l)
-    if faults:
-        corner, parameter, value = faults[0]
-        raise ValueError(f"{short} finger w = {fmt(finger)} um, l = {fmt(l)} um fails ngspice's model check "
-                         f"at {corner} ({parameter} = {value:.3g}, too close to its limit), so ngspice aborts there")
+    models.check_size(short, w, l, nf)
 
     W = tech.dbu(finger)
     L = tech.dbu(l)
@@ -111,5 +102,5 @@ def mos(kind, w, l, nf=1, name="1", kit="sky130"):
         grow = max(0, tech.dbu(tech.rule("nwell.1")) - box.height())
         drawn.add("nwell", box.left, box.bottom - grow, box.right, box.top)
 
-    drawn.spice = f"XM{name} D G S B sky130_fd_pr__{short} w={fmt(w)} l={fmt(l)} nf={nf}"
+    drawn.spice = f"XM{name} D G S B sky130_fd_pr__{short} w={size_text(w)} l={size_text(l)} nf={nf}"
     return drawn

@@ -42,6 +42,11 @@ def number(text):
     return float(found.group(1)) * scale.get(found.group(2) or "", 1.0)
 
 
+def size_text(value):
+    """A size in um as the schematics write it, to the nanometre without trailing zeros."""
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
 def parse(text):
     """Subcircuits of a deck, by name, with their X instances."""
     circuits = {}

@@ -6,12 +6,18 @@ from isoplate.via import via_stack
 def mos_structure(kind, w, l, nf):
     """A MOS device in its guard ring, with ports D, G, S and B."""
     device = mos(kind, w, l, nf)
-    ring = guard.nwell_ring if tech.device_name(kind).startswith("p") else guard.ptap_ring
-    return device.merge(ring(guard.outline(device), net="B")), ["D", "G", "S", "B"]
+    if tech.device_name(kind).startswith("p"):
+        ring, rule_name = guard.nwell_ring(guard.outline(device), net="B"), "LU.3"
+    else:
+        ring, rule_name = guard.ptap_ring(guard.outline(device), net="B"), "LU.2"
+    guard.check_reach(device, ring, rule_name)
+    return device.merge(ring), ["D", "G", "S", "B"]
 
 
 def via_structure(bottom, top, size):
     """A square via stack on the drain of a small nfet in its ring, with D labelled on the top metal."""
+    if bottom not in ("li1", "met1"):
+        raise ValueError(f"via stack from '{bottom}': the stack starts on the drain rail, so from li1 or met1")
     device = mos("nfet_01v8", 0.42, 0.15, 1)
     drain = device.pins["D"].box
     space = tech.dbu(tech.rule("m3.2"))

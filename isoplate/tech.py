@@ -1,9 +1,3 @@
-import csv
-import os
-import re
-from functools import lru_cache
-from pathlib import Path
-
 KIT = "sky130"
 DBU = 0.001  # um per database unit
 GRID = 5  # manufacturing grid in database units (5 nm)
@@ -105,6 +99,8 @@ RULES = {
     "m4.4a": 0.24,  # met4 area, um2
     "nsd.1": 0.38,  # implant width and spacing
     "nsd.5a": 0.125,  # implant enclosure of diff or tap
+    "LU.2": 15.0,  # n-diff to p-tap contact
+    "LU.3": 15.0,  # p-diff to n-tap contact
 }
 
 # cut size, spacing and the least enclosure by the metal below and above, as
@@ -121,7 +117,8 @@ WIDTH_RULE = {"li1": "li.1", "met1": "m1.1", "met2": "m2.1", "met3": "m3.1", "me
 SPACE_RULE = {"li1": "li.3", "met1": "m1.2", "met2": "m2.2", "met3": "m3.2", "met4": "m4.2"}
 AREA_RULE = {"li1": "li.6", "met1": "m1.6", "met2": "m2.6", "met3": "m3.6", "met4": "m4.4a"}
 
-DEVICES = {"nfet_01v8": "nshort_model", "pfet_01v8": "pshort_model"}
+DEVICES = ["nfet_01v8", "pfet_01v8"]
+
 
 def rule(name):
     return RULES[name]
@@ -172,106 +169,3 @@ def device_name(kind):
     if prefix != "sky130_fd_pr" or short not in DEVICES:
         raise ValueError(f"unknown device '{kind}': isoplate draws {', '.join(sorted(DEVICES))}")
     return short
-
-
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    return Path(root) / "sky130A"
-
-
-@lru_cache(maxsize=None)
-def model_bins(kind):
-    """(lmin, lmax, wmin, wmax) in um of every bin of the kit's model for a device."""
-    short = device_name(kind)
-    path = pdk_root() / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
-    if not path.is_file():
-        raise RuntimeError(f"kit model file missing: {path}")
-    text = path.read_text()
-    name = DEVICES[short]
-    bins = []
-    for block in re.split(r"^\.model\s+", text, flags=re.M)[1:]:
-        if not re.match(rf"{name}\.\d+\s", block):
-            continue
-        head = block[:400]
-        values = {}
-        for key in ("lmin", "lmax", "wmin", "wmax"):
-            found = re.search(rf"\b{key}\s*=\s*([0-9.eE+-]+)", head)
-            if not found:
-                raise RuntimeError(f"{name}: bin without {key} in {path}")
-            values[key] = float(found.group(1)) * 1e6
-        bins.append((values["lmin"], values["lmax"], values["wmin"], values["wmax"]))
-    if not bins:
-        raise RuntimeError(f"no bins of {name} in {path}")
-    return tuple(bins)
-
-
-def holding_bins(kind, w, l):
-    """Numbers (from 1, in file order) of the model bins that hold a finger of width w and length l (um), edges included."""
-    eps = 1e-6
-    return [number for number, (lmin, lmax, wmin, wmax) in enumerate(model_bins(kind), 1)
-            if lmin - eps <= l <= lmax + eps and wmin - eps <= w <= wmax + eps]
-
-
-def in_bins(kind, w, l):
-    return bool(holding_bins(kind, w, l))
-
-
-LIMITS = Path(__file__).with_name("model_limits.csv")
-LIMIT_COLUMNS = ["device", "corner", "bin", "lmin", "lmax", "wmin", "wmax", "lint", "wint", "xl", "xw",
-                 "parameter", "sign", "p0", "pl", "pw", "pp"]
-
-
-@lru_cache(maxsize=None)
-def model_limits(path=LIMITS):
-    """Bins in which a BSIM4 parameter check can refuse a size, as tabulated by scripts/model_limits.py."""
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(line for line in handle if not line.startswith("#"))
-        if reader.fieldnames != LIMIT_COLUMNS:
-            raise RuntimeError(f"{Path(path).name}: columns {reader.fieldnames} are not {LIMIT_COLUMNS}")
-        rows = list(reader)
-    if not rows:
-        raise RuntimeError(f"{Path(path).name} holds no rows")
-    parsed = []
-    for number, row in enumerate(rows, 1):
-        try:
-            values = {key: float(row[key]) for key in LIMIT_COLUMNS[3:11] + LIMIT_COLUMNS[13:]}
-            values["bin"] = int(row["bin"])
-        except (TypeError, ValueError):
-            raise RuntimeError(f"{Path(path).name}: row {number} is not readable: {row}")
-        if row["device"] not in DEVICES or row["sign"] not in ("positive", "non-negative"):
-            raise RuntimeError(f"{Path(path).name}: row {number} names an unknown device or sign: {row}")
-        parsed.append({**row, **values})
-    return tuple(parsed)
-
-
-def model_faults(kind, w, l):
-    """(corner, parameter, value) for each check that ngspice would fail on a finger of w x l um.
-
-    ngspice takes the last bin of the model file that holds the size, edges included.
-    """
-    short = device_name(kind)
-    holding = holding_bins(short, w, l)
-    if not holding:
-        return []
-    taken = max(holding)
-    faults = []
-    for row in model_limits():
-        if row["device"] != short or row["bin"] != taken:
-            continue
-        length = l * 1e-6 + row["xl"] - 2 * row["lint"]
-        width = w * 1e-6 + row["xw"] - 2 * row["wint"]
-        value, failing = binned_check(row["sign"], row["p0"], row["pl"], row["pw"], row["pp"], length, width)
-        if failing:
-            faults.append((row["corner"], row["parameter"], value))
-    return faults
-
-
-def binned_check(sign, p0, pl, pw, pp, length, width):
-    """A binned BSIM4 parameter at an effective length and width (m), and whether it fails its check."""
-    terms = [p0, pl / length, pw / width, pp / (length * width)]
-    value = sum(terms)
-    # showmod prints six digits, so a value this close to the limit counts as failing
-    margin = 1e-4 * sum(abs(term) for term in terms)
-    return value, (value <= margin if sign == "positive" else value < margin)

@@ -5,11 +5,10 @@ import re
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from isoplate import tech
-
-CORNERS = ["tt", "ss", "ff", "sf", "fs"]
+from isoplate import models
 
 # binned parameters that BSIM4 refuses when zero or negative (positive) or negative (non-negative)
 CHECKS = {
@@ -29,7 +28,7 @@ GEOMETRY = ["lint", "wint", "xl", "xw", "ll", "lw", "lwl", "wl", "ww", "wwl", "b
 
 def deck(device, corner, bins):
     lines = [f"* binned model parameters of {device} at {corner}"]
-    lines.append(f".lib {tech.pdk_root()}/libs.tech/combined/sky130.lib.spice {corner}")
+    lines.append(f".lib {models.library()} {corner}")
     for index, (lmin, lmax, wmin, wmax) in enumerate(bins):
         lines.append(f"X{index} d g 0 b sky130_fd_pr__{device} w={(wmin + wmax) / 2:.6g} l={(lmin + lmax) / 2:.6g}")
     lines += ["V1 d 0 0", "V2 g 0 0", "V3 b 0 0", ".control"]
@@ -75,39 +74,48 @@ def main():
     parser.add_argument("output", type=Path)
     args = parser.parse_args()
 
-    rows = []
+    jobs = [(device, corner) for device in models.MODELS for corner in models.CORNERS]
     with tempfile.TemporaryDirectory() as work:
-        for device in tech.DEVICES:
-            bins = tech.model_bins(device)
-            for corner in CORNERS:
-                path = Path(work) / f"{device}_{corner}.sp"
-                path.write_text(deck(device, corner, bins))
-                run = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=work,
-                                     env=dict(os.environ, OMP_NUM_THREADS="1"))
-                # ngspice exits non-zero here because the deck runs no analysis, so read() judges the listing
-                for index, row in read(run.stdout, len(bins)).items():
-                    if row.get("bin") != index + 1:
-                        raise RuntimeError(f"{device} {corner}: instance {index} landed in bin {row.get('bin')}")
-                    for name in ("ll", "lw", "lwl", "wl", "ww", "wwl"):
-                        if row[name]:
-                            raise RuntimeError(f"{device} {corner} bin {row['bin']}: {name} = {row[name]}, not handled")
-                    if row["binunit"] != 2:
-                        raise RuntimeError(f"{device} {corner} bin {row['bin']}: binunit {row['binunit']}, not handled")
-                    for name, sign in CHECKS.items():
-                        coefficients = [row[prefix + name] for prefix in ("", "l", "w", "p")]
-                        # the parameter is bilinear in 1/L and 1/W, so its extremes lie at the bin's corners
-                        if any(tech.binned_check(sign, *coefficients, length, width)[1]
-                               for length, width in corners_of(row, bins[index])):
-                            lmin, lmax, wmin, wmax = bins[index]
-                            rows.append([device, corner, row["bin"], lmin, lmax, wmin, wmax, row["lint"], row["wint"],
-                                         row["xl"], row["xw"], name, sign, row[name], row["l" + name],
-                                         row["w" + name], row["p" + name]])
-                print(f"{device} {corner}: {len(bins)} bins read", file=sys.stderr)
+        (Path(work) / ".spiceinit").write_text(models.spiceinit())
+
+        def listing(job):
+            device, corner = job
+            path = Path(work) / f"{device}_{corner}.sp"
+            path.write_text(deck(device, corner, models.model_bins(device)))
+            return subprocess.run(["ngspice", "-b", path.name], capture_output=True, text=True, cwd=work,
+                                  env=dict(os.environ, SPICE_USERINIT_DIR=work)).stdout
+
+        # one ngspice thread for each deck, so the decks run side by side
+        with ThreadPoolExecutor(os.cpu_count()) as pool:
+            listings = list(pool.map(listing, jobs))
+
+    rows = []
+    for (device, corner), output in zip(jobs, listings):
+        bins = models.model_bins(device)
+        # ngspice exits non-zero here because the deck runs no analysis, so read() judges the listing
+        for index, row in read(output, len(bins)).items():
+            if row.get("bin") != index + 1:
+                raise RuntimeError(f"{device} {corner}: instance {index} landed in bin {row.get('bin')}")
+            for name in ("ll", "lw", "lwl", "wl", "ww", "wwl"):
+                if row[name]:
+                    raise RuntimeError(f"{device} {corner} bin {row['bin']}: {name} = {row[name]}, not handled")
+            if row["binunit"] != 2:
+                raise RuntimeError(f"{device} {corner} bin {row['bin']}: binunit {row['binunit']}, not handled")
+            for name, sign in CHECKS.items():
+                coefficients = [row[prefix + name] for prefix in ("", "l", "w", "p")]
+                # the parameter is bilinear in 1/L and 1/W, so its extremes lie at the bin's corners
+                if any(models.binned_check(sign, *coefficients, length, width)[1]
+                       for length, width in corners_of(row, bins[index])):
+                    lmin, lmax, wmin, wmax = bins[index]
+                    rows.append([device, corner, row["bin"], lmin, lmax, wmin, wmax, row["lint"], row["wint"],
+                                 row["xl"], row["xw"], name, sign, row[name], row["l" + name],
+                                 row["w" + name], row["p" + name]])
+        print(f"{device} {corner}: {len(bins)} bins read", file=sys.stderr)
 
     with open(args.output, "w", newline="") as handle:
         handle.write("# generated by scripts/model_limits.py from the kit's models; bins where a check can fail\n")
         writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(tech.LIMIT_COLUMNS)
+        writer.writerow(models.LIMIT_COLUMNS)
         writer.writerows(rows)
 
 

@@ -55,3 +55,20 @@ def test_add_rejects_inverted_box():
 def test_add_rejects_unknown_layer():
     with pytest.raises(ValueError, match="unknown layer"):
         Drawn().add("met9", 0, 0, 500, 500)
+
+
+# MERGE
+def test_merge_rejects_pin_held_by_both_parts():
+    first, second = Drawn(), Drawn()
+    first.pin("B", "met1", first.add("met1", 0, 0, 1000, 1000))
+    second.pin("B", "met1", second.add("met1", 2000, 0, 3000, 1000))
+    with pytest.raises(ValueError, match="pin named B"):
+        first.merge(second)
+    assert first.pins["B"].box == kdb.Box(0, 0, 1000, 1000)
+
+
+def test_merge_keeps_pins_of_both_parts():
+    first, second = Drawn(), Drawn()
+    first.pin("A", "met1", first.add("met1", 0, 0, 1000, 1000))
+    second.pin("B", "met1", second.add("met1", 2000, 0, 3000, 1000))
+    assert sorted(first.merge(second).pins) == ["A", "B"]

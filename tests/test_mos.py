@@ -15,9 +15,11 @@ MOS_CELLS = {
     "nfet_1x8": ("nfet_01v8", 1, 8, 1),
     "pfet_0p42x0p15": ("pfet_01v8", 0.42, 0.15, 1),
     "pfet_2x0p15_nf4": ("pfet_01v8", 2, 0.15, 4),
-    "pfet_1x8": ("pfet_01v8", 1, 8, 1),
+    "pfet_1p2x8": ("pfet_01v8", 1.2, 8, 1),
     "nfet_80x0p5_nf16": ("nfet_01v8", 80, 0.5, 16),
     "pfet_16x4_nf4": ("pfet_01v8", 16, 4, 4),
+    "nfet_548p9x2_nf20": ("nfet_01v8", 548.9, 2, 20),
+    "pfet_548p9x2_nf20": ("pfet_01v8", 548.9, 2, 20),
 }
 
 
@@ -47,8 +49,11 @@ def device(text):
         pytest.param("nfet_01v8", 1, 0.15, 1.5, "fingers", id="nf-fraction"),
         pytest.param("nfet_03v3", 1, 0.15, 1, "unknown device", id="wrong-device"),
         pytest.param("nfet_01v8", 0.42, 19, 1, "model check at ss", id="l-19-aborts-at-ss"),
-        pytest.param("pfet_01v8", 0.42, 20, 1, "model check at tt", id="pfet-l-20-aborts"),
-        pytest.param("nfet_01v8", 0.42, 20.5, 1, "model bins", id="l-outside-bins"),
+        pytest.param("pfet_01v8", 0.42, 20, 1, "model check at ss", id="pfet-l-20-aborts-at-ss"),
+        pytest.param("nfet_01v8", 0.42, 20.5, 1, "no model bin", id="l-outside-bins"),
+        pytest.param("nfet_01v8", 1, 20.2, 1, "no model bin", id="l-on-top-edge"),
+        pytest.param("nfet_01v8", 2.1, 0.15, 5, "no model bin", id="finger-rounds-below-wmin"),
+        pytest.param("nfet_01v8", 15, 1, 5, "different models", id="views-split-at-3-um"),
     ],
 )
 def test_rejects(kind, w, l, nf, match):
@@ -66,10 +71,16 @@ def test_rejects_other_kit():
 
 
 # ngspice stops on these at ff with "Pclm = ... is not positive", though they lie inside the model bins
-@pytest.mark.parametrize("w, l", [(0.52, 8), (0.55, 8), (0.55, 7), (7, 8)])
+@pytest.mark.parametrize("w, l", [(0.52, 8), (0.545, 8), (0.545, 7)])
 def test_rejects_pfet_size_that_aborts_ngspice_at_ff(w, l):
     with pytest.raises(ValueError, match="model check at ff"):
         mos("pfet_01v8", w, l, 1)
+
+
+# On a lower bin edge, which ngspice under signoff's set-up counts in the upper bin, where these run.
+@pytest.mark.parametrize("w, l", [(0.55, 8), (0.55, 7), (7, 8)])
+def test_accepts_pfet_size_on_a_lower_bin_edge(w, l):
+    assert mos("pfet_01v8", w, l, 1)
 
 
 # TEST CELLS

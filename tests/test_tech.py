@@ -2,8 +2,6 @@ import pytest
 
 from isoplate import tech
 
-KINDS = ["nfet_01v8", "pfet_01v8"]
-
 
 # GRID
 def test_on_grid_gives_database_units():
@@ -59,34 +57,3 @@ def test_device_name_rejects_unknown_device():
     with pytest.raises(ValueError, match="unknown device"):
         tech.device_name("nfet_nokit")
 
-
-# MODEL BINS
-@pytest.mark.parametrize("kind", KINDS)
-def test_model_bins_read(kind):
-    bins = tech.model_bins(kind)
-    assert len(bins) > 1
-    assert all(0 < lmin < lmax and 0 < wmin < wmax for lmin, lmax, wmin, wmax in bins)
-
-
-@pytest.mark.parametrize("kind", KINDS)
-def test_model_bins_span_kit_limits(kind):
-    bins = tech.model_bins(kind)
-    assert min(b[0] for b in bins) == pytest.approx(0.15)
-    assert max(b[1] for b in bins) == pytest.approx(20.2)
-    assert min(b[2] for b in bins) == pytest.approx(0.42)
-
-
-@pytest.mark.parametrize("kind", KINDS)
-def test_in_bins_inside(kind):
-    assert tech.in_bins(kind, 0.42, 0.15)
-    assert tech.in_bins(kind, 1, 8)
-
-
-@pytest.mark.parametrize("kind", KINDS)
-def test_in_bins_false_for_narrow_finger(kind):
-    assert not tech.in_bins(kind, 0.3, 0.15)
-
-
-@pytest.mark.parametrize("kind", KINDS)
-def test_in_bins_false_for_long_gate(kind):
-    assert not tech.in_bins(kind, 1, 20.5)

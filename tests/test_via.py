@@ -11,12 +11,22 @@ def boxes(drawn, layer):
     return [box for name, box in drawn.shapes if name == layer]
 
 
-def least_enclosure(pair):
-    """(all sides, one direction) of a CUT_RULES pair in database units; no rule is no enclosure."""
-    every, one = pair
-    every = tech.dbu(tech.rule(every)) if every else 0
-    one = tech.dbu(tech.rule(one)) if one else every
-    return every, one
+# least enclosure of each cut by its metals, by rule name: on all sides, and in one direction
+ENCLOSURES = {
+    ("mcon", "li1"): (None, None),  # li1 need only cover an mcon
+    ("mcon", "met1"): ("m1.4", "m1.5"),
+    ("via", "met1"): ("via.4a", "via.5a"),
+    ("via", "met2"): ("m2.4", "m2.5"),
+    ("via2", "met2"): ("via2.4", "via2.5"),
+    ("via2", "met3"): ("m3.4", "m3.4"),
+    ("via3", "met3"): ("via3.4", "via3.5"),
+    ("via3", "met4"): ("m4.3", "m4.3"),
+}
+
+
+def least_enclosure(cut, metal):
+    """(all sides, one direction) of a cut by a metal in database units."""
+    return tuple(tech.dbu(tech.rule(name)) if name else 0 for name in ENCLOSURES[(cut, metal)])
 
 
 @pytest.fixture(scope="module")
@@ -123,9 +133,8 @@ def test_cut_array_centred(stack, lower, upper):
 @pytest.mark.parametrize("lower, upper", LEVELS)
 def test_cuts_enclosed_by_both_metals(stack, lower, upper):
     cut = tech.CUTS[(lower, upper)]
-    _, _, below, above = tech.CUT_RULES[cut]
-    for metal, pair in ((lower, below), (upper, above)):
-        every, one = least_enclosure(pair)
+    for metal in (lower, upper):
+        every, one = least_enclosure(cut, metal)
         (landing,) = boxes(stack, metal)
         for box in boxes(stack, cut):
             x = min(box.left - landing.left, landing.right - box.right)

@@ -4,10 +4,11 @@ isoplate is a Python library of SKY130 layout generators written on klayout.db. 
 
 | Module | Contents |
 |---|---|
-| `isoplate/tech.py` | layers, grid, every rule value a generator uses (by its rule name), the kit's model bins and the sizes that ngspice's model check refuses |
+| `isoplate/tech.py` | layers, grid and every rule value a generator uses, by its rule name |
+| `isoplate/models.py` | the kit's model bins as ngspice takes them under signoff's set-up, the table of ngspice's model check, and the lines of signoff's `.spiceinit` |
 | `isoplate/via.py` | `via_stack(bottom, top, width, height)`, li1 up to met4, largest legal centred cut array per level |
 | `isoplate/mos.py` | `mos(kind, w, l, nf)`, nfet_01v8 and pfet_01v8 with shared diffusion, gate strap and met1 rails |
-| `isoplate/guard.py` | `ptap_ring` and `nwell_ring`, closed rings around a box, one net each |
+| `isoplate/guard.py` | `ptap_ring` and `nwell_ring`, closed rings around a box, one net each, and the latch-up reach from a ring's contacts |
 | `isoplate/structures.py` | the test structures of `cells/`: a MOS device in its ring, a via stack on a drain, a lone ring |
 | `isoplate/layout.py` | the shape container and the GDS writer with port labels |
 | `isoplate/spice.py` | reader for the SPICE subset of our schematics |
@@ -29,7 +30,7 @@ The flow needs these tools on the machine, which no package registry serves:
 - Magic, netgen, KLayout and ngspice, which `signoff` calls.
 - The SKY130 kit (`sky130A`) under `$PDK_ROOT`. `tech.py` reads the model bins from its model files.
 
-The Python packages (klayout, numpy, scipy, pytest) come from PyPI at the versions pinned in `pyproject.toml`.
+The Python packages (klayout, and pytest for the tests) come from PyPI at the versions pinned in `pyproject.toml`, on Python 3.11 or later.
 
 ## Test cells
 
@@ -38,20 +39,33 @@ Each test cell has a generator script in `cells/` and a hand-written schematic `
 | Cell | Generator | Contents |
 |---|---|---|
 | `nfet_0p42x0p15`, `nfet_2x0p15_nf4`, `nfet_1x8` | `cells/mos_cell.py` | nfet_01v8 at W/L 0.42/0.15, 2/0.15 in 4 fingers and 1/8 um, in a p-tap ring |
-| `pfet_0p42x0p15`, `pfet_2x0p15_nf4`, `pfet_1x8` | `cells/mos_cell.py` | pfet_01v8 at the same sizes, in an n-well ring |
+| `pfet_0p42x0p15`, `pfet_2x0p15_nf4`, `pfet_1p2x8` | `cells/mos_cell.py` | pfet_01v8 at 0.42/0.15, 2/0.15 in 4 fingers and 1.2/8 um, in an n-well ring |
 | `nfet_80x0p5_nf16`, `pfet_16x4_nf4` | `cells/mos_cell.py` | the sizes planned for the Pierce nfet (80/0.5 um in 16 fingers) and the bias mirror (16/4 um in 4 fingers) |
+| `nfet_548p9x2_nf20`, `pfet_548p9x2_nf20` | `cells/mos_cell.py` | 20 fingers of 27.445 by 2 um, the widest finger that the latch-up limit accepts |
 | `via_li1_met4` | `cells/via_cell.py` | a 1 x 1 um stack from li1 to met4 on the drain of a small nfet, with D labelled on met4 |
 | `ptap_ring`, `nwell_ring` | `cells/ring_cell.py` | lone rings around an empty 2 x 2 um box |
+
+The long pfet is 1.2 um wide, not 1 um like the nfet. At W 1 um and L 8 um the pfet lies in the model bin for W 1 to 3 um and L 8 to 20.2 um, where Pclm is -0.0088 at ss, so ngspice stops there with its model check on and runs on a wrong model without it. By the table of the model check, W of 1.04 um or more keeps Pclm positive at L 8 um.
 
 The two lone rings hold no device, and signoff's LVS refuses a schematic without one. Their LVS items therefore stand open in `signoff/pending` with a reason that starts with `tool:`, and `tests/test_guard.py` traces each ring as one closed net under its label instead.
 
 ## Model limits
 
-ngspice aborts on some sizes that DRC accepts, because BSIM4 refuses a binned parameter such as Pclm that comes out negative. `mos()` therefore rejects a finger outside the kit's model bins, and a size at which the parameter check fails at any of the five process corners. The bins where that can happen are tabulated in `isoplate/model_limits.csv`, which `make model-limits` writes with `scripts/model_limits.py` from the coefficients that ngspice reports. `tests/test_model_limits.py` rebuilds the table and runs ngspice on sizes on both sides of each refused region.
+`mos()` refuses a size that ngspice cannot simulate as signoff runs it, for the schematic line (w, l and nf) and for the extracted netlist, where Magic writes each finger as a device of its own. signoff starts ngspice with the lines of `models.SPICEINIT`, among them `set ngbehavior=hsa` and `set ng_nomodcheck`. Under that set-up ngspice drops every bin card that cannot hold an instance before it binds one, and that test takes the finger width w/nf in single precision, with each bin holding its lower edges and not its upper ones. `models.taken_bin()` repeats that test. `mos()` then refuses:
+
+- a size that no bin holds, such as nfet 2.1/0.15 um in 5 fingers, whose 0.42 um finger rounds below the lowest bin, or any L of 20.2 um, the top edge of the last bins
+- a size whose schematic line and extracted fingers take different bins, such as nfet 15/1 um in 5 fingers, which rounds below the 3 um edge on the schematic line only
+- a size at which ngspice's model check fails at any of the five process corners in the bin taken, because with the check off ngspice runs on without a word
+
+The model check is read from `isoplate/model_limits.csv`, which `make model-limits` writes with `scripts/model_limits.py` from the binned coefficients that ngspice reports. The table lists the bins where a checked parameter (Pclm in every row so far) can reach its limit. `tests/test_model_limits.py` runs ngspice under signoff's `.spiceinit` with the model check on, over sizes with 1 to 21 fingers on both sides of each refused region, and compares every outcome and every bin with the prediction.
+
+## Latch-up limit
+
+A MOS test structure is refused when any of its diffusion lies 15 um or more from the centre line of the nearest contact row of its ring (LU.2 for an nfet in a p-tap ring, LU.3 for a pfet in an n-well ring). Magic's full rules grow the tap contacts by 14.915 um, which is the same 15 um counted from the contact centres. The widest finger in a long device is therefore 27.445 um, and the two test cells at that size pass Magic's full rules in `make signoff`. In a probe run on devices of 50 fingers, 27.4 um fingers passed and 27.45 um fingers failed LU.2 and LU.3.
 
 ## Performance
 
-`make bench` builds every primitive test cell 20 times, GDS write included, and prints the median time of each. On this project's 8-core machine (AMD EPYC, load average under 1.2) it printed a total of 42.3 ms for the eleven cells, from 1.4 ms for a lone ring to 13.3 ms for `nfet_80x0p5_nf16` with its 825 shapes.
+`make bench` builds every primitive test cell 20 times, GDS write included, and prints the median time of each. In a run on 2026-12-23 on this project's 8-core machine it printed a total of 543 ms for the thirteen cells, from 2.7 ms for a lone ring to 218 ms for `pfet_548p9x2_nf20` with its 4,372 shapes. Runs a few minutes apart on that machine differed by up to half, so only larger changes are worth reading.
 
 ## Open items
 
