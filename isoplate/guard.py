@@ -89,7 +89,7 @@ def nwell_ring(box, clearance=0.4, width=None, net="B", kit="sky130"):
 
 
 def reach(drawn, ring):
-    """Greatest distance (database units) from any diffusion of drawn to the centre line of the nearest contact row of a ring around it.
+    """Greatest distance (database units) from any diffusion of drawn to the nearest contact centre line of its ring.
 
     Magic's full rules grow the tap contacts by 14.915 um and flag diffusion outside, which is the 15 um of the
     latch-up rules counted from the contact centres.
