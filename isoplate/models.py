@@ -130,6 +130,11 @@ def binned_check(sign, p0, pl, pw, pp, length, width):
     return value, (value <= margin if sign == "positive" else value < margin)
 
 
+def effective(row, l, w):
+    """Effective length and width (m) of a drawn l and w (um), with the offsets of a bin's row, as BSIM4 bins them."""
+    return l * SCALE + row["xl"] - 2 * row["lint"], w * SCALE + row["xw"] - 2 * row["wint"]
+
+
 def model_faults(kind, finger, l, number):
     """(corner, parameter, value) for each check that ngspice fails in bin number on a finger of finger x l um."""
     short = tech.device_name(kind)
@@ -137,8 +142,7 @@ def model_faults(kind, finger, l, number):
     for row in model_limits():
         if row["device"] != short or row["bin"] != number:
             continue
-        length = l * SCALE + row["xl"] - 2 * row["lint"]
-        width = finger * SCALE + row["xw"] - 2 * row["wint"]
+        length, width = effective(row, l, finger)
         value, failing = binned_check(row["sign"], row["p0"], row["pl"], row["pw"], row["pp"], length, width)
         if failing:
             faults.append((row["corner"], row["parameter"], value))

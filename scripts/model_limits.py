@@ -64,9 +64,7 @@ def read(output, count):
 def corners_of(row, bin_box):
     """Effective lengths and widths (m) at the corners of a bin, as BSIM4 bins them."""
     lmin, lmax, wmin, wmax = bin_box
-    lengths = [length * 1e-6 + row["xl"] - 2 * row["lint"] for length in (lmin, lmax)]
-    widths = [width * 1e-6 + row["xw"] - 2 * row["wint"] for width in (wmin, wmax)]
-    return [(length, width) for length in lengths for width in widths]
+    return [models.effective(row, length, width) for length in (lmin, lmax) for width in (wmin, wmax)]
 
 
 def main():
