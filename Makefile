@@ -6,12 +6,13 @@ GDS := build/gds
 
 MOS_CELLS := nfet_0p42x0p15 nfet_2x0p15_nf4 nfet_1x8 nfet_80x0p5_nf16 nfet_548p9x2_nf20 \
 	pfet_0p42x0p15 pfet_2x0p15_nf4 pfet_1p2x8 pfet_16x4_nf4 pfet_548p9x2_nf20
-PRIMITIVES := $(MOS_CELLS) via_li1_met4 ptap_ring nwell_ring
+MIM_CELLS := mim_10x10 mim_3x3 mim_split5 mim_split10 mim_split15
+PRIMITIVES := $(MOS_CELLS) via_li1_met4 ptap_ring nwell_ring $(MIM_CELLS)
 LAYOUTS := $(PRIMITIVES:%=$(GDS)/%.gds)
 
-SOURCES := isoplate/*.py isoplate/model_limits.csv $(VENV)/done
+SOURCES := isoplate/*.py isoplate/model_limits.csv Makefile $(VENV)/done
 
-.PHONY: all signoff test bench model-limits clean
+.PHONY: all signoff test bench model-limits mim-study clean
 
 all: $(LAYOUTS)
 
@@ -48,6 +49,15 @@ $(GDS)/nwell_ring.gds: cells/ring_cell.py $(SOURCES)
 	@mkdir -p $(GDS)
 	$(RUN) cells/ring_cell.py nwell 2 nwell_ring $@
 
+$(GDS)/mim_10x10.gds: ARGS := 100 1 10 --dummies none
+$(GDS)/mim_3x3.gds: ARGS := 1840.41 9 14.3 --rows 3 --dummies ring
+$(GDS)/mim_split5.gds: ARGS := 1099.89 5 6.6 --bus 16 --bar 4
+$(GDS)/mim_split10.gds: ARGS := 1099.89 10 6.6 --bus 16 --bar 4
+$(GDS)/mim_split15.gds: ARGS := 1099.89 15 6.6 --bus 16 --bar 4
+$(MIM_CELLS:%=$(GDS)/%.gds): $(GDS)/%.gds: cells/mim_cell.py $(SOURCES)
+	@mkdir -p $(GDS)
+	$(RUN) cells/mim_cell.py $(ARGS) $* $@
+
 # SIGN-OFF
 signoff: all
 	signoff run signoff/primitives.toml
@@ -64,6 +74,10 @@ bench: $(VENV)/done
 # the bins where ngspice's model check can fail, read from the kit with ngspice
 model-limits: $(VENV)/done
 	$(RUN) scripts/model_limits.py isoplate/model_limits.csv
+
+# strap coverage and bus width of the MIM arrays, for doc/segmentation.md
+mim-study: $(VENV)/done
+	$(RUN) scripts/mim_study.py
 
 clean:
 	rm -rf build

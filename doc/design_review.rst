@@ -1,7 +1,7 @@
 Design review
 =============
 
-isoplate is to be proved on a 16 MHz Pierce crystal-oscillator core with two trimmed MIM load banks. So far only the release-1 primitives exist (tech.py, models.py, via.py, mos.py, guard.py and their test cells), and the primitives sign-off configuration runs DRC, LVS and extraction on them.
+isoplate is to be proved on a 16 MHz Pierce crystal-oscillator core with two trimmed MIM load banks. So far only the release-1 primitives exist (tech.py, models.py, via.py, mos.py, guard.py, mim.py and their test cells). The primitives sign-off configuration runs DRC, LVS and extraction on them, and the mim and segments benches on the MIM cells.
 
 The findings come from a design review of the plan. Their numbers come from short ngspice runs on the kit models with ideal stand-ins for the layout, from the kit's KLayout deck on small drawn cells and from Magic extractions of MIM test plates. None was run on an extracted block. The plan has been corrected for every finding, and each fix gets a test or run in the project. Where that part is not built yet, the last column says open and names the part of the plan that will cover it.
 
@@ -51,7 +51,7 @@ Findings
      - Magic extracts a capm plate as one lumped device without plate resistance, and the Rs study would then see only how the buses are drawn. A full-length met4 strap on a 2.2 x 33 um strip adds 4.4 to 5.2% of C.
      - Likely fails rs_falling or mim_formula.
      - Strips have one fixed width of 6 um or more, and each is fed by one met4 strap over a via3 column along its length (1.6% of C at tt). Rs then falls as 1/N².
-     - Open (segments bench, segmentation study note).
+     - The segments bench of the primitives configuration, on 5, 10 and 15 strips of 6.6 um with one strap each. In make signoff on 2026-12-23, Rs was 0.510, 0.171 and 0.128 Ohm at tt and fell at every corner, and the mim bench's worst formula error was 1.75% (ff). The note "Segmentation of the MIM array" gives the strap coverage and bus width studies.
    * - 8
      - A switch of W/L 13 per unit is 41 Ohm at ss, 1.62 V and 125 C, which gives the MSB group a Q of about 32.
      - Risk to rneg.
@@ -95,6 +95,8 @@ The bin must be the one that ngspice takes as signoff runs it. signoff's .spicei
 The table's margin had been 1e-4 of the parameter's terms, which refused pfet 0.42/20 um at tt, where Pclm is +1.3e-4 and ngspice runs. The margin is now the rounding of the six digits that showmod prints, 5e-6 of the terms, and that size is refused at ss only.
 
 tests/test_model_limits.py holds 48 sizes: every size above, and sizes on both sides of each refused region with 1 and 2 fingers. For each corner, one deck holds the schematic line and one extracted finger of every size that is to run there, and it must run with showmod naming the predicted bin of each instance. Each refused size runs alone at each corner where it is to fail, and must stop ngspice, with the printed Pclm within 2% or 5e-5 of the predicted value.
+
+For finding 7, note that Magic places both terminals of each capm device at the centre of its plate. The strap resistance that the segments bench sees is therefore that from the bus to the middle of each strip, about 1.6 times the third of the strap that a plate drawing its current along the whole strap would see. tests/test_segments.py compares the 5-strip figure with both hand calculations. The bus adds a term that grows with the width of the array. With a 1 um bus, Rs of 15 strips came out above that of 10 strips in make mim-study, so the study cells have a 16 um bus.
 
 Cases from the second review
 ----------------------------

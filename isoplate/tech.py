@@ -97,6 +97,12 @@ RULES = {
     "m4.2": 0.3,  # met4 spacing
     "m4.3": 0.065,  # met4 enclosure of via3
     "m4.4a": 0.24,  # met4 area, um2
+    "capm.1": 1.0,  # capm width
+    "capm.2a": 0.84,  # capm spacing
+    "capm.2b": 1.2,  # spacing of met3 bottom plates
+    "capm.3": 0.14,  # met3 enclosure of capm
+    "capm.4": 0.14,  # capm enclosure of via3
+    "capm.5": 0.14,  # capm to via3 outside it
     "nsd.1": 0.38,  # implant width and spacing
     "nsd.5a": 0.125,  # implant enclosure of diff or tap
     "LU.2": 15.0,  # n-diff to p-tap contact

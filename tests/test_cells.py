@@ -15,11 +15,17 @@ CELLS = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())["libra
 
 def make_commands():
     """Script and arguments of each layout, read from the Makefile recipes."""
-    text = (ROOT / "Makefile").read_text()
+    text = (ROOT / "Makefile").read_text().replace("\\\n", " ")
+    groups = {name: cells.split() for name, cells in re.findall(r"^(\w+_CELLS) := (.+)$", text, re.M)}
+    scripts = {}
+    rules = re.findall(r"^\$\((\w+_CELLS):%=\$\(GDS\)/%\.gds\):.*\n(?:\t.*\n)*?\t\$\(RUN\) (cells/\w+\.py) \$\(ARGS\) \$\* \$@$",
+                       text, re.M)
+    for group, script in rules:
+        for cell in groups[group]:
+            scripts[cell] = script
     commands = {}
-    (mos_script,) = re.findall(r"^\t\$\(RUN\) (cells/\w+\.py) \$\(ARGS\) \$\* \$@$", text, re.M)
     for cell, args in re.findall(r"^\$\(GDS\)/(\w+)\.gds: ARGS := (.+)$", text, re.M):
-        commands[cell] = [mos_script, *args.split(), cell]
+        commands[cell] = [scripts[cell], *args.split(), cell]
     for script, args, cell in re.findall(r"^\t\$\(RUN\) (cells/\w+\.py) ([^$]+) (\w+) \$@$", text, re.M):
         commands[cell] = [script, *args.split(), cell]
     return commands

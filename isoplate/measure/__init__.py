@@ -1,0 +1,53 @@
+import math
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, column):
+    """A two-column table written by a bench deck, as {cell: value}. Anything else in it is an error."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"table {path} not read: {error.strerror}") from error
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if not rows:
+        raise MeasureError(f"table {path} is empty")
+    if rows[0] != ["cell", column]:
+        raise MeasureError(f"table {path} starts with {' '.join(rows[0])!r}, not 'cell {column}'")
+    values = {}
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != 2:
+            raise MeasureError(f"table {path}, line {number}: {' '.join(row)!r} is not a cell and a value")
+        cell, text_value = row
+        try:
+            value = float(text_value)
+        except ValueError:
+            raise MeasureError(f"table {path}, line {number}: {text_value!r} is not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"table {path}, line {number}: {cell} is {text_value}")
+        if cell in values:
+            raise MeasureError(f"table {path}, line {number}: {cell} twice")
+        values[cell] = value
+    if not values:
+        raise MeasureError(f"table {path} has a header and no rows")
+    return values
+
+
+def expect_cells(values, cells, path):
+    missing = [cell for cell in cells if cell not in values]
+    extra = [cell for cell in values if cell not in cells]
+    if missing:
+        raise MeasureError(f"table {path} has no row for {', '.join(missing)}")
+    if extra:
+        raise MeasureError(f"table {path} has rows for cells not asked for: {', '.join(extra)}")
+
+
+def run(main, argv=None):
+    try:
+        main(argv)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

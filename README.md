@@ -9,6 +9,8 @@ isoplate is a Python library of SKY130 layout generators written on klayout.db. 
 | `isoplate/via.py` | `via_stack(bottom, top, width, height)`, li1 up to met4, largest legal centred cut array per level |
 | `isoplate/mos.py` | `mos(kind, w, l, nf)`, nfet_01v8 and pfet_01v8 with shared diffusion, gate strap and met1 rails |
 | `isoplate/guard.py` | `ptap_ring` and `nwell_ring`, closed rings around a box, one net each, and the latch-up reach from a ring's contacts |
+| `isoplate/mim.py` | `mim_array(total_area, segments, unit_width, ...)`, one capm area split into equal cap_mim_m3_1 segments with met4 straps and dummies, and `formula(w, l, corner)`, the kit model's capacitance in area-plus-perimeter form |
+| `isoplate/measure/` | the post scripts of the mim and segments benches |
 | `isoplate/structures.py` | the test structures of `cells/`: a MOS device in its ring, a via stack on a drain, a lone ring |
 | `isoplate/layout.py` | the shape container and the GDS writer with port labels |
 | `isoplate/spice.py` | reader for the SPICE subset of our schematics |
@@ -44,10 +46,26 @@ Each test cell has a generator script in `cells/` and a hand-written schematic `
 | `nfet_548p9x2_nf20`, `pfet_548p9x2_nf20` | `cells/mos_cell.py` | 20 fingers of 27.445 by 2 um, the widest finger that the latch-up limit accepts |
 | `via_li1_met4` | `cells/via_cell.py` | a 1 x 1 um stack from li1 to met4 on the drain of a small nfet, with D labelled on met4 |
 | `ptap_ring`, `nwell_ring` | `cells/ring_cell.py` | lone rings around an empty 2 x 2 um box |
+| `mim_10x10` | `cells/mim_cell.py` | one 10 x 10 um cap_mim_m3_1 with a met4 strap over one via3 column |
+| `mim_3x3` | `cells/mim_cell.py` | 3 x 3 units of 14.3 um, the load bank's unit, in parallel inside a ring of 16 dummies |
+| `mim_split5`, `mim_split10`, `mim_split15` | `cells/mim_cell.py` | 1099.89 um² of capm in 5, 10 and 15 strips of 6.6 um, each with one strap, a 16 um top-plate bus and an end dummy on each side, extracted with wiring resistance |
 
 The long pfet is 1.2 um wide, not 1 um like the nfet. At W 1 um and L 8 um the pfet lies in the model bin for W 1 to 3 um and L 8 to 20.2 um, where Pclm is -0.0088 at ss, so ngspice stops there with its model check on and runs on a wrong model without it. By the table of the model check, W of 1.04 um or more keeps Pclm positive at L 8 um.
 
 The two lone rings hold no device, and signoff's LVS refuses a schematic without one. Their LVS items therefore stand open in `signoff/pending` with a reason that starts with `tool:`, and `tests/test_guard.py` traces each ring as one closed net under its label instead.
+
+## MIM arrays
+
+`mim.formula()` reads Ca and dW of the kit's capacitor parameters at the typical, high and low cap corners, and `tests/test_mim.py` checks it against ngspice on the kit device alone at each of them. Two benches in `benches/` run on the extracted MIM cells at every corner:
+
+| Bench | Figure | Meaning |
+|---|---|---|
+| mim | `formula_error_pct` | worst \|C - formula\| / formula over the five MIM cells, with C taken between the plates at 16 MHz |
+| mim | `density_ff_um2` | C of `mim_split15` over its bounding box |
+| segments | `rs_falling` | 1 when Rs, as Re(Z) at 100 MHz, falls strictly from 5 to 10 to 15 strips |
+| segments | `rs5_over_rs15` | Rs of 5 strips over Rs of 15 strips |
+
+Each bench deck writes a table into its run folder, and its post script in `isoplate/measure/` prints the figures. A missing, empty or garbled table stops the post script with an error. Magic counts met4 to met3 coupling under the straps, so every cell has one strap per segment. Magic also ties both terminals of each capm device to the middle of the plate, so the extracted Rs is about 1.6 times that of a plate that draws its current along the whole strap. `make mim-study` repeats the strap coverage and bus width studies of the note "Segmentation of the MIM array" in `build/study/` and takes about three minutes. The density stretch row is out of reach and stays open in `signoff/pending` with its best figure.
 
 ## Model limits
 
