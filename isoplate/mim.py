@@ -132,6 +132,7 @@ def mim_array(total_area, segments, unit_width, rows=1, space=1.48, dummies="end
     tech.at_least("bar width", bar, "m3.1")
 
     columns = segments // rows
+    sizes = f"{DEVICE} w={size_text(unit_width)} l={size_text(tech.um(length))}"
     pitch_x, pitch_y = width + gap, length + gap
     top = (rows - 1) * pitch_y + length
     right = (columns - 1) * pitch_x + width
@@ -146,7 +147,7 @@ def mim_array(total_area, segments, unit_width, rows=1, space=1.48, dummies="end
             spans, first, _ = segment(drawn, column * pitch_x, row * pitch_y, width, length, straps)
             if row == 0:
                 strap_spans += [(x0, x1, first) for x0, x1 in spans]
-            lines.append(f"XC{len(lines) + 1} TOP BOT {DEVICE} w={size_text(unit_width)} l={size_text(tech.um(length))}")
+            lines.append(f"XC{len(lines) + 1} TOP BOT {sizes}")
     for x0, x1, first in strap_spans:
         drawn.add("met4", x0, first, x1, bus_low)
     drawn.pin("TOP", "met4", drawn.add("met4", strap_spans[0][0], bus_low, strap_spans[-1][1], bus_low + top_bus))
@@ -160,13 +161,11 @@ def mim_array(total_area, segments, unit_width, rows=1, space=1.48, dummies="end
     landing = tech.dbu(LANDING)
     via = tech.dbu(tech.rule("via3.1"))
     outside = tech.dbu(tech.rule("capm.5"))
+    places = [(x, row * pitch_y) for row in range(rows) for x in (-pitch_x, columns * pitch_x)]
     if dummies == "ring":
         below = -bottom_bar - enclosure - plates - enclosure - length
         above = max(top + gap, bus_low + top_bus + tech.dbu(TOP_GAP))
-        places = [(column * pitch_x, y) for column in range(-1, columns + 1) for y in (below, above)]
-        places += [(x, row * pitch_y) for row in range(rows) for x in (-pitch_x, columns * pitch_x)]
-    else:
-        places = [(x, row * pitch_y) for row in range(rows) for x in (-pitch_x, columns * pitch_x)]
+        places = [(column * pitch_x, y) for column in range(-1, columns + 1) for y in (below, above)] + places
     straps_down = []
     for number, (x, y) in enumerate(places, start=1):
         spans, first, last = segment(drawn, x, y, width, length, 1)
@@ -181,7 +180,7 @@ def mim_array(total_area, segments, unit_width, rows=1, space=1.48, dummies="end
             if y == 0:
                 straps_down.append((x0, x1, low))
         drawn.add("via3", (x0 + x1) // 2 - via // 2, land, (x0 + x1) // 2 + via // 2, land + via)
-        lines.append(f"XD{number} VSS VSS {DEVICE} w={size_text(unit_width)} l={size_text(tech.um(length))}")
+        lines.append(f"XD{number} VSS VSS {sizes}")
 
     if dummies == "ring":
         outer = (-pitch_x - enclosure, below - landing, columns * pitch_x + width + enclosure, above + length + landing)

@@ -31,6 +31,32 @@ def write_cell(folder, name, drawn, ports):
     (folder / "cells" / f"{name}.spice").write_text(text)
 
 
+def write_bench(folder, bench, cells, analysis, figure, table, post, row):
+    """A deck that drives each cell's top plate with its bottom plate on a 0 V source, and its configuration."""
+    name, column = table
+    lines = [f"* {bench}: {column} of each cell, written by scripts/mim_study.py"]
+    control = [".control", analysis, f'echo "cell {column}" > {name}']
+    for index, cell in enumerate(cells):
+        dummies = " 0" if cell.startswith("split") else ""
+        lines += [f"X{index} top{index} bot{index}{dummies} {cell}", f"Vtop{index} top{index} 0 dc 0 ac 1",
+                  f"Vbot{index} bot{index} 0 dc 0"]
+        control += [f"let value{index} = {figure(index)}", f'echo "{cell} $&value{index}" >> {name}']
+    (folder / f"{bench}.sp").write_text("\n".join(lines + control + [".endc", ".end"]) + "\n")
+
+    limits = tomllib.loads(Path("signoff/primitives.limits.toml").read_text())
+    config = ['kind = "analog"', 'kit = "sky130"', "", "[library]",
+              "cells = [" + ", ".join(f'"{cell}"' for cell in cells) + "]",
+              f'layout = "{folder}/gds/{{cell}}.gds"', f'schematic = "{folder}/cells/{{cell}}.spice"',
+              'parasitics = "rc"']
+    for corner in limits["corner"]:
+        config += ["", "[[corner]]"] + [f"{key} = {value!r}".replace("'", '"') for key, value in corner.items()]
+    config += ["", "[[bench]]", f'name = "{bench}"', f'deck = "{folder}/{bench}.sp"',
+               f'post = ".venv/bin/python -m isoplate.measure.{post} --schematics {folder}/cells --cells {" ".join(cells)}"',
+               "", "[[spec]]", 'name = "study"', f'figure = "{bench}.{row}"', "max = 1e9", "stretch = true",
+               'reason = "passive structures have no supply"']
+    (folder / f"{bench}.toml").write_text("\n".join(config) + "\n")
+
+
 def figures(log):
     found = {}
     for line in log.read_text().splitlines():
@@ -74,46 +100,18 @@ def main():
     plain = list(shares)
     splits = list(footprints)
 
-    # DECKS
-    lines = ["* strap coverage and bus studies: C between the plates at 16 MHz"]
-    control = [".control", "ac lin 1 16meg 16meg", 'echo "cell c_farad" > caps.txt']
-    for index, name in enumerate(plain + splits):
-        ground = "" if name in plain else " 0"
-        lines += [f"X{index} top{index} bot{index}{ground} {name}", f"Vtop{index} top{index} 0 dc 0 ac 1",
-                  f"Vbot{index} bot{index} 0 dc 0"]
-        control += [f"let c{index} = imag(i(vbot{index}))/(2*pi*16e6)", f'echo "{name} $&c{index}" >> caps.txt']
-    (folder / "caps.sp").write_text("\n".join(lines + control + [".endc", ".end"]) + "\n")
+    # DECKS AND CONFIGURATIONS
+    # Each bench gets a configuration of its own cells, because signoff sim extracts every cell listed.
+    write_bench(folder, "caps", plain + splits, "ac lin 1 16meg 16meg",
+                lambda index: f"imag(i(vbot{index}))/(2*pi*16e6)", ("caps.txt", "c_farad"),
+                f"mim --layouts {folder}/gds --density {splits[-1]}", "formula_error_pct")
     for bus, bar in BUSES:
         names = [f"split{count}_bus{bus}_bar{bar}" for count in SPLITS]
-        lines = [f"* bus {bus} um, bar {bar} um: Rs as Re(Z) at 100 MHz"]
-        control = [".control", "ac lin 1 100meg 100meg", 'echo "cell rs_ohm" > rs.txt']
-        for index, name in enumerate(names):
-            lines += [f"X{index} top{index} 0 0 {name}", f"V{index} top{index} 0 dc 0 ac 1"]
-            control += [f"let rs{index} = real(-1/i(v{index}))", f'echo "{name} $&rs{index}" >> rs.txt']
-        (folder / f"rs_bus{bus}_bar{bar}.sp").write_text("\n".join(lines + control + [".endc", ".end"]) + "\n")
-
-    # CONFIGURATION
-    limits = tomllib.loads(Path("signoff/primitives.limits.toml").read_text())
-    config = ['kind = "analog"', 'kit = "sky130"', "", "[library]",
-              "cells = [" + ", ".join(f'"{name}"' for name in plain + splits) + "]",
-              f'layout = "{folder}/gds/{{cell}}.gds"', f'schematic = "{folder}/cells/{{cell}}.spice"',
-              'parasitics = "rc"']
-    for corner in limits["corner"]:
-        config += ["", "[[corner]]"] + [f"{key} = {value!r}".replace("'", '"') for key, value in corner.items()]
-    config += ["", "[[bench]]", 'name = "caps"', f'deck = "{folder}/caps.sp"',
-               f'post = ".venv/bin/python -m isoplate.measure.mim --schematics {folder}/cells --layouts {folder}/gds '
-               f'--cells {" ".join(plain + splits)} --density {splits[-1]}"']
-    for bus, bar in BUSES:
-        names = " ".join(f"split{count}_bus{bus}_bar{bar}" for count in SPLITS)
-        config += ["", "[[bench]]", f'name = "rs_bus{bus}_bar{bar}"', f'deck = "{folder}/rs_bus{bus}_bar{bar}.sp"',
-                   f'post = ".venv/bin/python -m isoplate.measure.segments --schematics {folder}/cells --cells {names}"']
-    config += ["", "[[spec]]", 'name = "study"', 'figure = "caps.formula_error_pct"', "max = 100", "stretch = true",
-               'reason = "passive structures have no supply"']
-    path = folder / "study.toml"
-    path.write_text("\n".join(config) + "\n")
+        write_bench(folder, f"rs_bus{bus}_bar{bar}", names, "ac lin 1 100meg 100meg",
+                    lambda index: f"real(-1/i(vtop{index}))", ("rs.txt", "rs_ohm"), "segments", "rs_falling")
 
     # RUNS
-    caps = {corner: simulate(path, "caps", corner) for corner in CORNERS}
+    caps = {corner: simulate(folder / "caps.toml", "caps", corner) for corner in CORNERS}
     print("## Formula error against strap coverage (10 x 10 um unit)\n")
     print("| Straps | met4 over capm | " + " | ".join(f"error at {corner}" for corner in CORNERS) + " |")
     print("|---|---|" + "---|" * len(CORNERS))
@@ -125,7 +123,7 @@ def main():
     print("| Bus, bar (um) | N | Rs (Ohm) | C (pF) | error | footprint (um2) | density (fF/um2) |")
     print("|---|---|---|---|---|---|---|")
     for bus, bar in BUSES:
-        rs = simulate(path, f"rs_bus{bus}_bar{bar}", "tt")
+        rs = simulate(folder / f"rs_bus{bus}_bar{bar}.toml", f"rs_bus{bus}_bar{bar}", "tt")
         for count in SPLITS:
             name = f"split{count}_bus{bus}_bar{bar}"
             c = caps["tt"][f"c_ff_{name}"]

@@ -1,5 +1,7 @@
 import math
+import os
 import sys
+from pathlib import Path
 
 
 class MeasureError(Exception):
@@ -34,6 +36,14 @@ def read_table(path, column):
     if not values:
         raise MeasureError(f"table {path} has a header and no rows")
     return values
+
+
+def run_folder():
+    """The folder of signoff's run, where the bench deck wrote its table."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
 
 
 def expect_cells(values, cells, path):

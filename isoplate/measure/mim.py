@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from isoplate import mim, spice
-from isoplate.measure import MeasureError, expect_cells, read_table, run
+from isoplate.measure import MeasureError, expect_cells, read_table, run, run_folder
 
 # signoff's names of the cap corners
 CAP_CORNERS = {"typ": "tt", "high": "high", "low": "low"}
@@ -62,15 +62,12 @@ def main(argv=None):
     parser.add_argument("--layouts", default="build/gds", help="folder of the cells' GDS files")
     args = parser.parse_args(argv)
 
-    folder = os.environ.get("SIGNOFF_DIR")
     cap = os.environ.get("SIGNOFF_CAP")
-    if not folder:
-        raise MeasureError("SIGNOFF_DIR is not set")
     if cap not in CAP_CORNERS:
         raise MeasureError(f"SIGNOFF_CAP is {cap!r}, not one of {', '.join(CAP_CORNERS)}")
     if args.density not in args.cells:
         raise MeasureError(f"density cell {args.density} is not among the cells")
-    path = Path(folder) / "caps.txt"
+    path = run_folder() / "caps.txt"
     measured = read_table(path, "c_farad")
     expect_cells(measured, args.cells, path)
 

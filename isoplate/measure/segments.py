@@ -1,8 +1,7 @@
 import argparse
-import os
 from pathlib import Path
 
-from isoplate.measure import MeasureError, expect_cells, read_table, run
+from isoplate.measure import MeasureError, expect_cells, read_table, run, run_folder
 from isoplate.measure.mim import active_plates
 
 
@@ -17,12 +16,9 @@ def main(argv=None):
     parser.add_argument("--schematics", default="cells", help="folder of the cells' schematics")
     args = parser.parse_args(argv)
 
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("SIGNOFF_DIR is not set")
     if len(args.cells) < 2:
         raise MeasureError("a trend needs two splits or more")
-    path = Path(folder) / "rs.txt"
+    path = run_folder() / "rs.txt"
     values = read_table(path, "rs_ohm")
     expect_cells(values, args.cells, path)
 
