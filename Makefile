@@ -9,13 +9,15 @@ MOS_CELLS := nfet_0p42x0p15 nfet_2x0p15_nf4 nfet_1x8 nfet_80x0p5_nf16 nfet_548p9
 MIM_CELLS := mim_10x10 mim_3x3 mim_split5 mim_split10 mim_split15
 ROUTE_CELLS := route_mos route_dense route_mirror
 PRIMITIVES := $(MOS_CELLS) via_li1_met4 ptap_ring nwell_ring $(MIM_CELLS) $(ROUTE_CELLS)
-LAYOUTS := $(PRIMITIVES:%=$(GDS)/%.gds)
+MIRROR_CELLS := mirror_cc mirror_id mirror_bias mirror_bias_24x3
+LAYOUTS := $(PRIMITIVES:%=$(GDS)/%.gds) $(MIRROR_CELLS:%=$(GDS)/%.gds)
+PICTURES := $(MIRROR_CELLS:%=build/doc/%.png)
 
 SOURCES := isoplate/*.py isoplate/model_limits.csv Makefile $(VENV)/done
 
-.PHONY: all signoff test bench route-bench model-limits mim-study clean
+.PHONY: all signoff test bench route-bench model-limits mim-study mirror-study pelgrom pictures clean
 
-all: $(LAYOUTS)
+all: $(LAYOUTS) $(PICTURES)
 
 # SET-UP
 $(VENV)/done: pyproject.toml
@@ -66,12 +68,22 @@ $(ROUTE_CELLS:%=$(GDS)/%.gds): $(GDS)/%.gds: cells/route_cell.py $(SOURCES)
 	@mkdir -p $(GDS)
 	$(RUN) cells/route_cell.py $(ARGS) $* $@
 
+$(GDS)/mirror_cc.gds: ARGS := cc
+$(GDS)/mirror_id.gds: ARGS := id
+$(GDS)/mirror_bias.gds: ARGS := bias
+$(GDS)/mirror_bias_24x3.gds: ARGS := bias_24x3
+$(MIRROR_CELLS:%=$(GDS)/%.gds): $(GDS)/%.gds: cells/mirror_cell.py $(SOURCES)
+	@mkdir -p $(GDS)
+	$(RUN) cells/mirror_cell.py $(ARGS) $* $@
+
 # SIGN-OFF
 signoff: all
 	signoff run signoff/primitives.toml
+	signoff run signoff/matched.toml
 
 test: all
 	signoff run signoff/primitives.toml
+	signoff run signoff/matched.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	$(PY) -m pytest -q
@@ -90,6 +102,20 @@ model-limits: $(VENV)/done
 # strap coverage and bus width of the MIM arrays, for doc/segmentation.md
 mim-study: $(VENV)/done
 	$(RUN) scripts/mim_study.py
+
+# schematic Monte Carlo of bias-mirror sizes, for doc/matched.md
+mirror-study: $(VENV)/done
+	$(RUN) scripts/mirror_study.py
+
+# Pelgrom sigma of each mirror against the Monte Carlo sigma of the last matched sign-off
+pelgrom: $(VENV)/done
+	$(RUN) -m isoplate.pelgrom
+
+# pictures of the mirrors for doc/matched.md
+pictures: $(PICTURES)
+$(PICTURES): build/doc/%.png: $(GDS)/%.gds scripts/picture.py
+	@mkdir -p build/doc
+	$(RUN) scripts/picture.py $< $@
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-isoplate is to be proved on a 16 MHz Pierce crystal-oscillator core with two trimmed MIM load banks. So far only the release-1 primitives exist (tech.py, models.py, via.py, mos.py, guard.py, mim.py, route.py and their test cells). The primitives sign-off configuration runs DRC, LVS and extraction on them, the mim and segments benches on the MIM cells, and the pair bench on the mirror-routed cell.
+isoplate is to be proved on a 16 MHz Pierce crystal-oscillator core with two trimmed MIM load banks. So far the release-1 primitives exist (tech.py, models.py, via.py, mos.py, guard.py, mim.py, route.py and their test cells), and of release 2 the unit patterns and current mirrors (place.py, mirror.py). The primitives sign-off configuration runs DRC, LVS and extraction on the primitives, the mim and segments benches on the MIM cells, and the pair bench on the mirror-routed cell. The matched configuration runs DRC, LVS and extraction with wiring resistance on the three mirrors, and the mirror bench over 40 mismatch samples.
 
 The findings come from a design review of the plan. Their numbers come from short ngspice runs on the kit models with ideal stand-ins for the layout, from the kit's KLayout deck on small drawn cells and from Magic extractions of MIM test plates. None was run on an extracted block. The plan has been corrected for every finding, and each fix gets a test or run in the project. Where that part is not built yet, the last column says open and names the part of the plan that will cover it.
 
@@ -131,3 +131,31 @@ The second review of the corrected plan found five cases that the first table le
      - The short noise form fits a record well under 1 ms into its budget, which cannot resolve a 1 kHz offset. The figure comes from device noise at 1 kHz, flicker included, weighted by the simulated phase sensitivity, and is checked once against the long run. It is never extrapolated from the short record.
      - Not built yet.
      - Pending row unbuilt:stretch:phase_noise.
+
+Review of the release-2 issues
+------------------------------
+
+A review of the release-2 issues against the plan found five more cases. Those of the mirrors are covered by the matched configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 50 46
+
+   * - No.
+     - Case
+     - Covered by
+   * - 18
+     - P2 drawn as 22 copies of one finger of P1 is 88/2 um, a 1:5.5 mirror that would still pass its row against the drawn ratio.
+     - cells/mirror_bias.spice holds P2 as 22 copies of P1 (16/2 um in 4 fingers each, 88 fingers), and in make signoff on 2026-12-23 LVS matched the 23 devices of mirror_bias against it. The mirror bench takes the error from the ratio 22.
+   * - 19
+     - Two common-centroid mirrors printing one figure name give a statistic row two values a sample, which signoff refuses.
+     - The mirror bench prints cc_error_pct, id_error_pct and bias_error_pct, one name a mirror.
+   * - 20
+     - The bin repair's edge rule would miss nfet 2.1/0.15 um in 5 fingers and refuse nfet 80/0.5 um in 16 fingers, which runs. The test cell pfet_1x8 sat in a bin that aborts at ss.
+     - tests/test_model_limits.py holds both nfet sizes (no bin, and runs), and pfet_1x8 was replaced by pfet_1p2x8.
+   * - 21
+     - Dummies only at the row ends leave units without a neighbour above or below, so a correct mirror would fail the geometric check.
+     - place.py closes every pattern with a full ring of dummies, and tests/test_place.py checks that every active unit has a neighbour on all four sides in 432 common-centroid patterns and five interdigitated ones. The geometric check itself is not built yet.
+   * - 22
+     - The off-plate bias has no current budget. At ff, IREF + 5% and code 31, 1 MOhm per group adds 9.9 uA to the mirror's 241.5 uA and fails the 250 uA row.
+     - Open (the load bank and its bench).

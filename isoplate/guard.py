@@ -119,3 +119,51 @@ def check_reach(drawn, ring, rule_name):
     if distance >= tech.dbu(tech.rule(rule_name)):
         raise ValueError(f"diffusion lies {tech.um(distance):.3f} um from the tap contacts of its ring, not below "
                          f"{rule_name} ({tech.rule(rule_name):g} um); use narrower fingers")
+
+
+def tap_strip(ring, bottom, kit="sky130"):
+    """A tap strip across the inside of a ring, bottom edge at bottom (database units).
+
+    The strip is the ring's own kind, with licon and li1 along it and no metal. Its tap and li1 run into the
+    ring's sides, so it is on the ring's net.
+    """
+    tech.check_kit(kit)
+    if not {"inner", "outer", "contacts"} <= set(ring.marks):
+        raise ValueError("a tap strip needs a ring from ptap_ring or nwell_ring")
+    inner, outer, contacts = ring.marks["inner"], ring.marks["outer"], ring.marks["contacts"]
+    implant = next(layer for layer, box in ring.shapes if layer in ("psdm", "nsdm"))
+    licon = tech.dbu(tech.rule("licon.1"))
+    enclosure = tech.dbu(tech.rule("licon.7"))
+    height = licon + 2 * enclosure
+    drawn = Drawn()
+    drawn.add("tap", outer.left, bottom, outer.right, bottom + height)
+    grow = tech.dbu(tech.rule("nsd.5a"))
+    drawn.add(implant, outer.left - grow, bottom - grow, outer.right + grow, bottom + height + grow)
+    middle = tech.snap(bottom + (height - licon) // 2)
+    cut_line(drawn, "licon", inner.left, inner.right, middle, enclosure, False)
+    drawn.add("li1", contacts.left - licon // 2, middle, contacts.right + licon // 2, middle + licon)
+    return drawn
+
+
+def uncovered(drawn, rule_name):
+    """Diffusion of drawn that lies rule_name or more from every tap contact (licon on tap), as a Region."""
+    taps = kdb.Region([box for layer, box in drawn.shapes if layer == "tap"])
+    contacts = kdb.Region([box for layer, box in drawn.shapes if layer == "licon"]) & taps
+    if contacts.is_empty():
+        raise ValueError("no tap contact to measure from")
+    diffusion = kdb.Region([box for layer, box in drawn.shapes if layer == "diff"])
+    if diffusion.is_empty():
+        raise ValueError("no diffusion to measure")
+    # Distance counts from the contact's centre line, as in reach().
+    grow = tech.dbu(tech.rule(rule_name)) - tech.dbu(tech.rule("licon.1")) // 2 - 1
+    covered = kdb.Region([polygon.bbox().enlarged(grow, grow) for polygon in contacts.each()])
+    return diffusion - covered
+
+
+def check_taps(drawn, rule_name):
+    """Raise ValueError naming the latch-up rule where any diffusion of drawn lies too far from a tap contact."""
+    far = uncovered(drawn, rule_name)
+    if not far.is_empty():
+        box = far.bbox()
+        raise ValueError(f"diffusion at ({tech.um(box.left):.3f}, {tech.um(box.bottom):.3f}) um lies "
+                         f"{tech.rule(rule_name):g} um or more from every tap contact ({rule_name})")

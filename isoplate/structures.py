@@ -1,4 +1,4 @@
-from isoplate import guard, mim, route, tech
+from isoplate import guard, mim, mirror, place, route, tech
 from isoplate.layout import Drawn
 from isoplate.mos import mos
 from isoplate.via import via_stack
@@ -158,3 +158,21 @@ def routed_mirror_structure(unit=10.0, gap=6.0):
     routed = route.route(cell, [], area=area, pairs=[route.Pair(first, second, tech.um(axis))])
     cell.shapes.extend(routed.drawn.shapes)
     return cell, ["A", "B", "BA", "BB"], routed
+
+
+# The bias mirror is the oscillator's: P1 of 16/2 um in 4 fingers at the centre and P2 of 22 copies of it.
+# bias_24x3 is the smallest P1 of the size study that meets 3% with the IREF pin's headroom.
+MIRRORS = {
+    "cc": ("nfet_01v8", 2, 16, 1, lambda: place.common_centroid(2, 2, rows=2)),
+    "id": ("nfet_01v8", 2, 16, 1, lambda: place.interdigitated(2, 2)),
+    "bias": ("pfet_01v8", 16, 2, 4, lambda: place.common_centroid(1, 22)),
+    "bias_24x3": ("pfet_01v8", 24, 3, 6, lambda: place.common_centroid(1, 22)),
+}
+
+
+def mirror_structure(kind):
+    """One of the mirror test cells: (cell, ports, placed units, routing)."""
+    if kind not in MIRRORS:
+        raise ValueError(f"unknown mirror '{kind}': mirrors are {', '.join(MIRRORS)}")
+    device, w, l, nf, pattern = MIRRORS[kind]
+    return mirror.mirror(device, w, l, nf, pattern())

@@ -10,7 +10,8 @@ import pytest
 from isoplate import spice, tech
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())["library"]["cells"]
+CELLS = [cell for name in ("primitives", "matched")
+         for cell in tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())["library"]["cells"]]
 
 
 def make_commands():

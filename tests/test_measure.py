@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -296,3 +297,25 @@ def test_pair_bench_against_ngspice(tmp_path):
     assert found["c_a_ff"] == pytest.approx(unit + 2, rel=1e-3)
     assert found["c_b_ff"] == pytest.approx(unit, rel=1e-3)
     assert found["mismatch_pct"] == pytest.approx(2 / (unit + 1) * 100, rel=0.01)
+
+
+# MIRROR BENCH
+def test_mirror_bench_against_ngspice(tmp_path):
+    """benches/mirror.sp at tt on stand-ins whose outputs lie 1% over, 2% under, 2% over and 2% under their drawn ratios."""
+    (tmp_path / ".spiceinit").write_text(models.spiceinit())
+    title, *body = (ROOT / "benches" / "mirror.sp").read_text().splitlines()
+    header = [f".lib {models.library()} tt", ".option seed=1", ".temp 27", ".param vdd=1.8",
+              f".include {CASES / 'mirrors.spice'}"]
+    (tmp_path / "mirror.sp").write_text("\n".join([title, *header, *body]) + "\n")
+    simulated = subprocess.run(["ngspice", "-b", "mirror.sp"], cwd=tmp_path, capture_output=True, text=True,
+                               env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    assert simulated.returncode == 0, simulated.stdout + simulated.stderr
+    # the title says "error", so only lines that start with it count
+    assert not [line for line in simulated.stdout.lower().splitlines() if line.startswith("error")], simulated.stdout
+    found = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", simulated.stdout, re.M)}
+    assert found["cc_error_pct"] == pytest.approx(1.0, abs=1e-6)
+    assert found["id_error_pct"] == pytest.approx(-2.0, abs=1e-6)
+    assert found["bias_error_pct"] == pytest.approx(2.0, abs=1e-6)
+    assert found["bias_24x3_error_pct"] == pytest.approx(-2.0, abs=1e-6)
+    # the drain of the diode-connected Pierce nfet at 220 uA
+    assert 0.5 < found["bias_out_v"] < 0.9

@@ -1,6 +1,6 @@
 # isoplate
 
-isoplate is a Python library of SKY130 layout generators written on klayout.db. Each generator draws a device or structure from layers on the 5 nm grid, returns its pins and the SPICE line of what it drew, and raises `ValueError` naming the rule for a size below a rule, off the grid or negative. The library is to be proved on a 16 MHz Pierce crystal-oscillator core with two trimmed MIM load banks. Release 1 holds the primitives below.
+isoplate is a Python library of SKY130 layout generators written on klayout.db. Each generator draws a device or structure from layers on the 5 nm grid, returns its pins and the SPICE line of what it drew, and raises `ValueError` naming the rule for a size below a rule, off the grid or negative. The library is to be proved on a 16 MHz Pierce crystal-oscillator core with two trimmed MIM load banks. Release 1 holds the primitives below, and release 2 starts with matched current mirrors.
 
 | Module | Contents |
 |---|---|
@@ -11,8 +11,10 @@ isoplate is a Python library of SKY130 layout generators written on klayout.db. 
 | `isoplate/guard.py` | `ptap_ring` and `nwell_ring`, closed rings around a box, one net each, and the latch-up reach from a ring's contacts |
 | `isoplate/mim.py` | `mim_array(total_area, segments, unit_width, ...)`, one capm area split into equal cap_mim_m3_1 segments with met4 straps and dummies, and `formula(w, l, corner)`, the kit model's capacitance in area-plus-perimeter form |
 | `isoplate/route.py` | `route(drawn, nets, area, pairs)`, a grid router on met1 to met4 with wide nets and mirrored pairs |
+| `isoplate/place.py` | `common_centroid(a, b)` and `interdigitated(a, b)`, unit patterns of two devices closed by a ring of dummies |
+| `isoplate/mirror.py` | `mirror(kind, w, l, nf, pattern)`, a current mirror of unit devices on a pattern, in one guard ring, with IN and OUT routed |
 | `isoplate/measure/` | the post scripts of the mim, segments and pair benches |
-| `isoplate/structures.py` | the test structures of `cells/`: a MOS device in its ring, a via stack on a drain, a lone ring and the three routed cells |
+| `isoplate/structures.py` | the test structures of `cells/`: a MOS device in its ring, a via stack on a drain, a lone ring, the three routed cells and the three mirrors |
 | `isoplate/layout.py` | the shape container, with mirror and pin renaming, and the GDS writer with port labels |
 | `isoplate/spice.py` | reader for the SPICE subset of our schematics |
 
@@ -21,11 +23,11 @@ isoplate is a Python library of SKY130 layout generators written on klayout.db. 
 Two commands do all set-up on a fresh machine. Each makes a virtual environment in `.venv` with the Python packages of `pyproject.toml`, and builds every layout into `build/`.
 
 ```
-make signoff    # build every layout and sign off signoff/primitives.toml
-make test       # the same sign-off, the open items, then pytest
+make signoff    # build every layout and sign off signoff/primitives.toml and signoff/matched.toml
+make test       # the same sign-offs, the open items, then pytest
 ```
 
-`make` alone builds the layouts. `.ci/run` calls `make test` on a clean clone.
+`make` alone builds the layouts and the pictures of the mirrors in `build/doc/`. `.ci/run` calls `make test` on a clean clone.
 
 The flow needs these tools on the machine, which no package registry serves:
 
@@ -43,7 +45,7 @@ Each test cell has a generator script in `cells/` and a hand-written schematic `
 |---|---|---|
 | `nfet_0p42x0p15`, `nfet_2x0p15_nf4`, `nfet_1x8` | `cells/mos_cell.py` | nfet_01v8 at W/L 0.42/0.15, 2/0.15 in 4 fingers and 1/8 um, in a p-tap ring |
 | `pfet_0p42x0p15`, `pfet_2x0p15_nf4`, `pfet_1p2x8` | `cells/mos_cell.py` | pfet_01v8 at 0.42/0.15, 2/0.15 in 4 fingers and 1.2/8 um, in an n-well ring |
-| `nfet_80x0p5_nf16`, `pfet_16x4_nf4` | `cells/mos_cell.py` | the sizes planned for the Pierce nfet (80/0.5 um in 16 fingers) and the bias mirror (16/4 um in 4 fingers) |
+| `nfet_80x0p5_nf16`, `pfet_16x4_nf4` | `cells/mos_cell.py` | the size planned for the Pierce nfet (80/0.5 um in 16 fingers), and a pfet of 16/4 um in 4 fingers, the size first planned for the bias mirror's P1 (now 16/2 um) |
 | `nfet_548p9x2_nf20`, `pfet_548p9x2_nf20` | `cells/mos_cell.py` | 20 fingers of 27.445 by 2 um, the widest finger that the latch-up limit accepts |
 | `via_li1_met4` | `cells/via_cell.py` | a 1 x 1 um stack from li1 to met4 on the drain of a small nfet, with D labelled on met4 |
 | `ptap_ring`, `nwell_ring` | `cells/ring_cell.py` | lone rings around an empty 2 x 2 um box |
@@ -57,6 +59,23 @@ Each test cell has a generator script in `cells/` and a hand-written schematic `
 The long pfet is 1.2 um wide, not 1 um like the nfet. At W 1 um and L 8 um the pfet lies in the model bin for W 1 to 3 um and L 8 to 20.2 um, where Pclm is -0.0088 at ss, so ngspice stops there with its model check on and runs on a wrong model without it. By the table of the model check, W of 1.04 um or more keeps Pclm positive at L 8 um.
 
 The two lone rings hold no device, and signoff's LVS refuses a schematic without one. Their LVS items therefore stand open in `signoff/pending` with a reason that starts with `tool:`, and `tests/test_guard.py` traces each ring as one closed net under its label instead.
+
+## Matched mirrors
+
+`signoff/matched.toml` signs off four mirrors drawn by `mirror.py`, each with a hand-written schematic in `cells/`. Their layouts come from `cells/mirror_cell.py`.
+
+| Cell | Pattern | Devices |
+|---|---|---|
+| `mirror_cc` | common centroid, cross-coupled on two rows (AB over BA) | nfet_01v8 1:1, two units of 2/16 um a side |
+| `mirror_id` | interdigitated, one row (ABAB) | nfet_01v8 1:1, two units of 2/16 um a side |
+| `mirror_bias` | common centroid on 5 x 5 places, P1 at the centre | the oscillator's bias mirror, pfet_01v8 1:22, P1 of 16/2 um in 4 fingers and P2 of 22 copies of P1 |
+| `mirror_bias_24x3` | the same | the same with P1 of 24/3 um in 6 fingers, the smallest P1 of the size study that meets 3% |
+
+Every pattern is closed by a ring of dummies, whose gate, source and drain sit on S. Each row of units stands on a met1 source bus over a tap strip of the ring's kind, so no diffusion lies 15 um from a tap contact, and the buses meet a 2 um strap from met1 to met3 at each end. The gates of each run of active units in a row are joined on li1, and the router joins the runs and the reference drains on IN and the output drains on OUT. The mirrors are extracted with wiring resistance.
+
+The mirror bench feeds each mirror 10 uA and prints the output current's error from the drawn ratio. The nfet outputs are held at half the supply and the bias mirror's output at the drain of a diode-connected Pierce nfet (80/0.5 um in 16 fingers) carrying 220 uA. The two nfet mirrors meet their rows (mean plus and minus three sigma within ±3% over 40 samples). The planned bias mirror misses a stretch row of the same limit, and the one with the larger P1 meets it. The figures, the patterns and the bias mirror's size study are in the note "Matched current mirrors".
+
+`make pelgrom` compares each mirror's sigma by Pelgrom's rule, from the kit's mismatch parameters and gm/ID from one .op run, with the Monte Carlo sigma of the last matched sign-off. `make mirror-study` repeats the size study of the bias mirror on schematics in `build/mirror_study/`, in about 25 s.
 
 ## MIM arrays
 
@@ -91,7 +110,7 @@ The model check is read from `isoplate/model_limits.csv`, which `make model-limi
 
 ## Latch-up limit
 
-A MOS test structure is refused when any of its diffusion lies 15 um or more from the centre line of the nearest contact row of its ring (LU.2 for an nfet in a p-tap ring, LU.3 for a pfet in an n-well ring). Magic's full rules grow the tap contacts by 14.915 um, which is the same 15 um counted from the contact centres. The widest finger in a long device is therefore 27.445 um, and the two test cells at that size pass Magic's full rules in `make signoff`. In a probe run on devices of 50 fingers, 27.4 um fingers passed and 27.45 um fingers failed LU.2 and LU.3.
+An array of mirror units gets a tap strip under every row, and `mirror()` refuses a layout in which any diffusion lies 15 um or more from the centre of every tap contact. A MOS test structure is refused when any of its diffusion lies 15 um or more from the centre line of the nearest contact row of its ring (LU.2 for an nfet in a p-tap ring, LU.3 for a pfet in an n-well ring). Magic's full rules grow the tap contacts by 14.915 um, which is the same 15 um counted from the contact centres. The widest finger in a long device is therefore 27.445 um, and the two test cells at that size pass Magic's full rules in `make signoff`. In a probe run on devices of 50 fingers, 27.4 um fingers passed and 27.45 um fingers failed LU.2 and LU.3.
 
 ## Performance
 
