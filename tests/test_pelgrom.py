@@ -9,13 +9,13 @@ from isoplate import pelgrom
 from isoplate.pelgrom import PelgromError
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "pelgrom"
+FIXTURES = ROOT / "tests" / "fixtures" / "pelgrom"
 NFET = "sky130_fd_pr__nfet_01v8__mismatch.corner.spice"
 
 
 # KIT PARAMETERS
 def test_slopes_of_a_copy():
-    found = pelgrom.slopes("nfet_01v8", CASES)
+    found = pelgrom.slopes("nfet_01v8", FIXTURES)
     named = [found[name] for name in ("vth0_slope", "toxe_slope", "voff_slope", "nfactor_slope")]
     assert named == [3.356e-3, 3.443e-3, 0.007, 0.0]
 
@@ -26,7 +26,7 @@ def test_slopes_of_a_copy():
     ("__voff_slope=", "__voff_slope ", "has no voff_slope"),
 ])
 def test_garbled_slopes_fail(tmp_path, old, new, message):
-    text = (CASES / NFET).read_text()
+    text = (FIXTURES / NFET).read_text()
     assert old in text
     (tmp_path / NFET).write_text(text.replace(old, new))
     with pytest.raises(PelgromError, match=message):
