@@ -125,7 +125,7 @@ def common_centroid(a, b, rows=None):
     # PAIRS TO DEVICES
     needed = {"A": a // 2, "B": b // 2}
     if a == b:
-        order = shares(needed, a)
+        order = ["A", "B"] * needed["A"]
     else:
         fewer = "A" if a < b else "B"
         order = [fewer] * needed[fewer] + ["B" if fewer == "A" else "A"] * (needed["A"] + needed["B"] - needed[fewer])
