@@ -39,10 +39,14 @@ class Pattern:
         return "\n".join(reversed(self.rows))
 
 
+def whole(name, value, need):
+    if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+        raise ValueError(f"{name} = {value!r}: {need}")
+
+
 def counts_ok(a, b):
     for name, count in (("a", a), ("b", b)):
-        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
-            raise ValueError(f"{name} = {count!r}: a device needs a whole number of units, at least 1")
+        whole(name, count, "a device needs a whole number of units, at least 1")
 
 
 def ringed(kind, core):
@@ -57,7 +61,7 @@ def shares(counts, slots):
     given = {label: 0 for label in counts}
     order = []
     for _ in range(slots):
-        label = max(counts, key=lambda name: (counts[name] - given[name]) / counts[name] if counts[name] else -1)
+        label = max(counts, key=lambda name: (counts[name] - given[name]) / counts[name])
         given[label] += 1
         order.append(label)
     return order
@@ -93,8 +97,7 @@ def common_centroid(a, b, rows=None):
         rows = 2 if total <= 8 and not total % 2 else max(1, round(math.sqrt(total)))
         if total % 2 and rows % 2 == 0:
             rows += 1
-    if not isinstance(rows, int) or isinstance(rows, bool) or rows < 1:
-        raise ValueError(f"rows = {rows!r}: a pattern needs at least one row")
+    whole("rows", rows, "a pattern needs at least one row")
     odd = (a % 2) + (b % 2)
     if odd and rows % 2 == 0:
         raise ValueError(f"an odd count ({a}:{b}) needs a centre place, so an odd number of rows, not {rows}")
@@ -127,8 +130,8 @@ def common_centroid(a, b, rows=None):
     if a == b:
         order = ["A", "B"] * needed["A"]
     else:
-        fewer = "A" if a < b else "B"
-        order = [fewer] * needed[fewer] + ["B" if fewer == "A" else "A"] * (needed["A"] + needed["B"] - needed[fewer])
+        fewer, more = ("A", "B") if a < b else ("B", "A")
+        order = [fewer] * needed[fewer] + [more] * needed[more]
     for label, (first, second) in zip(order, pairs):
         for column, row in (first, second):
             grid[row][column] = label
@@ -142,8 +145,7 @@ def interdigitated(a, b, rows=1):
     the counts must divide by the rows.
     """
     counts_ok(a, b)
-    if not isinstance(rows, int) or isinstance(rows, bool) or rows < 1:
-        raise ValueError(f"rows = {rows!r}: a pattern needs at least one row")
+    whole("rows", rows, "a pattern needs at least one row")
     if a % rows or b % rows:
         raise ValueError(f"{a}:{b} units do not divide into {rows} equal rows")
     sequence = "".join(shares({"A": a // rows, "B": b // rows}, (a + b) // rows))
