@@ -6,7 +6,7 @@ GDS := build/gds
 
 MOS_CELLS := nfet_0p42x0p15 nfet_2x0p15_nf4 nfet_1x8 nfet_80x0p5_nf16 nfet_548p9x2_nf20 \
 	pfet_0p42x0p15 pfet_2x0p15_nf4 pfet_1p2x8 pfet_16x4_nf4 pfet_548p9x2_nf20
-MIM_CELLS := mim_10x10 mim_3x3 mim_split5 mim_split10 mim_split15
+MIM_CELLS := mim_10x10 mim_3x3 mim_5x5 mim_5x30 mim_split5 mim_split10 mim_split15
 ROUTE_CELLS := route_mos route_dense route_mirror
 PRIMITIVES := $(MOS_CELLS) via_li1_met4 ptap_ring nwell_ring $(MIM_CELLS) $(ROUTE_CELLS)
 MIRROR_CELLS := mirror_cc mirror_id mirror_bias mirror_bias_24x3
@@ -15,7 +15,7 @@ PICTURES := $(MIRROR_CELLS:%=build/doc/%.png)
 
 SOURCES := isoplate/*.py isoplate/model_limits.csv Makefile $(VENV)/done
 
-.PHONY: all signoff test bench route-bench model-limits mim-study mirror-study pelgrom pictures clean
+.PHONY: all signoff test bench route-bench model-limits mim-study mim-sizes mirror-study pelgrom pictures clean
 
 all: $(LAYOUTS) $(PICTURES)
 
@@ -54,6 +54,8 @@ $(GDS)/nwell_ring.gds: cells/ring_cell.py $(SOURCES)
 
 $(GDS)/mim_10x10.gds: ARGS := 100 1 10 --dummies none
 $(GDS)/mim_3x3.gds: ARGS := 1840.41 9 14.3 --rows 3 --dummies ring
+$(GDS)/mim_5x5.gds: ARGS := 25 1 5
+$(GDS)/mim_5x30.gds: ARGS := 150 1 5
 $(GDS)/mim_split5.gds: ARGS := 1099.89 5 6.6 --bus 16 --bar 4
 $(GDS)/mim_split10.gds: ARGS := 1099.89 10 6.6 --bus 16 --bar 4
 $(GDS)/mim_split15.gds: ARGS := 1099.89 15 6.6 --bus 16 --bar 4
@@ -102,6 +104,10 @@ model-limits: $(VENV)/done
 # strap coverage and bus width of the MIM arrays, for doc/segmentation.md
 mim-study: $(VENV)/done
 	$(RUN) scripts/mim_study.py
+
+# formula error of MIM units against their size and of least-size arrays, for doc/segmentation.md
+mim-sizes: $(VENV)/done
+	$(RUN) scripts/mim_sizes.py
 
 # schematic Monte Carlo of bias-mirror sizes, for doc/matched.md
 mirror-study: $(VENV)/done

@@ -18,6 +18,14 @@ TOP_GAP = 0.5  # capm edge to the top-plate bus
 LANDING = 0.43  # capm edge to the far side of a dummy's via3 landing, with its met3 enclosure
 VSS_BAR = 1.0  # width of the met4 bar that joins the end dummies
 
+# Size limits of mim_array, from the size table of the segmentation study note. Below them the
+# straps, the bus and the straps over the gaps between rows add enough wiring capacitance between
+# the plates to take the extracted C more than 3% above the formula at some corner.
+LEAST_WIDTH = 5.0  # um of segment width per strap
+LEAST_LENGTH = 5.0  # um of segment length
+MOST_SPACE = 2.5  # um between segments
+FORMULA_ROW = "the specification's mim_formula row (3% of the formula at tt, ss and ff)"
+
 
 # FORMULA
 @lru_cache(maxsize=None)
@@ -109,6 +117,10 @@ def mim_array(total_area, segments, unit_width, rows=1, space=1.48, dummies="end
     met4 bus above the top row. Dummies hold both plates on VSS. With "ends" they sit at both ends
     of every row and are joined by a met4 bar under the array. With "ring" a dummy row above and
     below closes the ring, which is one met3 sheet.
+
+    Sizes whose extracted C can leave the specification's formula row are refused: a segment
+    narrower than LEAST_WIDTH per strap or shorter than LEAST_LENGTH, a space wider than
+    MOST_SPACE, and straps over the whole plate.
     """
     if not isinstance(segments, int) or segments < 1:
         raise ValueError(f"segments = {segments!r}: give a count of one or more")
@@ -116,9 +128,34 @@ def mim_array(total_area, segments, unit_width, rows=1, space=1.48, dummies="end
         raise ValueError(f"{segments} segments do not fill {rows} rows")
     if dummies not in (None, "ends", "ring"):
         raise ValueError(f"dummies = {dummies!r}: give None, 'ends' or 'ring'")
+    if straps == "plate":
+        raise ValueError(f"straps = 'plate' puts met4 over the whole capm, and the extracted C then misses {FORMULA_ROW}")
+    if not isinstance(straps, int) or straps < 1:
+        raise ValueError(f"straps = {straps!r}: give a count of one or more")
+    tech.on_grid("segment width", unit_width)
+    if tech.dbu(unit_width) < straps * tech.dbu(LEAST_WIDTH):
+        raise ValueError(f"segment width {unit_width} um is below {straps} x {LEAST_WIDTH:g} um, the least of "
+                         f"{LEAST_WIDTH:g} um per strap, and the extracted C could miss {FORMULA_ROW}")
+    length = tech.um(length_of(total_area, segments, unit_width))
+    if tech.dbu(length) < tech.dbu(LEAST_LENGTH):
+        raise ValueError(f"segment length {length:g} um is below the least of {LEAST_LENGTH:g} um, "
+                         f"and the extracted C could miss {FORMULA_ROW}")
+    if tech.dbu(space) > tech.dbu(MOST_SPACE):
+        raise ValueError(f"space = {space} um is above the most of {MOST_SPACE:g} um, "
+                         f"and the extracted C could miss {FORMULA_ROW}")
+    return _array(total_area, segments, unit_width, rows, space, dummies, straps, bus, bar)
+
+
+def length_of(total_area, segments, unit_width):
+    """Segment length in database units on the grid, for a total capm area split into segments of one width."""
+    return int(round(total_area / segments / unit_width / tech.DBU / tech.GRID)) * tech.GRID
+
+
+def _array(total_area, segments, unit_width, rows, space, dummies, straps, bus, bar):
+    """The drawing of mim_array without its size limits; the coverage study draws refused sizes with it."""
     width = tech.on_grid("segment width", unit_width)
     tech.at_least("segment width", unit_width, "capm.1")
-    length = int(round(total_area / segments / unit_width / tech.DBU / tech.GRID)) * tech.GRID
+    length = length_of(total_area, segments, unit_width)
     tech.at_least("segment length", tech.um(length), "capm.1")
     enclosure = tech.dbu(tech.rule("capm.3"))
     gap = tech.on_grid("space", space)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from isoplate import layout, tech
+from isoplate import layout, mim, tech
 from isoplate.mim import mim_array
 
 AREA = 1099.89  # um2 of capm in every split
@@ -16,6 +16,7 @@ SPLITS = (5, 10, 15)
 COVERAGE = (1, 2, 4, 8, "plate")
 BUSES = ((1, 1), (4, 1), (8, 4), (16, 4), (24, 4))  # (top-plate bus, bottom-plate bar) in um
 CORNERS = ("tt", "ss", "ff")
+GENERATOR = Path(sys.argv[0]).as_posix()  # the script that runs, which is this one or mim_sizes.py
 
 
 def coverage(drawn):
@@ -27,17 +28,20 @@ def coverage(drawn):
 
 def write_cell(folder, name, drawn, ports):
     layout.write_gds(folder / "gds" / f"{name}.gds", name, drawn, ports)
-    text = f"* written by scripts/mim_study.py\n.subckt {name} {' '.join(ports)}\n{drawn.spice}\n.ends\n"
+    text = f"* written by {GENERATOR}\n.subckt {name} {' '.join(ports)}\n{drawn.spice}\n.ends\n"
     (folder / "cells" / f"{name}.spice").write_text(text)
 
 
-def write_bench(folder, bench, cells, analysis, figure, table, post, row):
-    """A deck that drives each cell's top plate with its bottom plate on a 0 V source, and its configuration."""
+def write_bench(folder, bench, cells, analysis, figure, table, post, row, grounded=()):
+    """A deck that drives each cell's top plate with its bottom plate on a 0 V source, and its configuration.
+
+    The cells named in grounded have a third port, VSS, which goes to ground.
+    """
     name, column = table
-    lines = [f"* {bench}: {column} of each cell, written by scripts/mim_study.py"]
+    lines = [f"* {bench}: {column} of each cell, written by {GENERATOR}"]
     control = [".control", analysis, f'echo "cell {column}" > {name}']
     for index, cell in enumerate(cells):
-        dummies = " 0" if cell.startswith("split") else ""
+        dummies = " 0" if cell in grounded else ""
         lines += [f"X{index} top{index} bot{index}{dummies} {cell}", f"Vtop{index} top{index} 0 dc 0 ac 1",
                   f"Vbot{index} bot{index} 0 dc 0"]
         control += [f"let value{index} = {figure(index)}", f'echo "{cell} $&value{index}" >> {name}']
@@ -75,19 +79,26 @@ def simulate(config, bench, corner):
     return figures(log)
 
 
-def main():
-    parser = argparse.ArgumentParser(description="strap coverage and bus width of the MIM arrays, run by signoff sim")
-    parser.add_argument("--folder", default="build/study")
-    args = parser.parse_args()
-    folder = Path(args.folder)
+def study_folder(description, default):
+    """The run folder given on the command line, with its gds and cells folders made."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--folder", default=default)
+    folder = Path(parser.parse_args().folder)
     (folder / "gds").mkdir(parents=True, exist_ok=True)
     (folder / "cells").mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def main():
+    folder = study_folder("strap coverage and bus width of the MIM arrays, run by signoff sim", "build/study")
 
     # CELLS
     shares = {}
+    # mim_array refuses four straps or more on 10 um and the whole plate, so the study draws
+    # these plates with the generator's drawing without its size limits.
     for straps in COVERAGE:
         name = f"cover_{straps}"
-        drawn = mim_array(100, 1, 10, dummies=None, straps=straps)
+        drawn = mim._array(100, 1, 10, 1, 1.48, None, straps, 1.0, 1.0)
         shares[name] = coverage(drawn)
         write_cell(folder, name, drawn, ["TOP", "BOT"])
     footprints = {}
@@ -104,11 +115,12 @@ def main():
     # Each bench gets a configuration of its own cells, because signoff sim extracts every cell listed.
     write_bench(folder, "caps", plain + splits, "ac lin 1 16meg 16meg",
                 lambda index: f"imag(i(vbot{index}))/(2*pi*16e6)", ("caps.txt", "c_farad"),
-                f"mim --layouts {folder}/gds --density {splits[-1]}", "formula_error_pct")
+                f"mim --layouts {folder}/gds --density {splits[-1]}", "formula_error_pct", grounded=splits)
     for bus, bar in BUSES:
         names = [f"split{count}_bus{bus}_bar{bar}" for count in SPLITS]
         write_bench(folder, f"rs_bus{bus}_bar{bar}", names, "ac lin 1 100meg 100meg",
-                    lambda index: f"real(-1/i(vtop{index}))", ("rs.txt", "rs_ohm"), "segments", "rs_falling")
+                    lambda index: f"real(-1/i(vtop{index}))", ("rs.txt", "rs_ohm"), "segments", "rs_falling",
+                    grounded=names)
 
     # RUNS
     caps = {corner: simulate(folder / "caps.toml", "caps", corner) for corner in CORNERS}

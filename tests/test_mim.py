@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from isoplate import mim, models, tech
+from isoplate import layout, mim, models, tech
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -158,28 +158,99 @@ def test_ring_surrounds_every_unit():
 
 
 def test_strap_count_sets_the_via3_columns():
-    for straps in (1, 2, 4):
-        drawn = mim.mim_array(100, 1, 10, dummies=None, straps=straps)
+    for width, straps in ((10, 1), (10, 2), (20, 4)):
+        drawn = mim.mim_array(width * 10, 1, width, dummies=None, straps=straps)
         assert len({box.left for box in boxes(drawn, "via3")}) == straps
 
 
 def test_plate_covers_the_capm():
-    drawn = mim.mim_array(100, 1, 10, dummies=None, straps="plate")
+    # mim_array refuses the whole plate, and the coverage study draws it without the size limits
+    drawn = mim._array(100, 1, 10, 1, 1.48, None, "plate", 1.0, 1.0)
     capm = kdb.Region(boxes(drawn, "capm"))
     met4 = kdb.Region(boxes(drawn, "met4"))
     assert (capm & met4).area() / capm.area() > 0.9
 
 
+# SIZE LIMITS OF THE FORMULA ROW
+REFUSED = r"mim_formula row \(3% of the formula"
+
+
+def test_least_square_unit():
+    mim.mim_array(25, 1, 5)
+    with pytest.raises(ValueError, match=rf"width 4.995 um is below 1 x 5 um, the least of 5 um per strap.*{REFUSED}"):
+        mim.mim_array(4.995 * 4.995, 1, 4.995)
+
+
+def test_least_length():
+    mim.mim_array(25, 1, 5)
+    with pytest.raises(ValueError, match=rf"length 4.995 um is below the least of 5 um.*{REFUSED}"):
+        mim.mim_array(5 * 4.995, 1, 5)
+    mim.mim_array(5 * 5 * 4, 4, 5, rows=2)
+    with pytest.raises(ValueError, match=rf"length 4.995 um.*{REFUSED}"):
+        mim.mim_array(5 * 4.995 * 4, 4, 5, rows=2)
+
+
+def test_least_width_per_strap():
+    mim.mim_array(100, 1, 10, straps=2)
+    with pytest.raises(ValueError, match=rf"9.995 um is below 2 x 5 um.*{REFUSED}"):
+        mim.mim_array(99.95, 1, 9.995, straps=2)
+    with pytest.raises(ValueError, match=REFUSED):
+        mim.mim_array(100, 1, 10, straps=16)
+
+
+def test_most_space():
+    mim.mim_array(100, 4, 5, rows=2, space=2.5)
+    with pytest.raises(ValueError, match=rf"space = 2.505 um is above the most of 2.5 um.*{REFUSED}"):
+        mim.mim_array(100, 4, 5, rows=2, space=2.505)
+
+
+def test_plate_is_refused():
+    with pytest.raises(ValueError, match=rf"whole capm.*{REFUSED}"):
+        mim.mim_array(900, 1, 30, straps="plate")
+
+
+def test_planned_and_signed_sizes_are_accepted():
+    mim.mim_array(14.3 * 14.3, 1, 14.3)
+    mim.mim_array(7.15 * 14.3 * 2, 2, 7.15)
+    mim.mim_array(1840.41, 9, 14.3, rows=3, dummies="ring")
+    mim.mim_array(100, 1, 10, dummies=None)
+    for count in (5, 10, 15):
+        mim.mim_array(1099.89, count, 6.6, bus=16, bar=4)
+
+
+def test_share_of_met4_over_capm_by_hand(tmp_path):
+    # 5 x 5 um: between the 0.14 um capm.4 margins 4.72 um hold 12 via3 of 0.2 um at a 0.4 um pitch,
+    # which span 4.6 um and sit 0.2 um from each end. The strap of 0.2 + 2 x 0.065 = 0.33 um starts
+    # 0.065 um below the first via and leaves over the far end, so it covers 0.33 x (5 - 0.135) um2.
+    by_hand = 0.33 * (5 - 0.2 + 0.065) / 25
+    assert by_hand == pytest.approx(0.0642, abs=1e-4)
+    gds = tmp_path / "mim_5x5.gds"
+    layout.write_gds(gds, "mim_5x5", mim.mim_array(25, 1, 5), ["TOP", "BOT", "VSS"])
+    read = kdb.Layout()
+    read.read(str(gds))
+    top = read.top_cells()[0]
+    capm = kdb.Region(top.begin_shapes_rec(read.layer(*tech.LAYERS["capm"])))
+    met4 = kdb.Region(top.begin_shapes_rec(read.layer(*tech.LAYERS["met4"])))
+    plates = sorted(capm.each(), key=lambda polygon: polygon.bbox().left)
+    assert len(plates) == 3
+    unit = kdb.Region(plates[1])  # the active unit sits between its two end dummies
+    assert unit.bbox().width() == unit.bbox().height() == 5000
+    measured = (unit & met4).area() / unit.area()
+    assert measured == pytest.approx(by_hand, rel=0.1)
+
+
 def test_refusals():
     with pytest.raises(ValueError, match="m4.2"):
-        mim.mim_array(100, 1, 10, dummies=None, straps=16)
+        mim.strap_columns(10000, 16)
     with pytest.raises(ValueError, match="count of one or more"):
         mim.mim_array(100, 1, 10, dummies=None, straps=0)
+    with pytest.raises(ValueError, match="count of one or more"):
+        mim.mim_array(100, 1, 10, dummies=None, straps="two")
     with pytest.raises(ValueError, match="capm.2b"):
         mim.mim_array(100, 2, 5, space=1.475)
     mim.mim_array(100, 2, 5, space=1.48)
     with pytest.raises(ValueError, match="capm.1"):
-        mim.mim_array(1.9, 2, 0.995)
+        mim._array(1.9, 2, 0.995, 1, 1.48, "ends", 1, 1.0, 1.0)
     with pytest.raises(ValueError, match="off the 5 nm grid"):
         mim.mim_array(100, 1, 10.002)
     with pytest.raises(ValueError, match="do not fill 2 rows"):
@@ -190,6 +261,10 @@ def test_refusals():
         mim.mim_array(100, 1, 10, bar=0.295)
     with pytest.raises(ValueError, match="dummies"):
         mim.mim_array(100, 1, 10, dummies="edge")
+    with pytest.raises(TypeError):
+        mim.mim_array(100, 1, None)
+    with pytest.raises(TypeError):
+        mim.mim_array(100, 1, 10, space="wide")
 
 
 def test_same_input_same_shapes():

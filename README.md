@@ -51,6 +51,8 @@ Each test cell has a generator script in `cells/` and a hand-written schematic `
 | `ptap_ring`, `nwell_ring` | `cells/ring_cell.py` | lone rings around an empty 2 x 2 um box |
 | `mim_10x10` | `cells/mim_cell.py` | one 10 x 10 um cap_mim_m3_1 with a met4 strap over one via3 column |
 | `mim_3x3` | `cells/mim_cell.py` | 3 x 3 units of 14.3 um, the load bank's unit, in parallel inside a ring of 16 dummies |
+| `mim_5x5` | `cells/mim_cell.py` | one 5 x 5 um unit, the least square unit that `mim_array` accepts, with an end dummy on each side |
+| `mim_5x30` | `cells/mim_cell.py` | one 5 x 30 um strip of the least width, with an end dummy on each side |
 | `mim_split5`, `mim_split10`, `mim_split15` | `cells/mim_cell.py` | 1099.89 um² of capm in 5, 10 and 15 strips of 6.6 um, each with one strap, a 16 um top-plate bus and an end dummy on each side, extracted with wiring resistance |
 | `route_mos` | `cells/route_cell.py` | two cross-coupled nfets of 2/0.15 um in 2 fingers, each in its p-tap ring, routed over a met1 and met2 strap that ties the rings, so the nets climb to met3 to cross it |
 | `route_dense` | `cells/route_cell.py` | six nets on neighbouring tracks from met1 pads over a ground wall to met4 pads, between a straight met2 net and a straight met4 net, with a 3.8 um ground tie on met4 beside the met4 net; one net also drives an nfet's gate |
@@ -83,12 +85,12 @@ The mirror bench feeds each mirror 10 uA and prints the output current's error f
 
 | Bench | Figure | Meaning |
 |---|---|---|
-| mim | `formula_error_pct` | worst \|C - formula\| / formula over the five MIM cells, with C taken between the plates at 16 MHz |
+| mim | `formula_error_pct` | worst \|C - formula\| / formula over the seven MIM cells, with C taken between the plates at 16 MHz |
 | mim | `density_ff_um2` | C of `mim_split15` over its bounding box |
 | segments | `rs_falling` | 1 when Rs, as Re(Z) at 100 MHz, falls strictly from 5 to 10 to 15 strips |
 | segments | `rs5_over_rs15` | Rs of 5 strips over Rs of 15 strips |
 
-Each bench deck writes a table into its run folder, and its post script in `isoplate/measure/` prints the figures. A missing, empty or garbled table stops the post script with an error. Magic counts met4 to met3 coupling under the straps, so every cell has one strap per segment. Magic also ties both terminals of each capm device to the middle of the plate, so the extracted Rs is about 1.6 times that of a plate that draws its current along the whole strap. `make mim-study` repeats the strap coverage and bus width studies of the note "Segmentation of the MIM array" in `build/study/` and takes about three minutes. The density stretch row is out of reach and stays open in `signoff/pending` with its best figure.
+Each bench deck writes a table into its run folder, and its post script in `isoplate/measure/` prints the figures. A missing, empty or garbled table stops the post script with an error. Magic counts met4 to met3 coupling under the straps, so every cell has one strap per segment. The straps, the bus and the straps over the gaps between rows add capacitance between the plates that a small segment cannot carry. `mim_array` therefore refuses a segment narrower than 5 um per strap or shorter than 5 um, a space between segments above 2.5 um, and straps over the whole plate, with a `ValueError` that names the mim_formula row. `make mim-sizes` measures the formula error against unit size and on arrays of least-size segments in `build/sizes/`, in about a minute. Magic also ties both terminals of each capm device to the middle of the plate, so the extracted Rs is about 1.6 times that of a plate that draws its current along the whole strap. `make mim-study` repeats the strap coverage and bus width studies of the note "Segmentation of the MIM array" in `build/study/` and takes about three minutes. The density stretch row is out of reach and stays open in `signoff/pending` with its best figure.
 
 ## Router
 
