@@ -136,9 +136,9 @@ def mim_array(total_area, segments, unit_width, rows=1, space=1.48, dummies="end
     if tech.dbu(unit_width) < straps * tech.dbu(LEAST_WIDTH):
         raise ValueError(f"segment width {unit_width} um is below {straps} x {LEAST_WIDTH:g} um, the least of "
                          f"{LEAST_WIDTH:g} um per strap, and the extracted C could miss {FORMULA_ROW}")
-    length = tech.um(length_of(total_area, segments, unit_width))
-    if tech.dbu(length) < tech.dbu(LEAST_LENGTH):
-        raise ValueError(f"segment length {length:g} um is below the least of {LEAST_LENGTH:g} um, "
+    length = length_of(total_area, segments, unit_width)
+    if length < tech.dbu(LEAST_LENGTH):
+        raise ValueError(f"segment length {tech.um(length):g} um is below the least of {LEAST_LENGTH:g} um, "
                          f"and the extracted C could miss {FORMULA_ROW}")
     if tech.dbu(space) > tech.dbu(MOST_SPACE):
         raise ValueError(f"space = {space} um is above the most of {MOST_SPACE:g} um, "

@@ -1,9 +1,8 @@
-from mim_study import coverage, simulate, study_folder, write_bench, write_cell
+from mim_study import CORNERS, coverage, simulate, study_folder, write_bench, write_cell
 
 from isoplate import mim, tech
 from isoplate.layout import Drawn
 
-CORNERS = ("tt", "ss", "ff")
 LEAST = mim.LEAST_WIDTH
 assert mim.LEAST_LENGTH == LEAST, "the arrays are drawn of square segments"
 
