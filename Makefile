@@ -10,12 +10,12 @@ MIM_CELLS := mim_10x10 mim_3x3 mim_5x5 mim_5x30 mim_split5 mim_split10 mim_split
 ROUTE_CELLS := route_mos route_dense route_mirror
 PRIMITIVES := $(MOS_CELLS) via_li1_met4 ptap_ring nwell_ring $(MIM_CELLS) $(ROUTE_CELLS)
 MIRROR_CELLS := mirror_cc mirror_id mirror_bias mirror_bias_24x3
-LAYOUTS := $(PRIMITIVES:%=$(GDS)/%.gds) $(MIRROR_CELLS:%=$(GDS)/%.gds)
-PICTURES := $(MIRROR_CELLS:%=build/doc/%.png)
+LAYOUTS := $(PRIMITIVES:%=$(GDS)/%.gds) $(MIRROR_CELLS:%=$(GDS)/%.gds) $(GDS)/bank.gds
+PICTURES := $(MIRROR_CELLS:%=build/doc/%.png) build/doc/bank.png
 
 SOURCES := isoplate/*.py isoplate/model_limits.csv Makefile $(VENV)/done
 
-.PHONY: all signoff test bench route-bench model-limits mim-study mim-sizes mirror-study pelgrom pictures clean
+.PHONY: all signoff test bank-schematic bank-wiring bench route-bench model-limits mim-study mim-sizes mirror-study pelgrom pictures clean
 
 all: $(LAYOUTS) $(PICTURES)
 
@@ -78,14 +78,32 @@ $(MIRROR_CELLS:%=$(GDS)/%.gds): $(GDS)/%.gds: cells/mirror_cell.py $(SOURCES)
 	@mkdir -p $(GDS)
 	$(RUN) cells/mirror_cell.py $(ARGS) $* $@
 
+# The bank's schematic is generated from the same description as its layout.
+$(GDS)/bank.gds: cells/bank_cell.py $(SOURCES)
+	@mkdir -p $(GDS)
+	$(RUN) cells/bank_cell.py $@ --schematic build/bank.spice
+	cmp -s build/bank.spice cells/bank.spice || { echo "cells/bank.spice is stale: make bank-schematic"; exit 1; }
+
+# wiring resistance of the bank from its rc extraction, against the budget of 3 Ohm
+bank-wiring: $(GDS)/bank.gds
+	signoff extract signoff/matched.toml bank
+	$(RUN) -m isoplate.measure.wiring build/extracted/bank.spice --budget 3 --path xi:XI:cap_mim:0 \
+		--path xo:XO:cap_mim:0 --path return:VSS:nfet:0+2:1=^TRIM
+
+# rewrite the committed schematic of the bank from its description
+bank-schematic: $(VENV)/done
+	$(RUN) cells/bank_cell.py $(GDS)/bank.gds --schematic cells/bank.spice
+
 # SIGN-OFF
 signoff: all
 	signoff run signoff/primitives.toml
 	signoff run signoff/matched.toml
+	signoff run signoff/xosc.toml
 
 test: all
 	signoff run signoff/primitives.toml
 	signoff run signoff/matched.toml
+	signoff run signoff/xosc.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	$(PY) -m pytest -q

@@ -108,6 +108,7 @@ RULES = {
     "capm.4": 0.14,  # capm enclosure of via3
     "capm.5": 0.14,  # capm to via3 outside it
     "capm.11": 1.34,  # capm to met3 of another net (Magic's full rules)
+    "capm.8": 0.14,  # capm to via2
     "nsd.1": 0.38,  # implant width and spacing
     "nsd.5a": 0.125,  # implant enclosure of diff or tap
     "LU.2": 15.0,  # n-diff to p-tap contact
