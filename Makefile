@@ -81,7 +81,7 @@ $(MIRROR_CELLS:%=$(GDS)/%.gds): $(GDS)/%.gds: cells/mirror_cell.py $(SOURCES)
 # The bank's schematic is generated from the same description as its layout.
 $(GDS)/bank.gds: cells/bank_cell.py $(SOURCES)
 	@mkdir -p $(GDS)
-	$(RUN) cells/bank_cell.py $@ --schematic build/bank.spice
+	$(RUN) cells/bank_cell.py --schematic build/bank.spice bank $@
 	cmp -s build/bank.spice cells/bank.spice || { echo "cells/bank.spice is stale: make bank-schematic"; exit 1; }
 
 # wiring resistance of the bank from its rc extraction, against the budget of 3 Ohm
@@ -92,7 +92,7 @@ bank-wiring: $(GDS)/bank.gds
 
 # rewrite the committed schematic of the bank from its description
 bank-schematic: $(VENV)/done
-	$(RUN) cells/bank_cell.py $(GDS)/bank.gds --schematic cells/bank.spice
+	$(RUN) cells/bank_cell.py --schematic cells/bank.spice bank $(GDS)/bank.gds
 
 # SIGN-OFF
 signoff: all

@@ -1,7 +1,7 @@
 Design review
 =============
 
-isoplate is to be proved on a 16 MHz Pierce crystal-oscillator core with two trimmed MIM load banks. So far the release-1 primitives exist (tech.py, models.py, via.py, mos.py, guard.py, mim.py, route.py and their test cells), and of release 2 the unit patterns and current mirrors (place.py, mirror.py). The primitives sign-off configuration runs DRC, LVS and extraction on the primitives, the mim and segments benches on the MIM cells, and the pair bench on the mirror-routed cell. The matched configuration runs DRC, LVS and extraction with wiring resistance on the three mirrors, and the mirror bench over 40 mismatch samples.
+isoplate is to be proved on a 16 MHz Pierce crystal-oscillator core with two trimmed MIM load banks. So far the release-1 primitives exist (tech.py, models.py, via.py, mos.py, guard.py, mim.py, route.py and their test cells), and of release 2 the unit patterns, the current mirrors and the load bank (place.py, mirror.py, bank.py). The primitives sign-off configuration runs DRC, LVS and extraction on the primitives, the mim and segments benches on the MIM cells, and the pair bench on the mirror-routed cell. The matched configuration runs DRC, LVS and extraction with wiring resistance on the four mirrors and the bank, and the mirror bench over 40 mismatch samples. The xosc configuration runs the load bench on the extracted bank at five corners.
 
 The findings come from a design review of the plan. Their numbers come from short ngspice runs on the kit models with ideal stand-ins for the layout, from the kit's KLayout deck on small drawn cells and from Magic extractions of MIM test plates. None was run on an extracted block. The plan has been corrected for every finding, and each fix gets a test or run in the project. Where that part is not built yet, the last column says open and names the part of the plan that will cover it.
 
@@ -56,12 +56,12 @@ Findings
      - A switch of W/L 13 per unit is 41 Ohm at ss, 1.62 V and 125 C, which gives the MSB group a Q of about 32.
      - Risk to rneg.
      - About W/L 18 per unit (2.7 um at 0.15 um), with the larger off-state drain junction in the budget.
-     - Open (Q from the load bench, rneg bench).
+     - Partly covered. The bank's switches are one 2.7/0.15 um finger a unit (tests/test_bank.py checks W/L 18 a unit), and the load bench prints the series resistance of each side at code 31. In signoff run signoff/xosc.toml on 2026-12-23 it was 11.0 Ohm at ss against 21.4 pF, a Q of about 42. The rneg bench is open.
    * - 9
      - With a fixed part of 5.2 pF, code 31 at cap low reaches only 0.878 x 5.2 + 11.37 = 15.94 pF.
      - Fails load_high.
      - The part that scales with the cap corners (fixed units and off-state residue) lies between 5.3 and 6.8 pF at the typical corner.
-     - Open (load bench at ff).
+     - The load bench of signoff/xosc.toml. In the run of 2026-12-23 code 31 gave 16.685 pF at ff against 16 pF, and code 0 gave 6.593 pF at tt, inside the window.
    * - 10
      - One triode bias device of W 0.42 um and L 20 um gives 538 kOhm at tt and 249 kOhm at ff, and at ss a length of 19 um or more aborts ngspice (Pclm not positive).
      - Voids every ss run.
@@ -101,7 +101,7 @@ For finding 7, note that Magic places both terminals of each capm device at the 
 Cases from the second review
 ----------------------------
 
-The second review of the corrected plan found five cases that the first table leaves open. None of the parts involved is built yet. Each rule stands in a row of the pending list, in the row's reason where the locked list had no row of its own for it, until the part lands.
+The second review of the corrected plan found five cases that the first table leaves open. Of the parts involved only the load bank is built. Each rule that is still open stands in a row of the pending list, in the row's reason where the locked list had no row of its own for it, until the part lands.
 
 .. list-table::
    :header-rows: 1
@@ -117,12 +117,12 @@ The second review of the corrected plan found five cases that the first table le
      - Pending rows unbuilt:netlist:regulator, xosc:spec:swing_dg*, xosc:spec:node_floor* and xosc:spec:drive_level*.
    * - 2
      - An off bottom plate must not float. It is biased near mid-supply through a resistance far above 24 kOhm, and the peaks at the off switch drains are checked in the duty transients.
-     - Not built yet.
-     - Pending row unbuilt:generator:cc_bank (the drain peaks in xosc:spec:node_floor*).
+     - Bias built, peaks open.
+     - Each off plate is biased from a divider node near mid-supply through a pfet on its TRIM bit, tens of MOhm in schematic probe runs (note "Load bank"). The drain peaks stay in pending row xosc:spec:node_floor*.
    * - 3
      - The "c" extraction of the block carries no wiring resistance, which rneg would then miss. Series resistance r on each side lowers Rneg by about 2r(11/14)² = 1.23r at 22 pF per side and C0 of 3 pF. rneg therefore runs on an "rc" extraction of the whole block, kept apart from the "c" netlist of the transients, and a wiring-resistance budget is set for XI, XO and the bank returns.
-     - Not built yet.
-     - Pending row xosc:spec:rneg*.
+     - Budget read, rneg open.
+     - make bank-wiring reads the bank's rc netlist. In the CI run of 2026-12-23, XI and XO to their units were 1.53 and 1.50 Ohm and VSS to the switch sources 1.42 Ohm, against 3 Ohm. The rneg bench on the whole block stays in pending row xosc:spec:rneg*.
    * - 4
      - IREF is drawn through P1 from VDDA, and the pin voltage falls as VSG rises. The block's port table is to give a least IREF pin voltage, agreed as the compliance of the bias generator. P1 is sized to keep the pin above it at ss and 10.5 uA, and the supply bench fails below it.
      - Not built yet.
@@ -158,4 +158,4 @@ A review of the release-2 issues against the plan found five more cases. Those o
      - place.py closes every pattern with a full ring of dummies, and tests/test_place.py checks that every active unit has a neighbour on all four sides in 432 common-centroid patterns and five interdigitated ones. The geometric check itself is not built yet.
    * - 22
      - The off-plate bias has no current budget. At ff, IREF + 5% and code 31, 1 MOhm per group adds 9.9 uA to the mirror's 241.5 uA and fails the 250 uA row.
-     - Open (the load bank and its bench).
+     - The bias pfets are off when their switches conduct, so at code 31 the bias draws only the divider's current. The project's row bias_current in signoff/xosc.toml holds it to 2 uA at every corner. In the run of 2026-12-23 it was at most 0.015 uA (fs).

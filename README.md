@@ -1,6 +1,6 @@
 # isoplate
 
-isoplate is a Python library of SKY130 layout generators written on klayout.db. Each generator draws a device or structure from layers on the 5 nm grid, returns its pins and the SPICE line of what it drew, and raises `ValueError` naming the rule for a size below a rule, off the grid or negative. The library is to be proved on a 16 MHz Pierce crystal-oscillator core with two trimmed MIM load banks. Release 1 holds the primitives below, and release 2 starts with matched current mirrors.
+isoplate is a Python library of SKY130 layout generators written on klayout.db. Each generator draws a device or structure from layers on the 5 nm grid, returns its pins and the SPICE line of what it drew, and raises `ValueError` naming the rule for a size below a rule, off the grid or negative. The library is to be proved on a 16 MHz Pierce crystal-oscillator core with two trimmed MIM load banks. Release 1 holds the primitives below. Release 2 adds matched current mirrors and the load bank of both crystal nodes.
 
 | Module | Contents |
 |---|---|
@@ -13,7 +13,8 @@ isoplate is a Python library of SKY130 layout generators written on klayout.db. 
 | `isoplate/route.py` | `route(drawn, nets, area, pairs)`, a grid router on met1 to met4 with wide nets and mirrored pairs |
 | `isoplate/place.py` | `common_centroid(a, b)` and `interdigitated(a, b)`, unit patterns of two devices closed by a ring of dummies |
 | `isoplate/mirror.py` | `mirror(kind, w, l, nf, pattern)`, a current mirror of unit devices on a pattern, in one guard ring, with IN and OUT routed |
-| `isoplate/measure/` | the post scripts of the mim, segments and pair benches |
+| `isoplate/bank.py` | the load bank's description (array of labelled units, TRIM bit of each group, sizes) and `bank()`, which draws the layout and writes the schematic from it |
+| `isoplate/measure/` | the post scripts of the mim, segments, pair and load benches, and `wiring.py`, the wiring resistance from a port to device terminals in an rc extraction |
 | `isoplate/structures.py` | the test structures of `cells/`: a MOS device in its ring, a via stack on a drain, a lone ring, the three routed cells and the three mirrors |
 | `isoplate/layout.py` | the shape container, with mirror and pin renaming, and the GDS writer with port labels |
 | `isoplate/spice.py` | reader for the SPICE subset of our schematics |
@@ -23,11 +24,11 @@ isoplate is a Python library of SKY130 layout generators written on klayout.db. 
 Two commands do all set-up on a fresh machine. Each makes a virtual environment in `.venv` with the Python packages of `pyproject.toml`, and builds every layout into `build/`.
 
 ```
-make signoff    # build every layout and sign off signoff/primitives.toml and signoff/matched.toml
+make signoff    # build every layout and sign off signoff/primitives.toml, signoff/matched.toml and signoff/xosc.toml
 make test       # the same sign-offs, the open items, then pytest
 ```
 
-`make` alone builds the layouts and the pictures of the mirrors in `build/doc/`. `.ci/run` calls `make test` on a clean clone.
+`make` alone builds the layouts and the pictures of the mirrors and the bank in `build/doc/`. `.ci/run` calls `make test` on a clean clone.
 
 The flow needs these tools on the machine, which no package registry serves:
 
@@ -64,7 +65,7 @@ The two lone rings hold no device, and signoff's LVS refuses a schematic without
 
 ## Matched mirrors
 
-`signoff/matched.toml` signs off four mirrors drawn by `mirror.py`, each with a hand-written schematic in `cells/`. Their layouts come from `cells/mirror_cell.py`.
+`signoff/matched.toml` signs off four mirrors drawn by `mirror.py`, each with a hand-written schematic in `cells/`, and the load bank below. The mirrors' layouts come from `cells/mirror_cell.py`.
 
 | Cell | Pattern | Devices |
 |---|---|---|
@@ -78,6 +79,12 @@ Every pattern is closed by a ring of dummies, whose gate, source and drain sit o
 The mirror bench feeds each mirror 10 uA and prints the output current's error from the drawn ratio. The nfet outputs are held at half the supply and the bias mirror's output at the drain of a diode-connected Pierce nfet (80/0.5 um in 16 fingers) carrying 220 uA. The two nfet mirrors meet their rows (mean plus and minus three sigma within ±3% over 40 samples). The planned bias mirror misses a stretch row of the same limit, and the one with the larger P1 meets it. The figures, the patterns and the bias mirror's size study are in the note "Matched current mirrors".
 
 `make pelgrom` compares each mirror's sigma by Pelgrom's rule, from the kit's mismatch parameters and gm/ID from one .op run, with the Monte Carlo sigma of the last matched sign-off. `make mirror-study` repeats the size study of the bias mirror on schematics in `build/mirror_study/`, in about 25 s.
+
+## Load bank
+
+The load bank holds C1 (XI) and C2 (XO) in one array of 14.3 um MIM units, 14 fixed units and binary groups of 1 to 16 units a side, with the LSB as two half units. `isoplate/bank.py` describes the array as labels, and `cells/bank_cell.py` draws `build/gds/bank.gds` and writes the schematic `cells/bank.spice` from that one description. `make` stops when the committed schematic differs from the generated one, and `make bank-schematic` rewrites it. XI takes two opposite quadrants and XO the other two, so every group of both sides is centred on the array, and a ring of dummies closes the array. Each column-half's units of one group share a met2 track to their own nfet switch, one 2.7/0.15 um finger a unit. A pfet on the same TRIM bit biases each off bottom plate from a divider node near mid-supply, and draws no current when its switch conducts.
+
+The bank is a cell of `signoff/matched.toml` and of `signoff/xosc.toml`, extracted with wiring resistance. The load bench of `signoff/xosc.toml` steps all 32 codes at 16 MHz on each side and meets the five load rows at tt, ss, ff, sf and fs, and a row of the project's own holds the off-plate bias current to 2 uA. `make bank-wiring` prints the wiring resistance from XI and XO to their units and from VSS to the switch sources, against the budget of 3 Ohm. The design, the figures and the margins against the goals are in the note "Load bank". The oscillator block has no layout or schematic yet, so the other rows of `signoff/xosc.toml` stay pending.
 
 ## MIM arrays
 
