@@ -61,7 +61,7 @@ Findings
      - With a fixed part of 5.2 pF, code 31 at cap low reaches only 0.878 x 5.2 + 11.37 = 15.94 pF.
      - Fails load_high.
      - The part that scales with the cap corners (fixed units and off-state residue) lies between 5.3 and 6.8 pF at the typical corner.
-     - The load bench of signoff/xosc.toml. In the run of 2026-12-23 code 31 gave 16.685 pF at ff against 16 pF, and code 0 gave 6.593 pF at tt, inside the window.
+     - The load bench of signoff/xosc.toml. In the run of 2026-12-23 code 31 gave 16.685 pF at ff against 16 pF, and code 0 gave 6.573 pF at tt, inside the window.
    * - 10
      - One triode bias device of W 0.42 um and L 20 um gives 538 kOhm at tt and 249 kOhm at ff, and at ss a length of 19 um or more aborts ngspice (Pclm not positive).
      - Voids every ss run.
@@ -122,7 +122,7 @@ The second review of the corrected plan found five cases that the first table le
    * - 3
      - The "c" extraction of the block carries no wiring resistance, which rneg would then miss. Series resistance r on each side lowers Rneg by about 2r(11/14)² = 1.23r at 22 pF per side and C0 of 3 pF. rneg therefore runs on an "rc" extraction of the whole block, kept apart from the "c" netlist of the transients, and a wiring-resistance budget is set for XI, XO and the bank returns.
      - Budget read, rneg open.
-     - make bank-wiring reads the bank's rc netlist. In the CI run of 2026-12-23, XI and XO to their units were 1.53 and 1.50 Ohm and VSS to the switch sources 1.42 Ohm, against 3 Ohm. The rneg bench on the whole block stays in pending row xosc:spec:rneg*.
+     - make bank-wiring reads the bank's rc netlist. In make bank-wiring on 2026-12-23, XI and XO to their units were 1.53 and 1.50 Ohm and VSS to the switch sources 1.41 Ohm, against 3 Ohm. The rneg bench on the whole block stays in pending row xosc:spec:rneg*.
    * - 4
      - IREF is drawn through P1 from VDDA, and the pin voltage falls as VSG rises. The block's port table is to give a least IREF pin voltage, agreed as the compliance of the bias generator. P1 is sized to keep the pin above it at ss and 10.5 uA, and the supply bench fails below it.
      - Not built yet.

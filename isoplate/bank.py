@@ -41,6 +41,7 @@ LINE = 3.2  # width of each XI and XO line in the channel
 LINE_SPACE = 0.5
 TRACK_SPACE = 0.8  # between met2 tracks under a column
 TRACK_MOST = 6.0  # widest met2 track
+TRACK_PER_UNIT = 1.5  # met2 track width for each unit on a switched net
 OUTER = 8.0  # um from the array's outer capm edges to the ends of the XI and XO lines
 SIDE_WIRES = ("TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "VDDA")
 PORTS = ["XI", "XO", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "VDDA", "VSS"]
@@ -159,16 +160,19 @@ def via3_landing(drawn, x, y_near, upward):
     return bottom - enclosure, bottom + via + enclosure
 
 
-def track_slots(nets, grid, column):
+def track_slots(nets, grid, column, units):
     """(net, left, right) of the met2 track of each bottom net of a column-half, in the order given.
 
-    The tracks share the capm's width, so that each tab stays over its own plate.
+    The tracks share the capm's width, so that each tab stays over its own plate. A switched net's track is
+    TRACK_PER_UNIT wide for each unit on it, so that its tab, its via2 and its coupling to the dummy rows
+    scale with the units like the plates do. units gives the units of each switched net.
     """
     pitch = grid.unit // len(nets)
-    width = min(tech.dbu(TRACK_MOST), pitch - tech.dbu(TRACK_SPACE))
-    width -= width % (2 * tech.GRID)
+    room = min(tech.dbu(TRACK_MOST), pitch - tech.dbu(TRACK_SPACE))
     placed = []
     for index, net in enumerate(nets):
+        width = room if net == "VSS" else min(room, tech.snap(int(units[net] * tech.dbu(TRACK_PER_UNIT))))
+        width -= width % (2 * tech.GRID)
         centre = tech.snap(grid.left(column) + pitch * index + pitch // 2)
         placed.append((net, centre - width // 2, centre + width // 2))
     return placed
@@ -251,7 +255,9 @@ def draw_array(slots):
                                              for s in half)]
         others = [net for net in nets if net not in halves]
         nets = others[:len(others) // 2] + halves + others[len(others) // 2:]
-        spans = {net: (left, right) for net, left, right in track_slots(nets, grid, column)}
+        weights = {net: sum(0.5 if s.group in HALF else 1.0 for s in half
+                            if s.active and bottom_net(s, quadrant) == net) for net in nets if net != "VSS"}
+        spans = {net: (left, right) for net, left, right in track_slots(nets, grid, column, weights)}
         reach = {}
         far = None  # the active unit furthest from the channel
         side = None

@@ -36,7 +36,7 @@ The straps of each column-half run to the channel that divides the array, and ev
 
 ## Switches and bottom plates
 
-Each column-half's units are joined per group under the array. Every unit's tab drops through via2 to a met2 track, and the tracks of a column-half run under its units to the switch region above or below the array. A column-half holds up to four tracks, 3.1 to 6 um wide. The tracks of half units take the middle slots, over their narrower plates. The fixed units' tracks end on the switch ring, which is VSS.
+Each column-half's units are joined per group under the array. Every unit's tab drops through via2 to a met2 track, and the tracks of a column-half run under its units to the switch region above or below the array. A column-half holds up to four tracks. A switched track is 1.5 um wide for each unit on it, up to 6 um, so that its tab, its via2 row and its coupling to the dummy rows grow with its units as the plates do. The tracks of half units take the middle slots, over their narrower plates. The fixed units' tracks take the width of their slot and end on the switch ring, which is VSS.
 
 Each switched track ends on the drain of its own nfet_01v8 switch, one finger of 2.7/0.15 um per unit (W/L 18 a unit) and 1.35 um for a half unit, so a group's switch is split between its two quadrants. The sources join the switch ring, whose bottom side is widened on met1 and tied by via stacks to the met3 sheet of the dummy ring. A group's pieces are not joined across the array, because that would take a bottom-plate route of about 200 um under the other units. Each quadrant's switch region is drawn once in the frame of the top-left quadrant and mirrored into place, so all four are alike when the description is symmetric.
 
@@ -48,27 +48,31 @@ In schematic probe runs of one switched piece on 2026-12-23 (not committed), MID
 
 The load bench (`benches/load.sp`) drives each side alone at 16 MHz with the other side at AC ground, steps the code from 0 to 31 with alter, and writes C1 and C2 into `load.txt`. `isoplate/measure/load.py` turns the table into the figures of the load rows. The deck also prints the series resistance of each side at code 31 and the current from VDDA at code 31.
 
-The figures are from `signoff run signoff/xosc.toml` in `.ci/run` on a fresh clone on 2026-12-23, on the rc extraction of the bank.
+The figures are from `signoff run signoff/xosc.toml` on 2026-12-23, on the rc extraction of the bank.
 
 | Corner | C at code 0 (pF) | C at code 31 (pF) | Worst DNL (LSB) | Worst C1 against C2 (%) | LSB (fF) | ESR at code 31 (Ohm) | Bias current (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 6.593 | 18.971 | 0.352 | 0.024 | 399.4 | 8.33 | 0.006 |
-| ss | 7.375 | 21.402 | 0.334 | 0.021 | 452.5 | 11.01 | 0.012 |
-| ff | 5.847 | 16.685 | 0.376 | 0.027 | 349.7 | 6.90 | 0.003 |
-| sf | 6.585 | 18.971 | 0.357 | 0.024 | 399.6 | 8.16 | 0.002 |
-| fs | 6.596 | 18.970 | 0.347 | 0.024 | 399.3 | 8.53 | 0.015 |
+| tt | 6.573 | 18.971 | 0.300 | 0.024 | 400.0 | 8.33 | 0.006 |
+| ss | 7.355 | 21.402 | 0.288 | 0.022 | 453.2 | 11.00 | 0.012 |
+| ff | 5.827 | 16.685 | 0.318 | 0.027 | 350.3 | 6.89 | 0.003 |
+| sf | 6.565 | 18.971 | 0.305 | 0.024 | 400.3 | 8.15 | 0.002 |
+| fs | 6.576 | 18.970 | 0.296 | 0.024 | 399.9 | 8.52 | 0.015 |
 
-C at code 0 is the greater side and C at code 31 the lesser, and the ESR is that of XI. Both sides rose at every step at every corner. Against the limits, code 0 has 7.8% in hand at ss (8 pF), code 31 has 4.3% at ff (16 pF), DNL 0.124 LSB at ff (0.5 LSB) and C1 against C2 0.47 points (0.5%). The bias draws at most 0.015 uA against its 2 uA.
+C at code 0 is the greater side and C at code 31 the lesser, and the ESR is that of XI. Both sides rose at every step at every corner. Against the limits, code 0 has 8.1% in hand at ss (8 pF), code 31 has 4.3% at ff (16 pF), DNL 0.18 LSB at ff (0.5 LSB) and C1 against C2 0.47 points (0.5%). The bias draws at most 0.015 uA against its 2 uA.
 
 - C1 against C2 meets the goal of 0.1% at every corner (0.027% at worst). What remains is the crossing in the channel, where XI runs on met3.
-- DNL misses the goal of 0.2 LSB at every corner. The worst step is always code 7 to 8. Each switched piece carries a fixed parasitic of its own besides that of its plates (switch drain, bias pfet, route and tab), and the small groups have more pieces per unit. In the rc netlist a half-unit piece has 12.5 fF to VSS and a four-unit piece 40 fF, that is 25 against 10 fF a unit. The bit weights at tt are therefore 376.7, 390.0, 397.8, 404.4 and 404.0 fF a unit from bit 0 to bit 4, so bits 0 to 2 together fall short of bit 3. The tracks of bits 1 and 2 also run under the plates of bits 0 and 1 in their column, and that coupling makes a step depend on the other bits. We did not try to close this gap in this issue.
+- DNL misses the goal of 0.2 LSB at every corner, and the worst step is always code 7 to 8. Two effects add up.
+  - Each switched piece carries parasitic capacitance of its own besides that of its plates (switch drain, bias pfet, route and tab), and the small groups have more pieces per unit. An off piece's bottom plate to ground takes that much off its step. The bit weights at tt are 377.8, 391.3, 397.9, 404.4 and 404.0 fF a unit from bit 0 to bit 4, so bits 0 to 2 together fall short of bit 3 by 0.21 LSB.
+  - Bits 0, 1 and 2 share one column in each quadrant, and the tracks of bits 1 and 2 run under the plates of bits 0 and 1. A coupling Cc between two bottom plates adds Cc to each group's step while the other is off, and nothing when both are on. In the table at tt, C at code 7 lies 36.5 fF below the sum of the three bit weights, which is the other 0.09 LSB.
 
-The fixed part at tt is the code-0 capacitance, 6.59 pF, inside the window of 5.3 to 6.8 pF. By the formula the fixed units alone are 5.85 pF, and the rest is the off-state residue and wiring.
+  In `signoff sim signoff/xosc.toml load --corner tt` runs on 2026-12-23 (not committed), tracks of one width for every net gave 0.352 LSB, and the tracks that scale with their units give 0.300 LSB. Reversing the column of bits 0 to 2 (bit 2 next to the switches) moved weight from the coupling term to bit 2 and left 0.300 LSB. Moving each small group into a column of fixed units would remove the coupling, but its track would then run under the fixed plates, which adds about as much to its deficit. We did not close the gap to the goal in this issue.
+
+The fixed part at tt is the code-0 capacitance, 6.57 pF, inside the window of 5.3 to 6.8 pF. By the formula the fixed units alone are 5.85 pF, and the rest is the off-state residue and wiring.
 
 ## Checks beside signoff
 
 - Hand calculation. Code 31 by the formula at tt is 44 units of 417.6 fF and two half units of 211.0 fF, 18.80 pF a side. The extracted figure is 18.97 pF, 0.9% above, from the straps and wiring. `tests/test_bank.py` holds the extracted figure within 0 and 3% above the hand figure on both sides, which would catch a factor of 2 or a side that lost its units.
-- Wiring resistance. `isoplate/measure/wiring.py` reads the rc netlist, injects the current at a port, draws it out at the device terminals in proportion to their capacitance or width, and prints P / I². `make bank-wiring` runs it on `signoff extract`. On the netlist of the matched sign-off in the same CI run, XI to its units is 1.53 Ohm, XO to its units 1.50 Ohm, and VSS to the switch sources 1.42 Ohm, each against the budget of 3 Ohm. The largest single path is 11.3 Ohm from XI to its furthest unit. The return figure stops at the switch sources. The tracks between the bottom plates and the switch drains are not counted in it. They sit in series with the switches and are part of the ESR above. `tests/test_wiring.py` compares the script with hand calculations on small networks and with an ngspice .op run on a mesh.
+- Wiring resistance. `isoplate/measure/wiring.py` reads the rc netlist, injects the current at a port, draws it out at the device terminals in proportion to their capacitance or width, and prints P / I². `make bank-wiring` runs it on `signoff extract`. On the netlist of `signoff extract signoff/matched.toml bank` on 2026-12-23, XI to its units is 1.53 Ohm, XO to its units 1.50 Ohm, and VSS to the switch sources 1.41 Ohm, each against the budget of 3 Ohm. The largest single path is 11.3 Ohm from XI to its furthest unit. The return figure stops at the switch sources. The tracks between the bottom plates and the switch drains are not counted in it. They sit in series with the switches and are part of the ESR above. `tests/test_wiring.py` compares the script with hand calculations on small networks and with an ngspice .op run on a mesh.
 - `tests/test_bank.py` also checks that each side holds 14 fixed units and groups of 1 to 16 units, that every group's centroid lies on the centre, that the LSB halves are point-symmetric, that every unit has its via3 column on its centre line and its tab above it, that each switch is W/L 18 a unit on the TRIM bit of its group with a bias pfet beside it, and that the committed schematic equals the generated one.
 
 The bank passes DRC, LVS and extraction with wiring resistance in `signoff/matched.toml` and in `signoff/xosc.toml`. The block cell `xosc` has no layout or schematic yet, so every other row of the oscillator stays pending.
