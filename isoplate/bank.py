@@ -232,7 +232,7 @@ def draw_array(slots):
 
     top_edge = grid.bottom(0) + grid.unit + tech.dbu(TAB)
     bottom_edge = grid.bottom(rows - 1) - tech.dbu(TAB)
-    via3 = tech.dbu(tech.rule("m4.3"))
+    cover = tech.dbu(tech.rule("m4.3"))  # met4 beyond a via3
     lines = []
 
     # UNITS AND TRACKS
@@ -255,8 +255,8 @@ def draw_array(slots):
                                              for s in half)]
         others = [net for net in nets if net not in halves]
         nets = others[:len(others) // 2] + halves + others[len(others) // 2:]
-        weights = {net: sum(0.5 if s.group in HALF else 1.0 for s in half
-                            if s.active and bottom_net(s, quadrant) == net) for net in nets if net != "VSS"}
+        on_net = {net: [s for s in half if s.active and bottom_net(s, quadrant) == net] for net in nets}
+        weights = {net: sum(0.5 if s.group in HALF else 1.0 for s in on_net[net]) for net in nets}
         spans = {net: (left, right) for net, left, right in track_slots(nets, grid, column, weights)}
         reach = {}
         far = None  # the active unit furthest from the channel
@@ -285,9 +285,9 @@ def draw_array(slots):
                     raise ValueError(f"dummy at slot ({slot.row}, {slot.column}) lies under the top-plate strap "
                                      f"of column {column}")
                 net = "VSS"
-                low, high = tab(drawn, box, *spans[net], skip=(strap[0] - via3, strap[1] + via3))
+                low, high = tab(drawn, box, *spans[net], skip=(strap[0] - cover, strap[1] + cover))
                 bottom, top = via3_landing(drawn, (strap[0] + strap[1]) // 2, box.top, True)
-                drawn.add("met4", strap[0], first - via3, strap[1], top)
+                drawn.add("met4", strap[0], first - cover, strap[1], top)
                 lines.append(f"XD{slot.row}_{slot.column} VSS VSS {sizes}")
             reach[net] = (min(low, reach[net][0]), max(high, reach[net][1])) if net in reach else (low, high)
 
@@ -299,22 +299,20 @@ def draw_array(slots):
                 drawn.add("met2", left, low, right, top_edge)
             else:
                 drawn.add("met2", left, bottom_edge, right, high)
-            units = sum(0.5 if s.group in HALF else 1.0 for s in half if s.active and bottom_net(s, quadrant) == net)
-            pieces = sum(1 for s in half if s.active and bottom_net(s, quadrant) == net)
-            tracks[quadrant].append(Track(net, left, right, units, pieces))
+            tracks[quadrant].append(Track(net, left, right, weights[net], len(on_net[net])))
 
         # top-plate strap from the channel line to the furthest active unit
         if far is not None:
             slot, first, last = far
             strap = mim.strap_columns(tech.dbu(unit_size(slot)[0]), 1)
             box = capm_box(grid, slot)
-            x0 = box.left + strap[0] - tech.dbu(tech.rule("via3.1")) // 2 - via3
-            x1 = box.left + strap[0] + tech.dbu(tech.rule("via3.1")) // 2 + via3
+            x0 = box.left + strap[0] - tech.dbu(tech.rule("via3.1")) // 2 - cover
+            x1 = box.left + strap[0] + tech.dbu(tech.rule("via3.1")) // 2 + cover
             line = tech.dbu(LINE_SPACE) // 2
             if upper:
-                straps.append((x0, line, x1, last + via3))
+                straps.append((x0, line, x1, last + cover))
             else:
-                straps.append((x0, first - via3, x1, -line))
+                straps.append((x0, first - cover, x1, -line))
             sides[quadrant] = sides.get(quadrant, set()) | {side}
     for box in straps:
         drawn.add("met4", *box)
@@ -329,10 +327,10 @@ def draw_array(slots):
         middle = (strap[0] + strap[1]) // 2
         if slot.row < grid.half:
             bottom, top = via3_landing(drawn, middle, box.top, True)
-            drawn.add("met4", strap[0], first - via3, strap[1], top)
+            drawn.add("met4", strap[0], first - cover, strap[1], top)
         else:
             bottom, top = via3_landing(drawn, middle, box.bottom, False)
-            drawn.add("met4", strap[0], bottom, strap[1], last + via3)
+            drawn.add("met4", strap[0], bottom, strap[1], last + cover)
         width, length = unit_size(slot)
         lines.append(f"XD{slot.row}_{slot.column} VSS VSS {mim.DEVICE} w={size_text(width)} l={size_text(length)}")
     left = grid.left(0) - enclosure

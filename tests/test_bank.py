@@ -194,3 +194,14 @@ def test_wiring_resistance_within_budget():
     for label in ("xi", "xo", "return"):
         assert 0 < float(figures[f"{label}_ohm"]) < 3.0
     assert figures["wiring_over_budget"] == "0"
+
+
+def test_switched_tracks_grow_with_their_units():
+    _, _, tracks, _ = bank.draw_array(bank.read_array())
+    widths = {}
+    for quadrant in tracks.values():
+        for track in quadrant:
+            if track.net != "VSS":
+                widths.setdefault(track.units, set()).add(track.right - track.left)
+    per_unit = tech.dbu(bank.TRACK_PER_UNIT)
+    assert widths == {0.5: {per_unit // 2}, 1.0: {per_unit}, 2.0: {2 * per_unit}, 4.0: {4 * per_unit}}
