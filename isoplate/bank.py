@@ -400,6 +400,11 @@ WIRE = 1.0  # width of the side wires and of their pitch's gap
 AXIS_MARGIN = 0.6  # routes keep this far from the axis, so that the mirrored region keeps its spacing
 
 
+def side_wire(index):
+    """Left edge of a side wire under the left dummy column, in database units."""
+    return tech.dbu(1.0) + index * 2 * tech.dbu(WIRE)
+
+
 def pad_of(device):
     """A met1 landing over a switch's drain rail, at least 0.6 um wide, for the track's via1."""
     rail = device.pins["D"].box
@@ -528,15 +533,15 @@ def region(tracks, grid, trims):
     top = well.marks["outer"].top
 
     # STUBS AT THE AXIS AND SIDE WIRES
-    names = [f"TRIM{bit}" for bit in range(5)] + ["VDDA"]
+    names = SIDE_WIRES
     step = tech.dbu(1.5)
     pins = {}
     for index, name in enumerate(names):
         low = top + tech.dbu(1.5) + index * step
         stub = drawn.add("met3", axis - tech.dbu(STUB), low, axis, low + tech.dbu(0.6))
         pins[name] = [Pin(name, "met3", stub)]
-        x = tech.dbu(1.0) + index * 2 * tech.dbu(WIRE)
-        side = drawn.add("met2", x, 0, x + tech.dbu(WIRE), low + tech.dbu(0.6))
+        x = side_wire(index)
+        drawn.add("met2", x, 0, x + tech.dbu(WIRE), low + tech.dbu(0.6))
         pins[name].append(Pin(name, "met2", kdb.Box(x, low - tech.dbu(0.4), x + tech.dbu(WIRE), low + tech.dbu(0.6))))
         drawn.pin(name, "met3", stub)
     region_top = top + tech.dbu(1.5) + len(names) * step + tech.dbu(1.0)
@@ -617,7 +622,7 @@ def bank(text=ARRAY):
         placed = part.transformed(placing(grid, edges, quadrant))
         drawn.shapes.extend(placed.shapes)
         if quadrant == "TL":
-            for name in ("TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "VDDA"):
+            for name in SIDE_WIRES:
                 drawn.pin(name, placed.pins[name].layer, placed.pins[name].box)
         for line in part.spice.splitlines():
             words = line.split()
@@ -628,7 +633,7 @@ def bank(text=ARRAY):
     # SIDE WIRES UNDER THE DUMMY COLUMNS
     top_edge, bottom_edge = edges
     for index in range(len(SIDE_WIRES)):
-        x = tech.dbu(1.0) + index * 2 * tech.dbu(WIRE)
+        x = side_wire(index)
         drawn.add("met2", x, bottom_edge, x + tech.dbu(WIRE), top_edge)
         mirrored = 2 * grid.axis - x
         drawn.add("met2", mirrored - tech.dbu(WIRE), bottom_edge, mirrored, top_edge)

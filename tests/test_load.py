@@ -8,6 +8,8 @@ import pytest
 from isoplate.measure import MeasureError, run
 from isoplate.measure import load
 
+from printed import figures
+
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = tomllib.loads((ROOT / "signoff" / "xosc.limits.toml").read_text())
 
@@ -22,15 +24,6 @@ def spec(name):
 def passes(name, value):
     row = spec(name)
     return row.get("min", -float("inf")) <= value <= row.get("max", float("inf"))
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            found[name] = float(value)
-    return found
 
 
 def ramp(fixed=FIXED, unit=UNIT):

@@ -12,6 +12,8 @@ from isoplate.measure import MeasureError, read_table, run
 from isoplate.measure import mim as mim_post
 from isoplate.measure import pair, segments
 
+from printed import figures
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "measure"
 LIMITS = tomllib.loads((ROOT / "signoff" / "primitives.limits.toml").read_text())
@@ -19,15 +21,6 @@ LIMITS = tomllib.loads((ROOT / "signoff" / "primitives.limits.toml").read_text()
 
 def limit(name, key):
     return next(row[key] for row in LIMITS["spec"] if row["name"] == name)
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            found[name] = float(value)
-    return found
 
 
 @pytest.fixture
