@@ -1,7 +1,9 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-RUN := $(PY)
+# The path keeps a copy of the tree, such as a planted fault's, on its own sources and not on the
+# editable install's, which points at the tree that made the virtual environment.
+RUN := PYTHONPATH=$(CURDIR) $(PY)
 GDS := build/gds
 
 MOS_CELLS := nfet_0p42x0p15 nfet_2x0p15_nf4 nfet_1x8 nfet_80x0p5_nf16 nfet_548p9x2_nf20 \
@@ -15,7 +17,7 @@ PICTURES := $(MIRROR_CELLS:%=build/doc/%.png) build/doc/bank.png
 
 SOURCES := isoplate/*.py isoplate/model_limits.csv Makefile $(VENV)/done
 
-.PHONY: all signoff test bank-schematic bank-wiring bench route-bench model-limits mim-study mim-sizes mirror-study pelgrom pictures clean
+.PHONY: all signoff test check-layout bank-schematic bank-wiring bench route-bench model-limits mim-study mim-sizes mirror-study pelgrom pictures clean
 
 all: $(LAYOUTS) $(PICTURES)
 
@@ -92,7 +94,19 @@ bank-wiring: $(GDS)/bank.gds
 
 # rewrite the committed schematic of the bank from its description
 bank-schematic: $(VENV)/done
+	@mkdir -p $(GDS)
 	$(RUN) cells/bank_cell.py --schematic cells/bank.spice bank $(GDS)/bank.gds
+
+# GEOMETRIC CHECK
+# cell:units:pattern of every matched structure
+MATCHED := mirror_cc:mos:common-centroid mirror_id:mos:interdigitated mirror_bias:mos:common-centroid \
+	mirror_bias_24x3:mos:common-centroid bank:mim:common-centroid
+
+check-layout: $(MIRROR_CELLS:%=$(GDS)/%.gds) $(GDS)/bank.gds
+	@status=0; for entry in $(MATCHED); do \
+		set -- $$(echo $$entry | tr : ' '); \
+		$(RUN) -m isoplate.check $(GDS)/$$1.gds --units $$2 --pattern $$3 --report build/check/$$1.txt || status=1; \
+	done; exit $$status
 
 # SIGN-OFF
 signoff: all
@@ -101,6 +115,7 @@ signoff: all
 	signoff run signoff/xosc.toml
 
 test: all
+	$(MAKE) check-layout
 	signoff run signoff/primitives.toml
 	signoff run signoff/matched.toml
 	signoff run signoff/xosc.toml

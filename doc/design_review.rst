@@ -1,7 +1,7 @@
 Design review
 =============
 
-isoplate is to be proved on a 16 MHz Pierce crystal-oscillator core with two trimmed MIM load banks. So far the release-1 primitives exist (tech.py, models.py, via.py, mos.py, guard.py, mim.py, route.py and their test cells), and of release 2 the unit patterns, the current mirrors and the load bank (place.py, mirror.py, bank.py). The primitives sign-off configuration runs DRC, LVS and extraction on the primitives, the mim and segments benches on the MIM cells, and the pair bench on the mirror-routed cell. The matched configuration runs DRC, LVS and extraction with wiring resistance on the four mirrors and the bank, and the mirror bench over 40 mismatch samples. The xosc configuration runs the load bench on the extracted bank at five corners.
+isoplate is to be proved on a 16 MHz Pierce crystal-oscillator core with two trimmed MIM load banks. So far the release-1 primitives exist (tech.py, models.py, via.py, mos.py, guard.py, mim.py, route.py and their test cells), and of release 2 the unit patterns, the current mirrors, the load bank and the geometric check (place.py, mirror.py, bank.py, check.py). The primitives sign-off configuration runs DRC, LVS and extraction on the primitives, the mim and segments benches on the MIM cells, and the pair bench on the mirror-routed cell. The matched configuration runs DRC, LVS and extraction with wiring resistance on the four mirrors and the bank, and the mirror bench over 40 mismatch samples. The xosc configuration runs the load bench on the extracted bank at five corners. The planted faults of both are listed in the note "Matched current mirrors".
 
 The findings come from a design review of the plan. Their numbers come from short ngspice runs on the kit models with ideal stand-ins for the layout, from the kit's KLayout deck on small drawn cells and from Magic extractions of MIM test plates. None was run on an extracted block. The plan has been corrected for every finding, and each fix gets a test or run in the project. Where that part is not built yet, the last column says open and names the part of the plan that will cover it.
 
@@ -36,7 +36,7 @@ Findings
      - A one-unit LSB on each side cannot share a centroid. The two bit-0 units sit at least 15.1 um apart against a limit of one grid step, and ABAB centroids are one finger pitch apart by construction.
      - The geometric check fails a correct bank.
      - The LSB is drawn as two half units placed point-symmetrically about the centre, and every group has an even number of pieces. ABAB patterns are checked for mirror symmetry instead.
-     - Open (check.py tests on the clean bank and mirrors).
+     - The bank's LSB is two half units placed point-symmetrically (tests/test_bank.py). isoplate/check.py reads the GDS, weights every centroid by plate or gate area, and holds common-centroid groups to one grid step and interdigitated ones to their mirror image. In make check-layout on 2026-12-23 all twelve groups of the bank shared one centroid to 0.0 nm, and the two groups of mirror_id mirrored onto each other with centroids 17.64 um (one unit pitch) apart. tests/test_check.py passes the clean bank and mirrors and fails an ABB pattern on symmetry.
    * - 5
      - The swing was assumed to be a few hundred mV. A model core on the low-Q crystal swung XO from -0.02 to 1.80 V and XI from -0.46 to 1.97 V (ff, code 0). The second harmonic at XO (9 to 12%) moves a mean detector to 46.8% duty.
      - Risk to the duty cycle and to the off-state load.
@@ -71,12 +71,12 @@ Findings
      - A miswire planted as a swap of the MSB switches of the two sides changes nothing, because TRIM[4] drives both.
      - The fault would not register.
      - The patch changes a bit weight instead. The MSB switch drives the bit-3 units.
-     - Open (planted fault msb_miswired).
+     - tests/faults/msb_miswired.patch, a fault of signoff/xosc.toml that rebuilds the bank. In signoff run signoff/xosc.toml --only faults on 2026-12-23 the load_dnl row caught it with 15.85 to 15.87 LSB over the five corners.
    * - 12
      - The locked pending row xosc:faults:* would hide a regression in a fault that is already caught.
      - Risk.
      - The row is narrowed to the one fault that is not caught as soon as the first fault is built.
-     - Open (the pending list, once the first fault is built).
+     - The faults unit_removed, msb_miswired and guard_ring_deleted (bank) of signoff/xosc.toml and guard_ring_deleted (mirrors) of signoff/matched.toml are all caught, so neither configuration has a faults row in signoff/pending, and a regression of any of them fails CI. The fault pierce_w_third is not built yet and stands in unbuilt:fault:pierce_w_third.
 
 A first probe of finding 10 was scripts/length_scan.sh, run over nfet_01v8 and pfet_01v8 at the ss, ff, tt, sf and fs corners, at -40 and 125 C, for W of 0.42, 1 and 5 um and L from 16 to 20.2 um. It found aborts only at W 0.42 um:
 
@@ -101,61 +101,67 @@ For finding 7, note that Magic places both terminals of each capm device at the 
 Cases from the second review
 ----------------------------
 
-The second review of the corrected plan found five cases that the first table leaves open. Of the parts involved only the load bank is built. Each rule that is still open stands in a row of the pending list, in the row's reason where the locked list had no row of its own for it, until the part lands.
+The design review of the plan, in its section Second review, read the corrected plan again and found five cases that the first table leaves open. A schematic study on the kit models then measured the first and the fourth: the core on the low-Q crystal with ideal load capacitors and bias resistor at tt, ss and ff, with and without an amplitude regulation loop, and the bare P1 diode at each corner. Nothing was run on a layout. The figures of the failing cases come from that study and from hand calculations on the plan. Of the parts involved only the load bank is built. Each rule that is still open stands in a row of the pending list until its part lands, in the row's reason where the specification has no row of its own for the rule.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 56 12 28
+   :widths: 4 32 30 34
 
    * - No.
-     - Case
-     - Status
-     - Where the rule now stands
-   * - 1
-     - The core must bound its amplitude, but no bound is given. Peak limits on XI, XO and XO - XI are to be stated and measured in the duty transients at every corner and code. Note that the Pierce nfet is a 1.8 V device (1.95 V maximum) and ngspice models no breakdown. An overstress will therefore not stop a simulation.
-     - Not built yet.
-     - Pending rows unbuilt:netlist:regulator, xosc:spec:swing_dg*, xosc:spec:node_floor* and xosc:spec:drive_level*.
-   * - 2
-     - An off bottom plate must not float. It is biased near mid-supply through a resistance far above 24 kOhm, and the peaks at the off switch drains are checked in the duty transients.
-     - Bias built, peaks open.
-     - Each off plate is biased from a divider node near mid-supply through a pfet on its TRIM bit, tens of MOhm in schematic probe runs (note "Load bank"). The drain peaks stay in pending row xosc:spec:node_floor*.
-   * - 3
-     - The "c" extraction of the block carries no wiring resistance, which rneg would then miss. Series resistance r on each side lowers Rneg by about 2r(11/14)² = 1.23r at 22 pF per side and C0 of 3 pF. rneg therefore runs on an "rc" extraction of the whole block, kept apart from the "c" netlist of the transients, and a wiring-resistance budget is set for XI, XO and the bank returns.
-     - Budget read, rneg open.
-     - make bank-wiring reads the bank's rc netlist. In make bank-wiring on 2026-12-23, XI and XO to their units were 1.53 and 1.50 Ohm and VSS to the switch sources 1.41 Ohm, against 3 Ohm. The rneg bench on the whole block stays in pending row xosc:spec:rneg*.
-   * - 4
-     - IREF is drawn through P1 from VDDA, and the pin voltage falls as VSG rises. The block's port table is to give a least IREF pin voltage, agreed as the compliance of the bias generator. P1 is sized to keep the pin above it at ss and 10.5 uA, and the supply bench fails below it.
-     - Not built yet.
-     - Pending row xosc:spec:iref_headroom*.
-   * - 5
-     - The short noise form fits a record well under 1 ms into its budget, which cannot resolve a 1 kHz offset. The figure comes from device noise at 1 kHz, flicker included, weighted by the simulated phase sensitivity, and is checked once against the long run. It is never extrapolated from the short record.
-     - Not built yet.
-     - Pending row unbuilt:stretch:phase_noise.
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - 13
+     - The plan gave no bound on the swing. Without regulation at code 0 (8 pF per side), the study saw 2.26 V between the drain and gate of the Pierce nfet at ff, with XI down to -0.46 V. Because ngspice models no breakdown, every row could still pass.
+     - The core gets an amplitude regulation loop, and the rows swing_dg, node_floor and drive_level are measured in the duty transients at codes 0 and 31. The loop must subtract its own rest current, and its cost at rest is budgeted at 2% of Rneg, because the loop of the study cost 6% (321 to 301 Ohm at ss, 22 pF per side).
+     - Open (amplitude regulation loop and duty bench, pending rows unbuilt:netlist:regulator, xosc:spec:swing_dg*, xosc:spec:node_floor* and xosc:spec:drive_level*).
+   * - 14
+     - An off bottom plate cannot be biased from either rail. Tied to VSS, a plate that follows 98% of the top-plate swing goes below ground and forward-biases its switch junction. Tied to VDDA, it rises above the 1.95 V rating of the off switch.
+     - Off plates are biased near mid-supply through a resistance far above the 24 kOhm of one unit at 16 MHz. The off switch drains are part of the node_floor figure.
+     - Bias built, drain peaks open. Each off plate is biased through a 0.42/16 um pfet on its group's TRIM bit from a divider node near mid-supply, and tests/test_bank.py checks that every switch has its bias pfet. The note "Load bank" (section Switches and bottom plates) gives the resistance from an off plate to the divider node as 61 MOhm at tt and 27 to 145 MOhm over the five corners, in schematic probe runs of one switched piece on 2026-12-23 that were not committed. The drain peaks wait for the duty bench, in pending row xosc:spec:node_floor*.
+   * - 15
+     - An rneg bench on a "c" netlist misses the wiring resistance. Series resistance r in the load path of each side lowers Rneg by about 1.23 r at 22 pF per side and C0 of 3 pF. A 130 um met4 wire on each side would then take about 25 Ohm off a margin of a few percent.
+     - The block is extracted with "rc" and rneg runs on that netlist. The wiring budget is 3 Ohm from each of XI and XO to its bank and 3 Ohm in each bank's return to VSS.
+     - Bank budget read, rneg open. make bank-wiring reads the bank's rc netlist. In make bank-wiring on 2026-12-23, on the netlist of signoff extract signoff/matched.toml bank, XI to its units was 1.53 Ohm, XO to its units 1.50 Ohm and VSS to the switch sources 1.41 Ohm. The tracks from the bottom plates to the switch drains are in series with the switches and count in the ESR of the load bench instead. The block is not laid out yet (pending row unbuilt:layout:xosc), and the rneg bench on the rc extraction of the whole block stays in pending row xosc:spec:rneg*.
+   * - 16
+     - The IREF pin sits one VSG of P1 below VDDA. A 4/4 um P1 needs 1.53 V of VSG at ss, 125 C and 10.5 uA, which leaves 0.09 V for the sink of the bias generator.
+     - The review asked for P1 of 16/2 um and the row iref_headroom at every corner and both IREF values. The bias mirror size study (note "Matched current mirrors") then found P1 of 24/3 um in 6 fingers the smallest tested size that meets the mismatch row and leaves the pin its headroom, with 1.089 V of VSG at ss in the schematic runs of make mirror-study on 2026-12-23, and the plan takes that size. A diode-connected P1 still leaves the pin too low at ss, -40 C and 1.62 V (section Review of release 3, finding 24). P1 and P2 are therefore driven by an nfet source follower whose gate is on the pin, and the row iref_headroom_cold holds the pin at that crossing.
+     - Open (oscillator core and supply bench, pending rows xosc:spec:iref_headroom* and xosc:spec:iref_headroom_cold*).
+   * - 17
+     - Phase noise at 1 kHz cannot come from a transient short enough for CI. One period of the offset is 1 ms. A short record could only extrapolate from higher offsets and would miss the flicker noise that dominates at 1 kHz.
+     - The noise bench computes the figure from the device noise spectra at 1 kHz, flicker included, weighted by the phase sensitivity of each source, which comes from charge impulses injected into a settled cycle. The long trnoise run on the real crystal, a make target outside CI, checks it once. The figure is never extrapolated from the short record.
+     - Open (noise bench, pending row unbuilt:stretch:phase_noise).
 
 Review of the release-2 issues
 ------------------------------
 
-A review of the release-2 issues against the plan found five more cases. Those of the mirrors are covered by the matched configuration.
+The same review, in its section Review of the release-2 issues, read the release-2 issues against the plan and found five more cases. Those of the mirrors are covered by the matched configuration.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 50 46
+   :widths: 4 32 30 34
 
    * - No.
-     - Case
+     - Failing case
+     - Fix in the design
      - Covered by
    * - 18
      - P2 drawn as 22 copies of one finger of P1 is 88/2 um, a 1:5.5 mirror that would still pass its row against the drawn ratio.
+     - P2 is 22 copies of the whole of P1.
      - cells/mirror_bias.spice holds P2 as 22 copies of P1 (16/2 um in 4 fingers each, 88 fingers), and in make signoff on 2026-12-23 LVS matched the 23 devices of mirror_bias against it. The mirror bench takes the error from the ratio 22.
    * - 19
      - Two common-centroid mirrors printing one figure name give a statistic row two values a sample, which signoff refuses.
-     - The mirror bench prints cc_error_pct, id_error_pct and bias_error_pct, one name a mirror.
+     - Each mirror prints a figure name of its own.
+     - The mirror bench prints cc_error_pct, id_error_pct, bias_error_pct and bias_24x3_error_pct.
    * - 20
      - The bin repair's edge rule would miss nfet 2.1/0.15 um in 5 fingers and refuse nfet 80/0.5 um in 16 fingers, which runs. The test cell pfet_1x8 sat in a bin that aborts at ss.
-     - tests/test_model_limits.py holds both nfet sizes (no bin, and runs), and pfet_1x8 was replaced by pfet_1p2x8.
+     - mos() takes the bin as ngspice takes it under signoff's set-up (finding 10), and pfet_1x8 is replaced by pfet_1p2x8.
+     - tests/test_model_limits.py holds both nfet sizes (no bin, and runs).
    * - 21
      - Dummies only at the row ends leave units without a neighbour above or below, so a correct mirror would fail the geometric check.
-     - place.py closes every pattern with a full ring of dummies, and tests/test_place.py checks that every active unit has a neighbour on all four sides in 432 common-centroid patterns and five interdigitated ones. The geometric check itself is not built yet.
+     - place.py closes every pattern with a full ring of dummies.
+     - tests/test_place.py checks that every active unit has a neighbour on all four sides in 432 common-centroid patterns and five interdigitated ones. On the layouts, make check-layout found a unit or dummy on all four sides of every active unit of the four mirrors and the bank on 2026-12-23, and tests/test_check.py fails a mirror with one dummy removed.
    * - 22
      - The off-plate bias has no current budget. At ff, IREF + 5% and code 31, 1 MOhm per group adds 9.9 uA to the mirror's 241.5 uA and fails the 250 uA row.
-     - The bias pfets are off when their switches conduct, so at code 31 the bias draws only the divider's current. The project's row bias_current in signoff/xosc.toml holds it to 2 uA at every corner. In the run of 2026-12-23 it was at most 0.015 uA (fs).
+     - The bias pfets are off when their switches conduct, so at code 31 the bias draws only the divider's current.
+     - The load bench prints the current from VDDA at code 31, and the project's row bias_current in signoff/xosc.toml holds it to 2 uA at every corner. In signoff run signoff/xosc.toml on 2026-12-23 it was at most 0.015 uA (fs).

@@ -14,6 +14,7 @@ isoplate is a Python library of SKY130 layout generators written on klayout.db. 
 | `isoplate/place.py` | `common_centroid(a, b)` and `interdigitated(a, b)`, unit patterns of two devices closed by a ring of dummies |
 | `isoplate/mirror.py` | `mirror(kind, w, l, nf, pattern)`, a current mirror of unit devices on a pattern, in one guard ring, with IN and OUT routed |
 | `isoplate/bank.py` | the load bank's description (array of labelled units, TRIM bit of each group, sizes) and `bank()`, which draws the layout and writes the schematic from it |
+| `isoplate/check.py` | the geometric check of a matched structure in a GDS: group centroids, dummies on all four sides, one orientation, closed guard rings |
 | `isoplate/measure/` | the post scripts of the mim, segments, pair and load benches, and `wiring.py`, the wiring resistance from a port to device terminals in an rc extraction |
 | `isoplate/structures.py` | the test structures of `cells/`: a MOS device in its ring, a via stack on a drain, a lone ring, the three routed cells and the three mirrors |
 | `isoplate/layout.py` | the shape container, with mirror and pin renaming, and the GDS writer with port labels |
@@ -25,7 +26,7 @@ Two commands do all set-up on a fresh machine. Each makes a virtual environment 
 
 ```
 make signoff    # build every layout and sign off signoff/primitives.toml, signoff/matched.toml and signoff/xosc.toml
-make test       # the same sign-offs, the open items, then pytest
+make test       # the geometric check, the same sign-offs, the open items, then pytest
 ```
 
 `make` alone builds the layouts and the pictures of the mirrors and the bank in `build/doc/`. `.ci/run` calls `make test` on a clean clone.
@@ -85,6 +86,12 @@ The mirror bench feeds each mirror 10 uA and prints the output current's error f
 The load bank holds C1 (XI) and C2 (XO) in one array of 14.3 um MIM units, 14 fixed units and binary groups of 1 to 16 units a side, with the LSB as two half units. `isoplate/bank.py` describes the array as labels, and `cells/bank_cell.py` draws `build/gds/bank.gds` and writes the schematic `cells/bank.spice` from that one description. `make` stops when the committed schematic differs from the generated one, and `make bank-schematic` rewrites it. XI takes two opposite quadrants and XO the other two, so every group of both sides is centred on the array, and a ring of dummies closes the array. Each column-half's units of one group share a met2 track to their own nfet switch, one 2.7/0.15 um finger a unit. A pfet on the same TRIM bit biases each off bottom plate from a divider node near mid-supply, and draws no current when its switch conducts.
 
 The bank is a cell of `signoff/matched.toml` and of `signoff/xosc.toml`, extracted with wiring resistance. The load bench of `signoff/xosc.toml` steps all 32 codes at 16 MHz on each side and meets the five load rows at tt, ss, ff, sf and fs, and a row of the project's own holds the off-plate bias current to 2 uA. `make bank-wiring` prints the wiring resistance from XI and XO to their units and from VSS to the switch sources, against the budget of 3 Ohm. The design, the figures and the margins against the goals are in the note "Load bank". The oscillator block has no layout or schematic yet, so the other rows of `signoff/xosc.toml` stay pending.
+
+## Geometric check and planted faults
+
+`make check-layout` runs `isoplate/check.py` on the four mirrors and the bank and writes a report of each to `build/check/`. The check reads only the GDS. It traces the nets with KLayout's netlist extraction, groups the MOS units and MIM units by the nets they connect to, and prints each group's centroid, the distance and gradient residual of every pair, the neighbours of every active unit, the orientation of every unit and each guard ring. It fails on common-centroid groups more than one grid step apart, an interdigitated pattern that is not its own mirror image, an active unit without a unit or dummy on one side, a unit turned against the others, and a device outside a closed ring of its tap. The note "Matched current mirrors" gives the rules and the figures of each cell.
+
+Four planted faults are patches under `tests/faults/`, listed as `[[fault]]` entries. A deleted guard ring is a fault of `signoff/matched.toml` (the mirrors) and of `signoff/xosc.toml` (the bank), caught by `make check-layout`. One unit removed from one side of the bank and the MSB switches wired to the bit-3 units are faults of `signoff/xosc.toml`, caught by the rows c1c2_match and load_dnl. Every make rule runs Python with the tree's own folder on its path, so that the copy in which signoff plants a fault builds from its own patched sources.
 
 ## MIM arrays
 

@@ -75,4 +75,6 @@ The fixed part at tt is the code-0 capacitance, 6.57 pF, inside the window of 5.
 - Wiring resistance. `isoplate/measure/wiring.py` reads the rc netlist, injects the current at a port, draws it out at the device terminals in proportion to their capacitance or width, and prints P / I². `make bank-wiring` runs it on `signoff extract`. On the netlist of `signoff extract signoff/matched.toml bank` on 2026-12-23, XI to its units is 1.53 Ohm, XO to its units 1.50 Ohm, and VSS to the switch sources 1.41 Ohm, each against the budget of 3 Ohm. The largest single path is 11.3 Ohm from XI to its furthest unit. The return figure stops at the switch sources. The tracks between the bottom plates and the switch drains are not counted in it. They sit in series with the switches and are part of the ESR above. `tests/test_wiring.py` compares the script with hand calculations on small networks and with an ngspice .op run on a mesh.
 - `tests/test_bank.py` also checks that each side holds 14 fixed units and groups of 1 to 16 units, that every group's centroid lies on the centre, that the LSB halves are point-symmetric, that every unit has its via3 column on its centre line and its tab above it, that each switch is W/L 18 a unit on the TRIM bit of its group with a bias pfet beside it, and that the committed schematic equals the generated one.
 
+- Geometric check. In `make check-layout` on 2026-12-23, `isoplate/check.py` read the bank's GDS, found 92 active plates and 48 dummies on 14 columns and 10 rows, and gave the twelve groups (fixed and bits 0 to 4 of each side, the bit groups named by the TRIM net on their switch gates) one centroid to 0.0 nm. Every active plate had a neighbour on all four sides, and every plate and switch lay inside a closed ring of its tap. The note "Matched current mirrors" gives the check and the bank's planted faults.
+
 The bank passes DRC, LVS and extraction with wiring resistance in `signoff/matched.toml` and in `signoff/xosc.toml`. The block cell `xosc` has no layout or schematic yet, so every other row of the oscillator stays pending.

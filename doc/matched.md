@@ -105,7 +105,44 @@ These figures are from `make pelgrom` on 2026-12-23, against the report of `sign
 
 At a fixed W/L, VSG stays near 1.09 V and sigma falls with the square root of the gate area, as Pelgrom predicts. A longer P1 alone (16/4 um) meets ±3% but takes the IREF pin below its compliance, and a wider one alone (32/2 um) barely helps, because gm/ID rises with it. P1 of 24/3 um in 6 fingers is the smallest tested size that meets ±3% with the pin's headroom, and its layout meets ±3% at every corner in the table above. The goal of ±1.5% needs 9 to 16 times the planned gate area. P2 stays in saturation at every size, with 0.66 to 0.79 V of VSD beyond VDsat at ss in a single-sample probe.
 
+## Geometric check
+
+`isoplate/check.py` reads a GDS and nothing else. KLayout's netlist extraction traces the nets from the drawn layers and the port labels, and finds the MOS fingers (gate on diffusion) and the MIM plates (capm over met3). A MOS unit is one piece of joined diffusion with its fingers, and a MIM unit is one capm plate. A unit whose terminals all sit on one net is a dummy. The others are grouped by the nets they connect to. A MOS unit is named by its drain and gate nets, with the source taken as the one net that the diffusions of every active unit share. A MIM unit is named by its top-plate net and by its bottom plate, either a labelled net or the gate nets of the switches on it. Every centroid is weighted by gate or plate area, which is what a linear gradient of the unit's parameter sees.
+
+The check fails on any of these:
+
+- a common-centroid structure whose group centroids lie more than one grid step (5 nm) apart, or an interdigitated one that the mirror about its vertical centre line does not map onto itself, each group onto itself or onto the other
+- an active unit without a unit or dummy on one of its four sides, on the array of columns and rows that the unit centres make
+- a unit turned or mirrored against the units of the same drawing, from its diffusion, poly and contacts and the side of its source strips (MOS) or its plate, via3 and via2 tab (MIM)
+- an nfet outside a closed p-tap ring, a pfet outside a closed n-tap ring, or a MIM unit outside a closed p-tap ring
+
+It also prints every group's centroid in nm, the distance of every pair, and the gradient residual of every pair at 1 ppm/um. The residual is largest along the line between the two centroids, so it is that distance in um times the gradient. A missing, empty or garbled GDS, or one without units, stops the check with an error.
+
+`make check-layout` runs it on the four mirrors and the bank and writes a report of each to `build/check/`. In the run on 2026-12-23 on the layouts of this commit every structure passed:
+
+| Cell | Units (active, dummies) | Groups | Worst centroid distance | Rings |
+|---|---|---|---|---|
+| `mirror_cc` | 4, 12 on 4 x 4 | IN, OUT | 0.0 nm | one p-tap ring, 16 gates |
+| `mirror_id` | 4, 14 on 6 x 3 | IN, OUT, mirror images of each other | 17,640 nm (one unit pitch) | one p-tap ring, 18 gates |
+| `mirror_bias` | 23, 26 on 7 x 7 | IN, OUT | 0.0 nm | one n-tap ring, 196 gates |
+| `mirror_bias_24x3` | 23, 26 on 7 x 7 | IN, OUT | 0.0 nm | one n-tap ring, 294 gates |
+| `bank` | 92, 48 on 14 x 10 | fixed and bits 0 to 4 of XI and XO | 0.0 nm over all 12 groups | outer p-tap ring around 140 plates and 64 switch fingers, four switch rings and four n-tap rings |
+
+`tests/test_check.py` builds the same cells and checks that each passes. It also plants one fault at a time, and each must fail with its own message alone: the ring's tap removed from `mirror_cc`, one dummy beside an active unit removed, an A unit moved one place on a spare dummy column, and an active unit mirrored about its own centre line (first and last in the pattern). An interdigitated pattern of 1 : 2 (ABB) fails the symmetry test. The hand calculations are the centroid of `mirror_cc` from its unit pitches (17.64 by 6.3 um) and that of a group of a 10 x 10 um plate and a 10 x 5 um plate, 11.667 by 4.167 um with the area weights against 15 by 3.75 um without.
+
+The ring test is only that a closed ring of the right tap lies around each device. A device inside a larger ring as well as its own, like a switch of the bank, would still pass with its own ring deleted. Its tap distance is then left to the latch-up rules in signoff's DRC.
+
+## Planted faults
+
+| Fault | Patch | Configuration | Caught by |
+|---|---|---|---|
+| guard ring deleted | `tests/faults/guard_ring_deleted.patch`: the ring of every mirror loses its tap and implant | `matched` | `make check-layout` |
+| guard ring deleted | `tests/faults/bank_ring_deleted.patch`: the ring around the bank loses its tap and implant | `xosc` | `make check-layout` |
+| one unit removed | `tests/faults/unit_removed.patch`: one fixed XO unit becomes a dummy | `xosc` | `spec:c1c2_match` |
+| MSB miswired | `tests/faults/msb_miswired.patch`: TRIM4 drives the bit-3 units and TRIM3 the bit-4 units | `xosc` | `spec:load_dnl` |
+
+The two bank patches on the description rebuild the bank's layout and schematic with `make bank-schematic`, so LVS passes under them and only the load rows can catch them. In `signoff run signoff/xosc.toml --only faults` on 2026-12-23, the removed unit gave C1 against C2 of 6.58 to 6.69% (0.5% allowed) and the miswired MSB a DNL of 15.85 to 15.87 LSB (0.5 LSB allowed) over the five corners, and the bank without its ring failed the geometric check on its MIM units. `signoff run signoff/matched.toml --only faults` caught the deleted mirror rings. The Makefile puts the tree's own folder on the Python path, because the editable install in `.venv` points at the tree that made it and a copy with a planted fault would otherwise build from the clean sources.
+
 ## Open
 
-- The geometric check (centroids, dummies and rings read from the GDS) is not built yet, and neither is the planted fault of a deleted guard ring.
 - The choice of P1 for the oscillator is left to the block. The block's row mirror_3sigma stays open until then.
