@@ -45,10 +45,6 @@ class Unit:
         return self.group != DUMMY
 
     @property
-    def area(self):
-        return sum(device.area for device in self.devices)
-
-    @property
     def centre(self):
         return weighted_centre(self.devices)
 
@@ -177,7 +173,6 @@ class Extraction:
     """Devices and nets of a flat GDS, traced by KLayout's netlist extraction."""
 
     def __init__(self, layout, top):
-        self.layout, self.top = layout, top
         l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
         self.l2n = l2n
         layer = {name: l2n.make_layer(layout.layer(*tech.LAYERS[name]), name) for name in tech.LAYERS}
@@ -275,7 +270,7 @@ def mos_units(extraction):
                 break
         else:
             raise CheckError(f"{device.kind} gate at {point} lies on no diffusion")
-    units = [unit for unit, piece in zip(units, pieces) if unit.devices]
+    units = [unit for unit in units if unit.devices]
 
     # active units by the nets of their gates and diffusions; the source is the net that every one of them shares
     nets = []
@@ -477,7 +472,7 @@ def check_symmetry(units, groups, report):
             report.lines.append(f"symmetry: group {name} mirrors onto {', '.join(images[name])}")
 
 
-def check_rings(extraction, units, kind, report):
+def check_rings(extraction, kind, report):
     """Every MOS device inside a closed ring of its own tap, and every MIM unit inside a closed p-tap ring."""
     taps = {"p-tap": extraction.drawn["tap"] & extraction.drawn["psdm"],
             "n-tap": extraction.drawn["tap"] & extraction.drawn["nsdm"]}
@@ -547,7 +542,7 @@ def check(path, units="mos", pattern="common-centroid", gradient=1.0):
         check_centroids(groups, pattern, gradient, report)
         if pattern == "interdigitated":
             check_symmetry(found, groups, report)
-    check_rings(extraction, found, units, report)
+    check_rings(extraction, units, report)
     return report
 
 
