@@ -35,7 +35,7 @@ class Unit:
     outline: kdb.Box
     devices: list
     group: str = DUMMY
-    shape: kdb.Region = None  # drawn layers with the outline's lower left at the origin
+    shape: kdb.Region = None  # drawn layers that tell one unit drawing from another
     marks: tuple = ()  # points that tell a turned unit from one that is only mirrored onto itself
     column: int = 0
     row: int = 0
@@ -61,7 +61,6 @@ class Report:
     lines: list = field(default_factory=list)
     failures: list = field(default_factory=list)
     centroids: dict = field(default_factory=dict)  # group -> (x, y) in nm
-    distances: dict = field(default_factory=dict)  # (group, group) -> nm
     worst: tuple = None  # (distance in nm, group, group)
 
     def fail(self, text):
@@ -81,7 +80,7 @@ def polygon_moments(polygon):
     """Area (dbu^2) and area centre of a polygon with holes, by the shoelace formula."""
     area = cx = cy = 0.0
     contours = [list(polygon.each_point_hull())] + [list(polygon.each_point_hole(n)) for n in range(polygon.holes())]
-    for index, points in enumerate(contours):
+    for points in contours:
         part = sx = sy = 0.0
         for first, second in zip(points, points[1:] + points[:1]):
             cross = first.x * second.y - second.x * first.y
@@ -345,18 +344,20 @@ def mim_shape(extraction, unit):
 # CHECKS
 def check_orientation(units, report):
     """Every unit drawn like the others of its kind, without rotation or mirror."""
-    classes = []  # (reference shape, [(unit, transforms that map the reference onto it)])
+    def mapping(reference, mine):
+        return frozenset(index for index, trans in enumerate(TRANSFORMS)
+                         if same(normalised(reference.shape, reference.marks, trans), mine))
+
+    classes = []  # (reference unit, [(unit, transforms that map the reference onto it)])
     for unit in units:
         mine = normalised(unit.shape, unit.marks)
         for reference, members in classes:
-            matching = frozenset(index for index, trans in enumerate(TRANSFORMS)
-                                 if same(normalised(reference.shape, reference.marks, trans), mine))
+            matching = mapping(reference, mine)
             if matching:
                 members.append((unit, matching))
                 break
         else:
-            classes.append((unit, [(unit, frozenset(index for index, trans in enumerate(TRANSFORMS) if
-                                                    same(normalised(unit.shape, unit.marks, trans), mine)))]))
+            classes.append((unit, [(unit, mapping(unit, mine))]))
     turned = 0
     for reference, members in classes:
         # The orientation that most units share is taken as drawn.
@@ -425,7 +426,6 @@ def check_centroids(groups, pattern, gradient, report):
     for first, second in combinations(names, 2):
         apart = distance(report.centroids[first], report.centroids[second])
         ppm, angle = residual(centroid(groups[first]), centroid(groups[second]), gradient)
-        report.distances[(first, second)] = apart
         report.lines.append(f"pair {first} / {second}: centroids {apart:.1f} nm apart, gradient residual "
                             f"{ppm:.4f} ppm at {gradient:g} ppm/um, worst at {angle:.1f} deg")
         if worst is None or apart > worst[0]:
