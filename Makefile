@@ -10,7 +10,8 @@ MOS_CELLS := nfet_0p42x0p15 nfet_2x0p15_nf4 nfet_1x8 nfet_80x0p5_nf16 nfet_548p9
 	pfet_0p42x0p15 pfet_2x0p15_nf4 pfet_1p2x8 pfet_16x4_nf4 pfet_548p9x2_nf20
 MIM_CELLS := mim_10x10 mim_3x3 mim_5x5 mim_5x30 mim_split5 mim_split10 mim_split15
 ROUTE_CELLS := route_mos route_dense route_mirror
-PRIMITIVES := $(MOS_CELLS) via_li1_met4 ptap_ring nwell_ring $(MIM_CELLS) $(ROUTE_CELLS)
+RES_CELLS := res_0p51 res_250k res_2meg
+PRIMITIVES := $(MOS_CELLS) via_li1_met4 ptap_ring nwell_ring $(MIM_CELLS) $(ROUTE_CELLS) $(RES_CELLS)
 MIRROR_CELLS := mirror_cc mirror_id mirror_bias mirror_bias_24x3
 LAYOUTS := $(PRIMITIVES:%=$(GDS)/%.gds) $(MIRROR_CELLS:%=$(GDS)/%.gds) $(GDS)/bank.gds
 PICTURES := $(MIRROR_CELLS:%=build/doc/%.png) build/doc/bank.png
@@ -71,6 +72,13 @@ $(GDS)/route_mirror.gds: ARGS := mirror
 $(ROUTE_CELLS:%=$(GDS)/%.gds): $(GDS)/%.gds: cells/route_cell.py $(SOURCES)
 	@mkdir -p $(GDS)
 	$(RUN) cells/route_cell.py $(ARGS) $* $@
+
+$(GDS)/res_0p51.gds: ARGS := 0.51 1
+$(GDS)/res_250k.gds: ARGS := 6.805 5
+$(GDS)/res_2meg.gds: ARGS := 13.585 20
+$(RES_CELLS:%=$(GDS)/%.gds): $(GDS)/%.gds: cells/res_cell.py $(SOURCES)
+	@mkdir -p $(GDS)
+	$(RUN) cells/res_cell.py $(ARGS) $* $@
 
 $(GDS)/mirror_cc.gds: ARGS := cc
 $(GDS)/mirror_id.gds: ARGS := id

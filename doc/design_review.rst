@@ -1,7 +1,7 @@
 Design review
 =============
 
-isoplate is to be proved on a 16 MHz Pierce crystal-oscillator core with two trimmed MIM load banks. So far the release-1 primitives exist (tech.py, models.py, via.py, mos.py, guard.py, mim.py, route.py and their test cells), and of release 2 the unit patterns, the current mirrors, the load bank and the geometric check (place.py, mirror.py, bank.py, check.py). The primitives sign-off configuration runs DRC, LVS and extraction on the primitives, the mim and segments benches on the MIM cells, and the pair bench on the mirror-routed cell. The matched configuration runs DRC, LVS and extraction with wiring resistance on the four mirrors and the bank, and the mirror bench over 40 mismatch samples. The xosc configuration runs the load bench on the extracted bank at five corners. The planted faults of both are listed in the note "Matched current mirrors".
+isoplate is to be proved on a 16 MHz Pierce crystal-oscillator core with two trimmed MIM load banks. So far the release-1 primitives exist (tech.py, models.py, via.py, mos.py, guard.py, mim.py, route.py and their test cells), and of release 2 the unit patterns, the current mirrors, the load bank and the geometric check (place.py, mirror.py, bank.py, check.py). Of release 3 the poly resistor (res.py) exists. The primitives sign-off configuration runs DRC, LVS and extraction on the primitives, the mim and segments benches on the MIM cells, the pair bench on the mirror-routed cell and the res bench on the resistor cells. The matched configuration runs DRC, LVS and extraction with wiring resistance on the four mirrors and the bank, and the mirror bench over 40 mismatch samples. The xosc configuration runs the load bench on the extracted bank at five corners. The planted faults of both are listed in the note "Matched current mirrors".
 
 The findings come from a design review of the plan. Their numbers come from short ngspice runs on the kit models with ideal stand-ins for the layout, from the kit's KLayout deck on small drawn cells and from Magic extractions of MIM test plates. None was run on an extracted block. The plan has been corrected for every finding, and each fix gets a test or run in the project. Where that part is not built yet, the last column says open and names the part of the plan that will cover it.
 
@@ -165,3 +165,37 @@ The same review, in its section Review of the release-2 issues, read the release
      - The off-plate bias has no current budget. At ff, IREF + 5% and code 31, 1 MOhm per group adds 9.9 uA to the mirror's 241.5 uA and fails the 250 uA row.
      - The bias pfets are off when their switches conduct, so at code 31 the bias draws only the divider's current.
      - The load bench prints the current from VDDA at code 31, and the project's row bias_current in signoff/xosc.toml holds it to 2 uA at every corner. In signoff run signoff/xosc.toml on 2026-12-23 it was at most 0.015 uA (fs).
+
+Review of release 3
+-------------------
+
+The design review, in its section Review of release 3, read the plan and the first issues of the oscillator core and found five more cases with short schematic runs. Only the first has a part built so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 30 34
+
+   * - No.
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - 23
+     - A buffer self-biased through a MOS in triode from its output to its input rectifies the swing. A 0.42/10 um nfet gave 60.9 to 72.4% duty over tt, ss and ff at 0.35 and 0.7 V of amplitude, where an ideal 2 MOhm held 48.5 to 51.6%.
+     - The first stage is biased by a linear poly resistor, a new primitive, and the amplifier's bias resistor is one too.
+     - Resistor built, buffer open. isoplate/res.py draws sky130_fd_pr__res_xhigh_po_0p35 chains, and in signoff run signoff/primitives.toml on 2026-12-23 the three resistor cells passed DRC, LVS and extraction, with extracted R within 1.09% of the kit model at every corner (note "Poly resistor"). The buffer and its bench stay in pending rows unbuilt:netlist:buffer and xosc:spec:duty*.
+   * - 24
+     - A diode-connected 24/3 um P1 leaves the IREF pin 0.317 V at ss, -40 C and 1.62 V, against 0.45 V.
+     - P1 is driven by an nfet source follower from the pin, and the row iref_headroom_cold holds the pin at that crossing.
+     - Open (oscillator core and supply bench, pending row xosc:spec:iref_headroom_cold*).
+   * - 25
+     - The duty and start-up transients on an extracted block would take 6 to 42 minutes at 1 to 7 s per simulated us.
+     - The step and period counts are set from the rate measured on an rc netlist before the block is laid out.
+     - Open (duty and start-up benches, pending rows xosc:spec:duty* and unbuilt:bench:startup).
+   * - 26
+     - A loop cost taken with the detector's gate grounded still runs the rest-current sink and reads about 4% of false cost.
+     - The reference is a variant schematic with the whole loop removed, at ss and both IREF values.
+     - Open (amplitude regulation loop, pending row unbuilt:netlist:regulator).
+   * - 27
+     - Tests of the duty post script at 45.0 and 44.9% would carry the limit into a judge of a row that signoff checks.
+     - The tests expect the figure read from written waves within 0.02 points, pick floor and peak in both orders, and fail on a bad table.
+     - Open (duty post script, pending row xosc:spec:duty*).

@@ -1,4 +1,4 @@
-from isoplate import guard, mim, mirror, place, route, tech
+from isoplate import guard, mim, mirror, place, res, route, tech
 from isoplate.layout import Drawn
 from isoplate.mos import mos
 from isoplate.via import via_stack
@@ -13,6 +13,13 @@ def mos_structure(kind, w, l, nf):
         ring, rule_name = guard.ptap_ring(guard.outline(device), net="B"), "LU.2"
     guard.check_reach(device, ring, rule_name)
     return device.merge(ring), ["D", "G", "S", "B"]
+
+
+def res_structure(length, segments):
+    """A poly resistor chain in a p-tap ring, with ports P, N and B."""
+    device = res.resistor(length, segments)
+    # 1 um keeps the tap clear of the urpm, which reaches 0.46 um beside a lone segment.
+    return device.merge(guard.ptap_ring(guard.outline(device), clearance=1.0, net="B")), ["P", "N", "B"]
 
 
 def via_structure(bottom, top, size):

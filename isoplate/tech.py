@@ -20,6 +20,8 @@ LAYERS = {
     "met4": (71, 20),
     "capm": (89, 44),
     "npc": (95, 20),
+    "urpm": (79, 20),
+    "polyres": (66, 13),
     "nsdm": (93, 44),
     "psdm": (94, 20),
 }
@@ -61,6 +63,13 @@ RULES = {
     "licon.14": 0.19,  # poly licon to diff
     "licon.15": 0.1,  # npc enclosure of poly licon
     "npc.1": 0.27,  # npc width
+    "poly.9": 0.48,  # poly resistor to diff, tap or other poly
+    "licon.1b": 0.19,  # licon slot width on a poly resistor
+    "licon.1c": 2.0,  # licon slot length on a poly resistor
+    "rpm.1a": 1.27,  # rpm and urpm width
+    "rpm.3": 0.2,  # rpm and urpm enclosure of a poly resistor
+    "rpm.4": 0.11,  # psdm enclosure of a poly resistor
+    "rpm.5": 0.095,  # npc enclosure of a poly resistor
     "li.1": 0.17,  # li1 width
     "li.3": 0.17,  # li1 spacing
     "li.5": 0.08,  # li1 enclosure of licon, one direction

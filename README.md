@@ -1,6 +1,6 @@
 # isoplate
 
-isoplate is a Python library of SKY130 layout generators written on klayout.db. Each generator draws a device or structure from layers on the 5 nm grid, returns its pins and the SPICE line of what it drew, and raises `ValueError` naming the rule for a size below a rule, off the grid or negative. The library is to be proved on a 16 MHz Pierce crystal-oscillator core with two trimmed MIM load banks. Release 1 holds the primitives below. Release 2 adds matched current mirrors and the load bank of both crystal nodes.
+isoplate is a Python library of SKY130 layout generators written on klayout.db. Each generator draws a device or structure from layers on the 5 nm grid, returns its pins and the SPICE line of what it drew, and raises `ValueError` naming the rule for a size below a rule, off the grid or negative. The library is to be proved on a 16 MHz Pierce crystal-oscillator core with two trimmed MIM load banks. Release 1 holds the primitives below. Release 2 adds matched current mirrors and the load bank of both crystal nodes, and release 3 starts with the poly resistor that the core's bias needs.
 
 | Module | Contents |
 |---|---|
@@ -9,14 +9,15 @@ isoplate is a Python library of SKY130 layout generators written on klayout.db. 
 | `isoplate/via.py` | `via_stack(bottom, top, width, height)`, li1 up to met4, largest legal centred cut array per level, and `single_via`, one cut with its least landing on each metal |
 | `isoplate/mos.py` | `mos(kind, w, l, nf)`, nfet_01v8 and pfet_01v8 with shared diffusion, gate strap and met1 rails |
 | `isoplate/guard.py` | `ptap_ring` and `nwell_ring`, closed rings around a box, one net each, and the latch-up reach from a ring's contacts |
+| `isoplate/res.py` | `resistor(length, segments)`, a chain of equal sky130_fd_pr__res_xhigh_po_0p35 segments joined on li1, `segments_for(r_ohm, length)` and `nominal(length, segments)` |
 | `isoplate/mim.py` | `mim_array(total_area, segments, unit_width, ...)`, one capm area split into equal cap_mim_m3_1 segments with met4 straps and dummies, and `formula(w, l, corner)`, the kit model's capacitance in area-plus-perimeter form |
 | `isoplate/route.py` | `route(drawn, nets, area, pairs)`, a grid router on met1 to met4 with wide nets and mirrored pairs |
 | `isoplate/place.py` | `common_centroid(a, b)` and `interdigitated(a, b)`, unit patterns of two devices closed by a ring of dummies |
 | `isoplate/mirror.py` | `mirror(kind, w, l, nf, pattern)`, a current mirror of unit devices on a pattern, in one guard ring, with IN and OUT routed |
 | `isoplate/bank.py` | the load bank's description (array of labelled units, TRIM bit of each group, sizes) and `bank()`, which draws the layout and writes the schematic from it |
 | `isoplate/check.py` | the geometric check of a matched structure in a GDS: group centroids, dummies on all four sides, one orientation, closed guard rings |
-| `isoplate/measure/` | the post scripts of the mim, segments, pair and load benches, and `wiring.py`, the wiring resistance from a port to device terminals in an rc extraction |
-| `isoplate/structures.py` | the test structures of `cells/`: a MOS device in its ring, a via stack on a drain, a lone ring, the three routed cells and the three mirrors |
+| `isoplate/measure/` | the post scripts of the mim, segments, pair, res and load benches, and `wiring.py`, the wiring resistance from a port to device terminals in an rc extraction |
+| `isoplate/structures.py` | the test structures of `cells/`: a MOS device in its ring, a via stack on a drain, a lone ring, a resistor chain in its ring, the three routed cells and the mirrors |
 | `isoplate/layout.py` | the shape container, with mirror and pin renaming, and the GDS writer with port labels |
 | `isoplate/spice.py` | reader for the SPICE subset of our schematics |
 
@@ -59,6 +60,7 @@ Each test cell has a generator script in `cells/` and a hand-written schematic `
 | `route_mos` | `cells/route_cell.py` | two cross-coupled nfets of 2/0.15 um in 2 fingers, each in its p-tap ring, routed over a met1 and met2 strap that ties the rings, so the nets climb to met3 to cross it |
 | `route_dense` | `cells/route_cell.py` | six nets on neighbouring tracks from met1 pads over a ground wall to met4 pads, between a straight met2 net and a straight met4 net, with a 3.8 um ground tie on met4 beside the met4 net; one net also drives an nfet's gate |
 | `route_mirror` | `cells/route_cell.py` | two 10 x 10 um MIM units mirrored about a vertical axis, their top plates routed from met1 pins as a mirrored pair |
+| `res_0p51`, `res_250k`, `res_2meg` | `cells/res_cell.py` | poly resistors in a p-tap ring: one segment of the least length, 250 kOhm in five segments and 2 MOhm in 20, extracted with wiring resistance |
 
 The long pfet is 1.2 um wide, not 1 um like the nfet. At W 1 um and L 8 um the pfet lies in the model bin for W 1 to 3 um and L 8 to 20.2 um, where Pclm is -0.0088 at ss, so ngspice stops there with its model check on and runs on a wrong model without it. By the table of the model check, W of 1.04 um or more keeps Pclm positive at L 8 um.
 
@@ -105,6 +107,10 @@ Four planted faults are patches under `tests/faults/`, listed as `[[fault]]` ent
 | segments | `rs5_over_rs15` | Rs of 5 strips over Rs of 15 strips |
 
 Each bench deck writes a table into its run folder, and its post script in `isoplate/measure/` prints the figures. A missing, empty or garbled table stops the post script with an error. Magic counts met4 to met3 coupling under the straps, so every cell has one strap per segment. The straps, the bus and the straps over the gaps between rows add capacitance between the plates that a small segment cannot carry. `mim_array` therefore refuses a segment narrower than 5 um per strap or shorter than 5 um, a space between segments above 2.5 um, and straps over the whole plate, with a `ValueError` that names the mim_formula row. `make mim-sizes` measures the formula error against unit size and on arrays of least-size segments in `build/sizes/`, in about a minute. Magic also ties both terminals of each capm device to the middle of the plate, so the extracted Rs is about 1.6 times that of a plate that draws its current along the whole strap. `make mim-study` repeats the strap coverage and bus width studies of the note "Segmentation of the MIM array" in `build/study/` and takes about three minutes. The density stretch row is out of reach and stays open in `signoff/pending` with its best figure.
+
+## Poly resistor
+
+`res.resistor()` draws the kit's 2 kOhm/sq poly resistor as a chain of 0.35 um segments joined on li1, and refuses another width, a segment under 0.51 um or off the grid, and a resistance below one segment. The res bench of `signoff/primitives.toml` runs the three resistor cells, extracted, beside chains of the kit model's own lines of the same size, and the row res_model holds the worst difference to 2% at every corner. In `signoff run signoff/primitives.toml` on 2026-12-23 it was 1.09% (ff, the lone segment), and the 2 MOhm chain gave 2001.75 kOhm at tt. The sign-off simulates the kit's combined library, whose figure for this device is about 28% above that of the kit's older ngspice library. The note "Poly resistor" gives the drawing, the model and the figures at each corner.
 
 ## Router
 
