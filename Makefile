@@ -14,11 +14,11 @@ RES_CELLS := res_0p51 res_250k res_2meg
 PRIMITIVES := $(MOS_CELLS) via_li1_met4 ptap_ring nwell_ring $(MIM_CELLS) $(ROUTE_CELLS) $(RES_CELLS)
 MIRROR_CELLS := mirror_cc mirror_id mirror_bias mirror_bias_24x3
 LAYOUTS := $(PRIMITIVES:%=$(GDS)/%.gds) $(MIRROR_CELLS:%=$(GDS)/%.gds) $(GDS)/bank.gds
-PICTURES := $(MIRROR_CELLS:%=build/doc/%.png) build/doc/bank.png
+PICTURES := $(MIRROR_CELLS:%=build/doc/%.png) build/doc/bank.png build/doc/rneg_ss.png
 
 SOURCES := isoplate/*.py isoplate/model_limits.csv Makefile $(VENV)/done
 
-.PHONY: all signoff test check-layout bank-schematic bank-wiring bench route-bench model-limits mim-study mim-sizes mirror-study pelgrom pictures clean
+.PHONY: all signoff test check-layout bank-schematic bank-wiring bench route-bench loop-cost mc model-limits mim-study mim-sizes mirror-study pelgrom gmid pictures clean
 
 all: $(LAYOUTS) $(PICTURES)
 
@@ -150,6 +150,15 @@ mim-study: $(VENV)/done
 mim-sizes: $(VENV)/done
 	$(RUN) scripts/mim_sizes.py
 
+# Rneg at ss of the block against the variant without its amplitude loop, for doc/core.md
+loop-cost: $(VENV)/done
+	$(RUN) -m isoplate.loopcost
+
+# the core's mirror bench with 300 samples at tt, ss and ff, for doc/core.md
+mc: $(VENV)/done
+	signoff sim signoff/xosc.toml mirror --schematic --corner tt,ss,ff --samples 300 --out build/mc
+	@cat build/mc/spec/table.md
+
 # schematic Monte Carlo of bias-mirror sizes, for doc/matched.md
 mirror-study: $(VENV)/done
 	$(RUN) scripts/mirror_study.py
@@ -158,11 +167,22 @@ mirror-study: $(VENV)/done
 pelgrom: $(VENV)/done
 	$(RUN) -m isoplate.pelgrom
 
+# gm/ID sizes of the Pierce nfet at four lengths and their Rneg at ss, at W and at W/3
+gmid: $(VENV)/done
+	$(RUN) scripts/gmid.py
+
 # pictures of the mirrors for doc/matched.md
 pictures: $(PICTURES)
-$(PICTURES): build/doc/%.png: $(GDS)/%.gds scripts/picture.py
+$(filter-out build/doc/rneg_ss.png,$(PICTURES)): build/doc/%.png: $(GDS)/%.gds scripts/picture.py
 	@mkdir -p build/doc
 	$(RUN) scripts/picture.py $< $@
+
+# Rneg against the trim code at ss on the block's schematic, for doc/core.md
+build/doc/rneg_ss.png: cells/xosc.spice cells/bank.spice benches/rneg.sp scripts/plot_rneg.py $(VENV)/done
+	@mkdir -p build/doc
+	signoff sim signoff/xosc.toml rneg --corner ss --schematic --out build/plot
+	$(RUN) scripts/plot_rneg.py $@ "9.5 uA=build/plot/spec/rneg/ss_iref_9.5u/rneg.txt" \
+		"10.5 uA=build/plot/spec/rneg/ss_iref_10.5u/rneg.txt"
 
 clean:
 	rm -rf build

@@ -25,8 +25,8 @@ Findings
    * - 2
      - A Pierce nfet cut to a third of its width lowers Rneg too little to fail the row at most sizes (L 0.5 um, W 240 um goes from 388 to 326 Ohm, and L 0.15 um, W 80 um from 365 to 303 Ohm). It is caught at L 0.5 um, W 80 um (326 to 223 Ohm).
      - The planted fault is likely to escape.
-     - The gm/ID script prints Rneg at ss for W and for W/3, and L = 0.5 um is preferred. The margin is never cut to catch the fault. If the right design lets it through, it is listed as a miss.
-     - Open (gm/ID sizing script, planted fault pierce_w_third).
+     - The gm/ID script prints Rneg at ss for W and for W/3, and the nfet is sized for the largest Rneg at ss, never for the fault. If the right design lets it through, it is listed as a miss.
+     - Partly covered. tests/faults/pierce_w_third.patch cuts the present 80/0.15 um nfet to a third, and in signoff run signoff/xosc.toml on 2026-12-23 the row rneg caught it (290.43 against 353.63 Ohm at ss). make gmid on the same day showed larger Rneg at wider sizes, where the cut escapes (note "Oscillator core", section Sizing of the Pierce nfet). The nfet is not resized yet (pending row unbuilt:netlist:core).
    * - 3
      - A router pitch of 0.6 um on met3 and met4 breaks spacing at vias. A 0.33 um via pad beside a wire on the next track leaves 0.285 um (m4.2), two via2 pads leave 0.27 um (m3.2), and a 3.3 um wide net beside a track gets 0.3 um where 0.4 um is needed (m4.5ab).
      - Blocks DRC.
@@ -114,7 +114,7 @@ The design review of the plan, in its section Second review, read the corrected 
    * - 13
      - The plan gave no bound on the swing. Without regulation at code 0 (8 pF per side), the study saw 2.26 V between the drain and gate of the Pierce nfet at ff, with XI down to -0.46 V. Because ngspice models no breakdown, every row could still pass.
      - The core gets an amplitude regulation loop, and the rows swing_dg, node_floor and drive_level are measured in the duty transients at codes 0 and 31. The loop must subtract its own rest current, and its cost at rest is budgeted at 2% of Rneg, because the loop of the study cost 6% (321 to 301 Ohm at ss, 22 pF per side).
-     - Open (amplitude regulation loop and duty bench, pending rows unbuilt:netlist:regulator, xosc:spec:swing_dg*, xosc:spec:node_floor* and xosc:spec:drive_level*).
+     - Loop built, swing open. cells/xosc.spice holds the loop, and make loop-cost measured its cost at rest as 0.50% on 2026-12-23 (finding 26). The swing rows wait for the duty bench (pending rows xosc:spec:swing_dg*, xosc:spec:node_floor* and xosc:spec:drive_level*).
    * - 14
      - An off bottom plate cannot be biased from either rail. Tied to VSS, a plate that follows 98% of the top-plate swing goes below ground and forward-biases its switch junction. Tied to VDDA, it rises above the 1.95 V rating of the off switch.
      - Off plates are biased near mid-supply through a resistance far above the 24 kOhm of one unit at 16 MHz. The off switch drains are part of the node_floor figure.
@@ -126,7 +126,7 @@ The design review of the plan, in its section Second review, read the corrected 
    * - 16
      - The IREF pin sits one VSG of P1 below VDDA. A 4/4 um P1 needs 1.53 V of VSG at ss, 125 C and 10.5 uA, which leaves 0.09 V for the sink of the bias generator.
      - The review asked for P1 of 16/2 um and the row iref_headroom at every corner and both IREF values. The bias mirror size study (note "Matched current mirrors") then found P1 of 24/3 um in 6 fingers the smallest tested size that meets the mismatch row and leaves the pin its headroom, with 1.089 V of VSG at ss in the schematic runs of make mirror-study on 2026-12-23, and the plan takes that size. A diode-connected P1 still leaves the pin too low at ss, -40 C and 1.62 V (section Review of release 3, finding 24). P1 and P2 are therefore driven by an nfet source follower whose gate is on the pin, and the row iref_headroom_cold holds the pin at that crossing.
-     - Open (oscillator core and supply bench, pending rows xosc:spec:iref_headroom* and xosc:spec:iref_headroom_cold*).
+     - On the schematic (finding 24). The rows stay pending until the block is laid out (pending rows xosc:spec:iref_headroom* and xosc:spec:iref_headroom_cold*).
    * - 17
      - Phase noise at 1 kHz cannot come from a transient short enough for CI. One period of the offset is 1 ms. A short record could only extrapolate from higher offsets and would miss the flicker noise that dominates at 1 kHz.
      - The noise bench computes the figure from the device noise spectra at 1 kHz, flicker included, weighted by the phase sensitivity of each source, which comes from charge impulses injected into a settled cycle. The long trnoise run on the real crystal, a make target outside CI, checks it once. The figure is never extrapolated from the short record.
@@ -169,7 +169,7 @@ The same review, in its section Review of the release-2 issues, read the release
 Review of release 3
 -------------------
 
-The design review, in its section Review of release 3, read the plan and the first issues of the oscillator core and found five more cases with short schematic runs. Only the first has a part built so far.
+The design review, in its section Review of release 3, read the plan and the first issues of the oscillator core and found five more cases with short schematic runs. The first, second and fourth have their parts built.
 
 .. list-table::
    :header-rows: 1
@@ -186,7 +186,7 @@ The design review, in its section Review of release 3, read the plan and the fir
    * - 24
      - A diode-connected 24/3 um P1 leaves the IREF pin 0.317 V at ss, -40 C and 1.62 V, against 0.45 V.
      - P1 is driven by an nfet source follower from the pin, and the row iref_headroom_cold holds the pin at that crossing.
-     - Open (oscillator core and supply bench, pending row xosc:spec:iref_headroom_cold*).
+     - On the schematic. cells/xosc.spice drives P1 and P2 from the follower XMF, and the supply bench of signoff run signoff/xosc.toml on 2026-12-23 met iref_headroom_cold on the schematic (note "Oscillator core"). The row stays pending until the block is laid out (pending row xosc:spec:iref_headroom_cold*).
    * - 25
      - The duty and start-up transients on an extracted block would take 6 to 42 minutes at 1 to 7 s per simulated us.
      - The step and period counts are set from the rate measured on an rc netlist before the block is laid out.
@@ -194,7 +194,7 @@ The design review, in its section Review of release 3, read the plan and the fir
    * - 26
      - A loop cost taken with the detector's gate grounded still runs the rest-current sink and reads about 4% of false cost.
      - The reference is a variant schematic with the whole loop removed, at ss and both IREF values.
-     - Open (amplitude regulation loop, pending row unbuilt:netlist:regulator).
+     - make loop-cost removes the AMPLITUDE LOOP section of cells/xosc.spice (detector, copy, rest-current sink, coupling capacitors and bias chain) and runs the rneg bench at ss on both. In the run of 2026-12-23 the loop cost 0.50% at 9.5 and 10.5 uA, against the budget of 2%. tests/test_rneg.py refuses a section that misses part of the loop.
    * - 27
      - Tests of the duty post script at 45.0 and 44.9% would carry the limit into a judge of a row that signoff checks.
      - The tests expect the figure read from written waves within 0.02 points, pick floor and peak in both orders, and fail on a bad table.

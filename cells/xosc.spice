@@ -1,0 +1,81 @@
+* 16 MHz Pierce oscillator core with its bias, amplitude loop and load bank
+.subckt xosc VDDA VSS XI XO IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+
+* PIERCE AMPLIFIER
+XMN XO XI VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
+* 250 kOhm bias resistor from XO to XI
+XRB1 XO rb1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=6.805
+XRB2 rb1 rb2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=6.805
+XRB3 rb2 rb3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=6.805
+XRB4 rb3 rb4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=6.805
+XRB5 rb4 XI VSS sky130_fd_pr__res_xhigh_po_0p35 l=6.805
+
+* BIAS MIRROR
+* P1 carries IREF out of the pin, and P2 is 22 copies of P1 into XO.
+XP1 IREF PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_1 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_2 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_3 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_4 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_5 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_6 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_7 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_8 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_9 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_10 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_11 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_12 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_13 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_14 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_15 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_16 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_17 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_18 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_19 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_20 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_21 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_22 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+
+* IREF LEVEL SHIFT
+* The follower XMF lifts the pin one VGS above the P1 gate, which leaves the pin its compliance at
+* ss and -40 C. Its sink XMS copies the current of XP3, a quarter of one P1 finger, through XMB.
+XMF VDDA IREF PG VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16
+XP3 VB PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=3 nf=1
+XMB VB VB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1
+XMS PG VB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1
+
+* AMPLITUDE LOOP
+* The detector XMD, in weak inversion and AC-coupled to XI, draws a mean current that rises with the
+* swing. XPD and XPC copy it into the pin, so P1 and P2 carry less. XMR, matched to XMD on the same
+* gate voltage, sinks the detector's rest current back out of the pin. XCC and XCD divide the swing
+* by about three, and the 2 MOhm chain XRD biases the detector gate from VB.
+XMD DD DG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
+XMR IREF VB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
+XPD DD DD VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
+XPC IREF DD VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
+XCC DG XI sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCD DG VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XRD1 VB rd1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRD2 rd1 rd2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRD3 rd2 rd3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRD4 rd3 rd4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRD5 rd4 rd5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRD6 rd5 rd6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRD7 rd6 rd7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRD8 rd7 rd8 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRD9 rd8 rd9 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRD10 rd9 rd10 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRD11 rd10 rd11 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRD12 rd11 rd12 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRD13 rd12 rd13 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRD14 rd13 rd14 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRD15 rd14 rd15 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRD16 rd15 rd16 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRD17 rd16 rd17 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRD18 rd17 rd18 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRD19 rd18 rd19 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRD20 rd19 DG VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+
+* LOAD BANK
+Xbank XI XO TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDDA VSS bank
+.ends

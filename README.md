@@ -15,8 +15,10 @@ isoplate is a Python library of SKY130 layout generators written on klayout.db. 
 | `isoplate/place.py` | `common_centroid(a, b)` and `interdigitated(a, b)`, unit patterns of two devices closed by a ring of dummies |
 | `isoplate/mirror.py` | `mirror(kind, w, l, nf, pattern)`, a current mirror of unit devices on a pattern, in one guard ring, with IN and OUT routed |
 | `isoplate/bank.py` | the load bank's description (array of labelled units, TRIM bit of each group, sizes) and `bank()`, which draws the layout and writes the schematic from it |
+| `isoplate/crystal.py` | reader of the crystal cases in `tests/cases/crystal/`, with series resonance and Q |
+| `isoplate/loopcost.py` | `make loop-cost`: Rneg at ss of the core against a variant without its amplitude loop |
 | `isoplate/check.py` | the geometric check of a matched structure in a GDS: group centroids, dummies on all four sides, one orientation, closed guard rings |
-| `isoplate/measure/` | the post scripts of the mim, segments, pair, res and load benches, and `wiring.py`, the wiring resistance from a port to device terminals in an rc extraction |
+| `isoplate/measure/` | the post scripts of the mim, segments, pair, res, load and rneg benches, and `wiring.py`, the wiring resistance from a port to device terminals in an rc extraction |
 | `isoplate/structures.py` | the test structures of `cells/`: a MOS device in its ring, a via stack on a drain, a lone ring, a resistor chain in its ring, the three routed cells and the mirrors |
 | `isoplate/layout.py` | the shape container, with mirror and pin renaming, and the GDS writer with port labels |
 | `isoplate/spice.py` | reader for the SPICE subset of our schematics |
@@ -89,11 +91,23 @@ The load bank holds C1 (XI) and C2 (XO) in one array of 14.3 um MIM units, 14 fi
 
 The bank is a cell of `signoff/matched.toml` and of `signoff/xosc.toml`, extracted with wiring resistance. The load bench of `signoff/xosc.toml` steps all 32 codes at 16 MHz on each side and meets the five load rows at tt, ss, ff, sf and fs, and a row of the project's own holds the off-plate bias current to 2 uA. `make bank-wiring` prints the wiring resistance from XI and XO to their units and from VSS to the switch sources, against the budget of 3 Ohm. The design, the figures and the margins against the goals are in the note "Load bank". The oscillator block has no layout or schematic yet, so the other rows of `signoff/xosc.toml` stay pending.
 
+## Oscillator core
+
+`cells/xosc.spice` is the core's schematic, written by hand: the Pierce nfet with its 250 kOhm bias resistor, the 1:22 bias mirror with P1 of 24/3 um, a source follower that lifts the IREF pin one VGS above the mirror gates, an amplitude loop in the manner of Vittoz, and the bank. The block is not laid out yet, so `signoff/xosc.toml` runs its benches on that schematic:
+
+| Bench | Figures | Rows |
+|---|---|---|
+| rneg | `rneg_min_ohm`, the least -Re(Z) between XI and XO at 16 MHz over the 32 codes, with C0 of 3 pF | rneg |
+| supply | `core_ua`, `iref_pin_v` | core_current, iref_headroom, iref_headroom_cold |
+| mirror | `ratio_error_pct`, P2 over P1 in the block against 22 | mirror_3sigma |
+
+`make loop-cost` compares Rneg at ss with a variant without the loop, `make mc` runs the mirror bench with 300 samples at tt, ss and ff, and `make gmid` sizes the Pierce nfet from gm/ID tables. The planted fault pierce_w_third cuts the Pierce nfet to a third of its width and is caught by the row rneg. The note "Oscillator core" gives the circuit, the operating point and the figures of each run.
+
 ## Geometric check and planted faults
 
 `make check-layout` runs `isoplate/check.py` on the four mirrors and the bank and writes a report of each to `build/check/`. The check reads only the GDS. It traces the nets with KLayout's netlist extraction, groups the MOS units and MIM units by the nets they connect to, and prints each group's centroid, the distance and gradient residual of every pair, the neighbours of every active unit, the orientation of every unit and each guard ring. It fails on common-centroid groups more than one grid step apart, an interdigitated pattern that is not its own mirror image, an active unit without a unit or dummy on one side, a unit turned against the others, and a device outside a closed ring of its tap. The note "Matched current mirrors" gives the rules and the figures of each cell.
 
-Four planted faults are patches under `tests/faults/`, listed as `[[fault]]` entries. A deleted guard ring is a fault of `signoff/matched.toml` (the mirrors) and of `signoff/xosc.toml` (the bank), caught by `make check-layout`. One unit removed from one side of the bank and the MSB switches wired to the bit-3 units are faults of `signoff/xosc.toml`, caught by the rows c1c2_match and load_dnl. Every make rule runs Python with the tree's own folder on its path, so that the copy in which signoff plants a fault builds from its own patched sources.
+Four planted faults of the layouts are patches under `tests/faults/`, listed as `[[fault]]` entries. A deleted guard ring is a fault of `signoff/matched.toml` (the mirrors) and of `signoff/xosc.toml` (the bank), caught by `make check-layout`. One unit removed from one side of the bank and the MSB switches wired to the bit-3 units are faults of `signoff/xosc.toml`, caught by the rows c1c2_match and load_dnl. Every make rule runs Python with the tree's own folder on its path, so that the copy in which signoff plants a fault builds from its own patched sources.
 
 ## MIM arrays
 
