@@ -60,7 +60,7 @@ The rneg bench drives 1 A of ac current into XI and out of XO with C0 of 3 pF ac
 
 ## Amplitude loop at rest
 
-`make loop-cost` runs the rneg bench at ss on the block and on a variant whose AMPLITUDE LOOP section (XMD, XMR, XPD, XPC, XCC, XCD and XRD) is removed. In the run of 2026-12-23 the loop cost 0.50% of Rneg at both IREF values (353.63 against 355.39 Ohm at 9.5 uA, 384.64 against 386.57 Ohm at 10.5 uA), against the budget of 2%. A transient probe at tt on the low-Q crystal at code 31, 30 us long and not committed, settled by 9 us with XI between -0.015 and 1.02 V and VDDA current at 184 uA, so the loop limits the swing. The swing rows wait for the duty bench.
+`make loop-cost` runs the rneg bench at ss on the block and on a variant whose AMPLITUDE LOOP section (XMD, XMR, XPD, XPC, XCC, XCD and XRD) is removed. In the run of 2026-12-23 the loop cost 0.50% of Rneg at both IREF values (353.63 against 355.39 Ohm at 9.5 uA, 384.64 against 386.57 Ohm at 10.5 uA), against the budget of 2%. A transient probe at tt on the low-Q crystal at code 31, 30 us long and not committed, ran on the schematic with a follower of 20/1 um, before it was widened to 80/1 um. It settled by 9 us with XI between -0.015 and 1.02 V and VDDA current at 184 uA, so the loop limits the swing. The swing rows wait for the duty bench.
 
 ## Mirror Monte Carlo
 
