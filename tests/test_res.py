@@ -10,7 +10,7 @@ import pytest
 
 from isoplate import layout, models, res, spice, tech
 from isoplate.measure import res as res_post
-from isoplate.measure import run
+from isoplate.measure import run, worst_error
 from isoplate.structures import res_structure
 
 from printed import figures
@@ -231,8 +231,8 @@ def test_worst_is_the_same_in_both_orders(folder, capsys):
     second = post(capsys)
     assert first["model_error_pct"] == pytest.approx(1.5, rel=1e-6)
     assert second["model_error_pct"] == pytest.approx(3.0, rel=1e-6)
-    assert res_post.model_error({"a": 101.0, "b": 98.0}, {"a": 100.0, "b": 100.0}) == (pytest.approx(2.0), "b")
-    assert res_post.model_error({"a": 98.0, "b": 101.0}, {"a": 100.0, "b": 100.0}) == (pytest.approx(2.0), "a")
+    assert worst_error({"a": 101.0, "b": 98.0}, {"a": 100.0, "b": 100.0}) == (pytest.approx(2.0), "b")
+    assert worst_error({"a": 98.0, "b": 101.0}, {"a": 100.0, "b": 100.0}) == (pytest.approx(2.0), "a")
 
 
 def test_figures_are_in_kohm(folder, capsys):

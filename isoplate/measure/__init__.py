@@ -55,6 +55,13 @@ def expect_cells(values, cells, path):
         raise MeasureError(f"table {path} has rows for cells not asked for: {', '.join(extra)}")
 
 
+def worst_error(measured, reference):
+    """Worst |measured - reference| / reference in percent over the cells of reference, and its cell."""
+    errors = {cell: abs(measured[cell] - reference[cell]) / reference[cell] * 100 for cell in reference}
+    worst = max(errors, key=lambda cell: (errors[cell], cell))
+    return errors[worst], worst
+
+
 def run(main, argv=None):
     try:
         main(argv)

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from isoplate import mim, spice
-from isoplate.measure import MeasureError, expect_cells, read_table, run, run_folder
+from isoplate.measure import MeasureError, expect_cells, read_table, run, run_folder, worst_error
 
 # signoff's names of the cap corners
 CAP_CORNERS = {"typ": "tt", "high": "high", "low": "low"}
@@ -30,13 +30,6 @@ def active_plates(schematic):
     if not plates:
         raise MeasureError(f"schematic {schematic} has no device with its plates on two nets")
     return plates
-
-
-def formula_error(measured, formulas):
-    """Worst |measured - formula| / formula in percent, and its cell."""
-    errors = {cell: abs(measured[cell] - formulas[cell]) / formulas[cell] * 100 for cell in formulas}
-    worst = max(errors, key=lambda cell: (errors[cell], cell))
-    return errors[worst], worst
 
 
 def footprint(gds):
@@ -82,7 +75,7 @@ def main(argv=None):
         print(f"c_ff_{cell} = {measured[cell]:.3f}")
         print(f"formula_ff_{cell} = {formulas[cell]:.3f}")
         print(f"error_pct_{cell} = {error:.4f}")
-    worst, cell = formula_error(measured, formulas)
+    worst, cell = worst_error(measured, formulas)
     area = footprint(Path(args.layouts) / f"{args.density}.gds")
     print(f"worst formula error in {cell}")
     print(f"formula_error_pct = {worst:.4f}")

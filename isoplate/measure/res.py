@@ -1,13 +1,6 @@
 import argparse
 
-from isoplate.measure import MeasureError, expect_cells, read_table, run, run_folder
-
-
-def model_error(extracted, model):
-    """Worst |extracted - model| / model in percent, and its cell."""
-    errors = {cell: abs(extracted[cell] - model[cell]) / model[cell] * 100 for cell in model}
-    worst = max(errors, key=lambda cell: (errors[cell], cell))
-    return errors[worst], worst
+from isoplate.measure import MeasureError, expect_cells, read_table, run, run_folder, worst_error
 
 
 def main(argv=None):
@@ -28,7 +21,7 @@ def main(argv=None):
     for cell in args.cells:
         print(f"{cell}_kohm = {tables['extracted'][cell] / 1e3:.5f}")
         print(f"{cell}_model_kohm = {tables['model'][cell] / 1e3:.5f}")
-    error, worst = model_error(tables["extracted"], tables["model"])
+    error, worst = worst_error(tables["extracted"], tables["model"])
     print(f"worst model error in {worst}")
     print(f"model_error_pct = {error:.4f}")
 
