@@ -7,11 +7,12 @@ from pathlib import Path
 
 import pytest
 
-from isoplate import layout, mim, models
+from isoplate import layout, mim
 from isoplate.measure import MeasureError, read_table, run
 from isoplate.measure import mim as mim_post
 from isoplate.measure import pair, segments
 
+from benchrun import run_deck, typical
 from printed import figures
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -201,9 +202,8 @@ PAIR_BAR = 0.1  # stretch row pair_mismatch, in %
 
 
 @pytest.fixture
-def pair_bench(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return tmp_path
+def pair_bench(folder):
+    return folder
 
 
 def pair_table(folder, values):
@@ -272,12 +272,7 @@ def test_pair_command_line_fails_without_a_table(tmp_path):
 
 def test_pair_bench_against_ngspice(tmp_path):
     """benches/pair.sp at tt on a stand-in of two kit units with 2 fF more on A, under signoff's .spiceinit."""
-    (tmp_path / ".spiceinit").write_text(models.spiceinit())
-    title, *body = (ROOT / "benches" / "pair.sp").read_text().splitlines()
-    header = [f".lib {models.library()} tt", ".option seed=1", ".temp 27", f".include {CASES / 'route_mirror.spice'}"]
-    (tmp_path / "pair.sp").write_text("\n".join([title, *header, *body]) + "\n")
-    simulated = subprocess.run(["ngspice", "-b", "pair.sp"], cwd=tmp_path, capture_output=True, text=True,
-                               env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    simulated = run_deck(tmp_path, "pair", [*typical(), f".include {CASES / 'route_mirror.spice'}"])
     assert simulated.returncode == 0, simulated.stdout + simulated.stderr
     assert "error" not in simulated.stdout.lower(), simulated.stdout
 
@@ -295,13 +290,7 @@ def test_pair_bench_against_ngspice(tmp_path):
 # MIRROR BENCH
 def test_mirror_bench_against_ngspice(tmp_path):
     """benches/mirror.sp at tt on stand-ins whose outputs lie 1% over, 2% under, 2% over and 2% under their drawn ratios."""
-    (tmp_path / ".spiceinit").write_text(models.spiceinit())
-    title, *body = (ROOT / "benches" / "mirror.sp").read_text().splitlines()
-    header = [f".lib {models.library()} tt", ".option seed=1", ".temp 27", ".param vdd=1.8",
-              f".include {CASES / 'mirrors.spice'}"]
-    (tmp_path / "mirror.sp").write_text("\n".join([title, *header, *body]) + "\n")
-    simulated = subprocess.run(["ngspice", "-b", "mirror.sp"], cwd=tmp_path, capture_output=True, text=True,
-                               env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    simulated = run_deck(tmp_path, "mirror", [*typical(), ".param vdd=1.8", f".include {CASES / 'mirrors.spice'}"])
     assert simulated.returncode == 0, simulated.stdout + simulated.stderr
     # the title says "error", so only lines that start with it count
     assert not [line for line in simulated.stdout.lower().splitlines() if line.startswith("error")], simulated.stdout

@@ -13,6 +13,7 @@ from isoplate.measure import res as res_post
 from isoplate.measure import run, worst_error
 from isoplate.structures import res_structure
 
+from benchrun import run_deck, typical
 from printed import figures
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -197,12 +198,6 @@ def test_bench_ran_at_every_corner():
 
 
 # POST SCRIPT
-@pytest.fixture
-def folder(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return tmp_path
-
-
 def tables(folder, extracted, model):
     for name, column, values in (("extracted", "extracted_ohm", extracted), ("model", "model_ohm", model)):
         rows = [f"cell {column}"] + [f"{cell} {value!r}" for cell, value in values.items()]
@@ -275,12 +270,7 @@ def test_command_line_fails_without_cells(folder):
 
 def test_res_bench_against_ngspice(tmp_path):
     """benches/res.sp at tt on stand-ins with 0.5%, none and 1.5% of ideal resistance in series, under signoff's .spiceinit."""
-    (tmp_path / ".spiceinit").write_text(models.spiceinit())
-    title, *body = (ROOT / "benches" / "res.sp").read_text().splitlines()
-    header = [f".lib {models.library()} tt", ".option seed=1", ".temp 27", f".include {CASES / 'resistors.spice'}"]
-    (tmp_path / "res.sp").write_text("\n".join([title, *header, *body]) + "\n")
-    simulated = subprocess.run(["ngspice", "-b", "res.sp"], cwd=tmp_path, capture_output=True, text=True,
-                               env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    simulated = run_deck(tmp_path, "res", [*typical(), f".include {CASES / 'resistors.spice'}"])
     assert simulated.returncode == 0, simulated.stdout + simulated.stderr
     assert "error" not in simulated.stdout.lower(), simulated.stdout
 

@@ -6,20 +6,15 @@ from pathlib import Path
 
 import pytest
 
-from isoplate import loopcost, models
+from isoplate import loopcost
 from isoplate.measure import rneg as rneg_post
 from isoplate.measure import run
 
+from benchrun import run_deck, typical
 from printed import figures
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "measure"
-
-
-@pytest.fixture
-def folder(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return tmp_path
 
 
 def table(folder, values):
@@ -95,13 +90,8 @@ def test_bad_table_fails(folder, capsys, text, message):
 # SECOND SIMULATION
 def test_rneg_bench_against_the_lossless_formula(tmp_path):
     """benches/rneg.sp at tt on an ideal Pierce network, against gm C1 C2 / (w^2 (C1 C2 + C0 (C1 + C2))^2)."""
-    (tmp_path / ".spiceinit").write_text(models.spiceinit())
-    title, *body = (ROOT / "benches" / "rneg.sp").read_text().splitlines()
-    header = [f".lib {models.library()} tt", ".option seed=1", ".temp 27", ".param vdd=1.8", ".param iref=10u",
-              f".include {CASES / 'core_lossless.spice'}"]
-    (tmp_path / "rneg.sp").write_text("\n".join([title, *header, *body]) + "\n")
-    simulated = subprocess.run(["ngspice", "-b", "rneg.sp"], cwd=tmp_path, capture_output=True, text=True,
-                               env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    simulated = run_deck(tmp_path, "rneg", [*typical(), ".param vdd=1.8", ".param iref=10u",
+                                            f".include {CASES / 'core_lossless.spice'}"])
     assert simulated.returncode == 0, simulated.stdout + simulated.stderr
 
     post_run = subprocess.run([sys.executable, "-m", "isoplate.measure.rneg"], cwd=ROOT, capture_output=True, text=True,
