@@ -18,7 +18,7 @@ PICTURES := $(MIRROR_CELLS:%=build/doc/%.png) build/doc/bank.png build/doc/rneg_
 
 SOURCES := isoplate/*.py isoplate/model_limits.csv Makefile $(VENV)/done
 
-.PHONY: all signoff test check-layout bank-schematic bank-wiring bench route-bench loop-cost mc model-limits mim-study mim-sizes mirror-study pelgrom gmid pictures clean
+.PHONY: all signoff test check-layout bank-schematic bank-wiring bench route-bench loop-cost mc crossings core-op model-limits mim-study mim-sizes mirror-study pelgrom gmid pictures clean
 
 all: $(LAYOUTS) $(PICTURES)
 
@@ -158,6 +158,19 @@ loop-cost: $(VENV)/done
 mc: $(VENV)/done
 	signoff sim signoff/xosc.toml mirror --schematic --corner tt,ss,ff --samples 300 --out build/mc
 	@cat build/mc/spec/table.md
+
+# the core's short benches at every process, its own and the other passive corners, -40 and 125 C and
+# 1.62 and 1.98 V, for doc/core.md
+CROSSINGS := tt,ss,ff,sf,fs,tt_passives_low,tt_passives_high,ss_passives_low,ff_passives_high
+CROSSINGS := $(CROSSINGS),sf_passives_low,sf_passives_high,fs_passives_low,fs_passives_high
+crossings: $(VENV)/done
+	signoff sim signoff/studies.toml rneg supply mirror --schematic --corner $(CROSSINGS) \
+		--at temp=-40,125 --at vdd=1.62,1.98 --out build/crossings
+	@cat build/crossings/spec/table.md
+
+# the core's operating point at tt, ss and ff with 10 uA out of the pin, for doc/core.md
+core-op: $(VENV)/done
+	signoff sim signoff/studies.toml op --schematic --corner tt,ss,ff --out build/op
 
 # schematic Monte Carlo of bias-mirror sizes, for doc/matched.md
 mirror-study: $(VENV)/done

@@ -2,7 +2,7 @@
 .subckt xosc VDDA VSS XI XO IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 
 * PIERCE AMPLIFIER
-XMN XO XI VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
+XMN XO XI VSS VSS sky130_fd_pr__nfet_01v8 w=440 l=0.25 nf=88
 * 250 kOhm bias resistor from XO to XI
 XRB1 XO rb1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=6.805
 XRB2 rb1 rb2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=6.805
@@ -11,30 +11,33 @@ XRB4 rb3 rb4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=6.805
 XRB5 rb4 XI VSS sky130_fd_pr__res_xhigh_po_0p35 l=6.805
 
 * BIAS MIRROR
-* P1 carries IREF out of the pin, and P2 is 22 copies of P1 into XO.
+* P1 carries IREF out of the pin, and P2 is 22 copies of P1 into P2D. The cascode XPK, in its own
+* well and with its gate on PG, holds P2D one VSG above PG, near the pin, which sits one follower VGS
+* above PG, so P1 and P2 see about the same drain voltage.
 XP1 IREF PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_1 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_2 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_3 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_4 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_5 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_6 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_7 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_8 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_9 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_10 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_11 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_12 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_13 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_14 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_15 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_16 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_17 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_18 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_19 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_20 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_21 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_22 XO PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XPK XO PG P2D P2D sky130_fd_pr__pfet_01v8 w=800 l=0.15 nf=160
+XP2_1 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_2 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_3 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_4 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_5 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_6 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_7 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_8 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_9 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_10 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_11 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_12 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_13 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_14 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_15 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_16 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_17 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_18 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_19 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_20 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_21 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP2_22 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
 
 * IREF LEVEL SHIFT
 * The follower XMF lifts the pin one VGS above the P1 gate, which leaves the pin its compliance at

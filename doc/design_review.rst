@@ -21,12 +21,12 @@ Findings
      - The lossless Rneg formula overstates the margin. At ss, IREF - 5%, code 31 and 22 pF per side, a gm of 2.51 mS gives 313 Ohm by the formula but 277 Ohm in an .ac run once the gds of the nfet, the mirror and the switches load the drain.
      - Blocks the rneg row.
      - The Pierce nfet is sized on the .ac bench with the mirror, the switch bank and device capacitance in place, with a gm floor of about 2.75 mS at ss. The fixed load sits at the low end of its window.
-     - Open (gm/ID sizing script, rneg bench).
+     - The rneg bench of signoff/xosc.toml runs the block's schematic, with the mirror, cascode, bank switches and device capacitance in place. make gmid sizes the nfet on that bench at ss over a ladder of widths at four lengths (note "Oscillator core", section Sizing of the Pierce nfet). In signoff run signoff/xosc.toml on 2026-12-23 the least Rneg was 412.05 Ohm at ss and 394.42 Ohm at ff, on the schematic.
    * - 2
      - A Pierce nfet cut to a third of its width lowers Rneg too little to fail the row at most sizes (L 0.5 um, W 240 um goes from 388 to 326 Ohm, and L 0.15 um, W 80 um from 365 to 303 Ohm). It is caught at L 0.5 um, W 80 um (326 to 223 Ohm).
      - The planted fault is likely to escape.
      - The gm/ID script prints Rneg at ss for W and for W/3, and the nfet is sized for the largest Rneg at ss, never for the fault. If the right design lets it through, it is listed as a miss.
-     - Partly covered. tests/faults/pierce_w_third.patch cuts the present 80/0.15 um nfet to a third, and in signoff run signoff/xosc.toml on 2026-12-23 the row rneg caught it (290.43 against 353.63 Ohm at ss). make gmid on the same day showed larger Rneg at wider sizes, where the cut escapes (note "Oscillator core", section Sizing of the Pierce nfet). The nfet is not resized yet (pending row unbuilt:netlist:core).
+     - Listed miss. make gmid on 2026-12-23 chose 440/0.25 um in 88 fingers (412.05 Ohm at ss), and tests/faults/pierce_w_third.patch cuts every finger to a third. In signoff run signoff/xosc.toml on the same day the faulted block gave 393.02 Ohm at ss, so the row rneg does not catch it, and it stands in pending row xosc:faults:pierce_w_third with both figures.
    * - 3
      - A router pitch of 0.6 um on met3 and met4 breaks spacing at vias. A 0.33 um via pad beside a wire on the next track leaves 0.285 um (m4.2), two via2 pads leave 0.27 um (m3.2), and a 3.3 um wide net beside a track gets 0.3 um where 0.4 um is needed (m4.5ab).
      - Blocks DRC.
@@ -76,7 +76,7 @@ Findings
      - The locked pending row xosc:faults:* would hide a regression in a fault that is already caught.
      - Risk.
      - The row is narrowed to the one fault that is not caught as soon as the first fault is built.
-     - The faults unit_removed, msb_miswired and guard_ring_deleted (bank) of signoff/xosc.toml and guard_ring_deleted (mirrors) of signoff/matched.toml are all caught, so neither configuration has a faults row in signoff/pending, and a regression of any of them fails CI. The fault pierce_w_third is not built yet and stands in unbuilt:fault:pierce_w_third.
+     - The faults unit_removed, msb_miswired and guard_ring_deleted (bank) of signoff/xosc.toml and guard_ring_deleted (mirrors) of signoff/matched.toml are all caught, and a regression of any of them fails CI. The one fault that escapes, pierce_w_third (finding 2), has the narrowed row xosc:faults:pierce_w_third in signoff/pending.
 
 A first probe of finding 10 was scripts/length_scan.sh, run over nfet_01v8 and pfet_01v8 at the ss, ff, tt, sf and fs corners, at -40 and 125 C, for W of 0.42, 1 and 5 um and L from 16 to 20.2 um. It found aborts only at W 0.42 um:
 
@@ -114,7 +114,7 @@ The design review of the plan, in its section Second review, read the corrected 
    * - 13
      - The plan gave no bound on the swing. Without regulation at code 0 (8 pF per side), the study saw 2.26 V between the drain and gate of the Pierce nfet at ff, with XI down to -0.46 V. Because ngspice models no breakdown, every row could still pass.
      - The core gets an amplitude regulation loop, and the rows swing_dg, node_floor and drive_level are measured in the duty transients at codes 0 and 31. The loop must subtract its own rest current, and its cost at rest is budgeted at 2% of Rneg, because the loop of the study cost 6% (321 to 301 Ohm at ss, 22 pF per side).
-     - Loop built, swing open. cells/xosc.spice holds the loop, and make loop-cost measured its cost at rest as 0.50% on 2026-12-23 (finding 26). The swing rows wait for the duty bench (pending rows xosc:spec:swing_dg*, xosc:spec:node_floor* and xosc:spec:drive_level*).
+     - Loop built, swing open. cells/xosc.spice holds the loop, and make loop-cost measured its cost at rest as 0.44% on 2026-12-23 (finding 26). The swing rows wait for the duty bench (pending rows xosc:spec:swing_dg*, xosc:spec:node_floor* and xosc:spec:drive_level*).
    * - 14
      - An off bottom plate cannot be biased from either rail. Tied to VSS, a plate that follows 98% of the top-plate swing goes below ground and forward-biases its switch junction. Tied to VDDA, it rises above the 1.95 V rating of the off switch.
      - Off plates are biased near mid-supply through a resistance far above the 24 kOhm of one unit at 16 MHz. The off switch drains are part of the node_floor figure.
@@ -186,7 +186,7 @@ The design review, in its section Review of release 3, read the plan and the fir
    * - 24
      - A diode-connected 24/3 um P1 leaves the IREF pin 0.317 V at ss, -40 C and 1.62 V, against 0.45 V.
      - P1 is driven by an nfet source follower from the pin, and the row iref_headroom_cold holds the pin at that crossing.
-     - On the schematic. cells/xosc.spice drives P1 and P2 from the follower XMF, and the supply bench of signoff run signoff/xosc.toml on 2026-12-23 met iref_headroom_cold on the schematic (note "Oscillator core"). The row stays pending until the block is laid out (pending row xosc:spec:iref_headroom_cold*).
+     - On the schematic. cells/xosc.spice drives P1 and P2 from the follower XMF, and the supply bench of signoff run signoff/xosc.toml on 2026-12-23 met iref_headroom_cold on the schematic with 0.910 V at the least (note "Oscillator core"). The row stays pending until the block is laid out (pending row xosc:spec:iref_headroom_cold*). The follower puts P1's drain a whole nfet VGS above PG, about 0.5 V above XO, and not near XO as planned. The cascode XPK lifts P2's drain to within 0.1 V of the pin instead, and make mc on 2026-12-23 put mean + 3 sigma of the mirror within -2.62 to 2.38% at ff over 300 samples, where without it 3.25% missed the row.
    * - 25
      - The duty and start-up transients on an extracted block would take 6 to 42 minutes at 1 to 7 s per simulated us.
      - The step and period counts are set from the rate measured on an rc netlist before the block is laid out.
@@ -194,7 +194,7 @@ The design review, in its section Review of release 3, read the plan and the fir
    * - 26
      - A loop cost taken with the detector's gate grounded still runs the rest-current sink and reads about 4% of false cost.
      - The reference is a variant schematic with the whole loop removed, at ss and both IREF values.
-     - make loop-cost removes the AMPLITUDE LOOP section of cells/xosc.spice (detector, copy, rest-current sink, coupling capacitors and bias chain) and runs the rneg bench at ss on both. In the run of 2026-12-23 the loop cost 0.50% at 9.5 and 10.5 uA, against the budget of 2%. tests/test_rneg.py refuses a section that misses part of the loop.
+     - make loop-cost removes the AMPLITUDE LOOP section of cells/xosc.spice (detector, copy, rest-current sink, coupling capacitors and bias chain) and runs the rneg bench at ss on both. In the run of 2026-12-23 the loop cost 0.44% at 9.5 and 10.5 uA, against the budget of 2%. tests/test_rneg.py refuses a section that misses part of the loop.
    * - 27
      - Tests of the duty post script at 45.0 and 44.9% would carry the limit into a judge of a row that signoff checks.
      - The tests expect the figure read from written waves within 0.02 points, pick floor and peak in both orders, and fail on a bad table.

@@ -23,8 +23,10 @@ VGS_STEP = 0.01  # V
 VGS_STEPS = 180  # 0 to 1.8 V
 REFERENCE = (10, 2)  # um and fingers of the swept device
 CURRENT = 22 * 9.5e-6  # A, P2 at the least IREF
-FRACTION = 0.9  # of gm/ID in weak inversion
-FINGER_MOST = 5  # um
+FRACTION = 0.9  # of gm/ID in weak inversion, the widest width tried
+FINGER = 5  # um
+STEPS = 4  # widths an octave
+OCTAVES = 5
 GRID = 0.005  # um
 
 COLUMNS = ["vgs", "id_per_w", "gm_over_id", "gds_over_id", "cgg_per_w"]
@@ -237,51 +239,35 @@ def target_density(rows):
     raise GmidError(f"gm/ID never falls to {target:.3g} 1/V above its peak of {rows[peak][2]:.3g} 1/V")
 
 
-def least_finger():
-    return min(card[2] for card in models.model_bins(KIND))
-
-
 def on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
 
 
-def fingers(w, l):
-    """The least finger count that puts W in fingers of at most 5 um on the 5 nm grid and that the kit runs."""
-    refusals = []
-    nf = math.ceil(w / FINGER_MOST - 1e-9)
-    while w / nf >= least_finger():
-        if on_grid(w / nf):
-            try:
-                models.check_size(KIND, w, l, nf)
-                return nf
-            except ValueError as error:
-                refusals.append(str(error))
-        nf += 1
-    raise GmidError(f"no finger count holds w = {size_text(w)}, l = {size_text(l)} um: {'; '.join(refusals[:3])}")
+def check_size(w, l, nf):
+    try:
+        models.check_size(KIND, w, l, nf)
+    except ValueError as error:
+        raise GmidError(f"w = {size_text(w)}, l = {size_text(l)} um in {nf} fingers: {error}") from None
 
 
-def third(w, l):
-    """(w, nf) of the planted fault, the width cut to a third. A third is rarely on the grid, so each finger of
-    W/3/nf is rounded to the nearest 5 nm and the width is the sum of the fingers."""
-    refusals = []
-    nf = math.ceil(w / 3 / FINGER_MOST - 1e-9)
-    while w / 3 / nf >= least_finger():
-        finger = round(w / 3 / nf / GRID) * GRID
-        width = round(finger * nf, 6)
-        try:
-            models.check_size(KIND, width, l, nf)
-            return width, nf
-        except ValueError as error:
-            refusals.append(str(error))
-        nf += 1
-    raise GmidError(f"no finger count holds a third of w = {size_text(w)}, l = {size_text(l)} um: "
-                    f"{'; '.join(refusals[:3])}")
+def ladder(rows, l, current=CURRENT):
+    """(w in um, nf) of the widths tried at one length: fingers of FINGER um, from the width at which the ss
+    table's gm/ID has fallen to FRACTION of its peak down to a 2**OCTAVES-th of it, 2**(1/STEPS) apart."""
+    widest = math.ceil(current / target_density(rows) / FINGER - 1e-9)
+    counts = sorted({max(1, round(widest * 2 ** (-step / STEPS))) for step in range(STEPS * OCTAVES + 1)},
+                    reverse=True)
+    sizes = [(round(nf * FINGER, 6), nf) for nf in counts]
+    for w, nf in sizes:
+        check_size(w, l, nf)
+    return sizes
 
 
-def propose(rows, l, current=CURRENT):
-    """(w in um, nf, gm/ID at the current) for one length from its ss table."""
-    w = math.ceil(current / target_density(rows) - 1e-9)
-    return w, fingers(w, l), gm_over_id(rows, current / w)
+def third(w, l, nf):
+    """(w, nf) of the planted fault, every finger cut to a third and rounded to the nearest 5 nm."""
+    finger = round(w / nf / 3 / GRID) * GRID
+    width = round(finger * nf, 6)
+    check_size(width, l, nf)
+    return width, nf
 
 
 # VARIANTS
@@ -364,7 +350,7 @@ def simulate_rneg(core, out, corner="ss"):
 
 # CHOICE
 def choose(candidates):
-    """The candidate with the largest Rneg at ss for its proposed W. A tie is not decided."""
+    """The candidate with the largest Rneg at ss. A tie is not decided."""
     if not candidates:
         raise GmidError("no candidates to choose from")
     best = max(candidate["rneg"] for candidate in candidates)
@@ -372,3 +358,17 @@ def choose(candidates):
     if len(winners) != 1:
         raise GmidError(f"{len(winners)} candidates share the largest Rneg of {best} ohm")
     return winners[0]
+
+
+def proposal(runs):
+    """The width of the largest Rneg on one length's ladder, the narrowest where figures tie. It must lie inside
+    the ladder, because at either end the optimum may lie past it."""
+    if not runs:
+        raise GmidError("no runs on the ladder")
+    best = max(run["rneg"] for run in runs)
+    chosen = min((run for run in runs if run["rneg"] == best), key=lambda run: run["w"])
+    widths = sorted(run["w"] for run in runs)
+    if chosen["w"] in (widths[0], widths[-1]):
+        raise GmidError(f"the largest Rneg ({chosen['rneg']} ohm) lies at the end of the ladder, "
+                        f"w = {size_text(chosen['w'])} um of {size_text(widths[0])} to {size_text(widths[-1])} um")
+    return chosen

@@ -9,6 +9,7 @@ from isoplate import gmid
 from isoplate.gmid import GmidError
 from isoplate.spice import size_text
 
+LADDER = ["l_um", "w_um", "nf", "rneg_ohm"]
 TABLE = ["l_um", "w_um", "nf", "gm_over_id", "rneg_ohm", "w_third_um", "nf_third", "rneg_third_ohm", "third_escapes"]
 
 
@@ -56,20 +57,29 @@ def main():
     # LOOKUP TABLES
     tables = lookup(folder, gmid.setup(folder / "setup"))
 
+    # LADDERS
+    ladders = {l: gmid.ladder(tables[("ss", l)], l) for l in gmid.LENGTHS}
+    sizes = [(w, l, nf) for l in gmid.LENGTHS for w, nf in ladders[l]]
+    rneg = rneg_runs(folder, sizes)
+    with open(folder / "ladder.csv", "w", newline="") as handle:
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(LADDER)
+        writer.writerows([size_text(l), size_text(w), nf, f"{rneg[(w, l, nf)]:.2f}"] for w, l, nf in sizes)
+
     # PROPOSALS
     candidates = []
     for l in gmid.LENGTHS:
-        w, nf, ratio = gmid.propose(tables[("ss", l)], l)
-        w_third, nf_third = gmid.third(w, l)
-        candidates.append({"l": l, "w": w, "nf": nf, "gm_over_id": ratio, "w_third": w_third, "nf_third": nf_third})
+        runs = [{"w": w, "nf": nf, "rneg": rneg[(w, l, nf)]} for w, nf in ladders[l]]
+        chosen = gmid.proposal(runs)
+        w_third, nf_third = gmid.third(chosen["w"], l, chosen["nf"])
+        candidates.append({"l": l, **chosen, "w_third": w_third, "nf_third": nf_third,
+                           "gm_over_id": gmid.gm_over_id(tables[("ss", l)], gmid.CURRENT / chosen["w"])})
 
-    # NEGATIVE RESISTANCE
-    sizes = [size for candidate in candidates for size in ((candidate["w"], candidate["l"], candidate["nf"]),
-                                                          (candidate["w_third"], candidate["l"], candidate["nf_third"]))]
-    rneg = rneg_runs(folder, sizes)
-    for candidate in candidates:
-        candidate["rneg"] = rneg[(candidate["w"], candidate["l"], candidate["nf"])]
-        candidate["rneg_third"] = rneg[(candidate["w_third"], candidate["l"], candidate["nf_third"])]
+    # CUT TO A THIRD
+    cuts = [(candidate["w_third"], candidate["l"], candidate["nf_third"]) for candidate in candidates]
+    thirds = rneg_runs(folder, cuts)
+    for candidate, cut in zip(candidates, cuts):
+        candidate["rneg_third"] = thirds[cut]
         candidate["escapes"] = candidate["rneg_third"] >= limit
 
     # TABLE
@@ -92,6 +102,7 @@ def main():
     chosen = gmid.choose(candidates)
     print(f"\nchosen: w={size_text(chosen['w'])} l={size_text(chosen['l'])} nf={chosen['nf']}, "
           f"Rneg at ss {chosen['rneg']:.2f} ohm, the largest of the {len(candidates)} lengths")
+    print(f"every width tried: {folder / 'ladder.csv'}")
 
 
 if __name__ == "__main__":

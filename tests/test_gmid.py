@@ -86,18 +86,27 @@ def test_garbled_table_fails(tmp_path, change, message):
 
 
 # SIZES
-def test_proposal_of_a_synthetic_table():
-    # gm/ID falls to 18 1/V at step 60, where id_per_w is 1e-6 A/um, so 209 uA needs 209 um
-    w, nf, ratio = gmid.propose(synthetic(), 0.15)
-    assert w == 209
-    assert nf == 44 and gmid.on_grid(w / nf) and w / nf <= gmid.FINGER_MOST
-    assert ratio == pytest.approx(18, abs=0.01)
+def test_ladder_of_a_synthetic_table():
+    # gm/ID falls to 18 1/V at step 60, where id_per_w is 1e-6 A/um, so 209 uA needs 209 um, or 42 fingers
+    sizes = gmid.ladder(synthetic(), 0.15)
+    assert sizes[0] == (210, 42)
+    assert sizes[-1] == (5, 1)
+    assert all(w == pytest.approx(nf * gmid.FINGER) and gmid.on_grid(w / nf) for w, nf in sizes)
+    counts = [nf for _, nf in sizes]
+    assert counts == sorted(set(counts), reverse=True)
+    # a quarter octave a step until rounding to whole fingers merges steps
+    assert counts[:5] == [42, 35, 30, 25, 21]
 
 
-def test_third_is_on_the_grid():
-    w, nf = gmid.third(784, 0.15)
-    assert w == pytest.approx(784 / 3, abs=nf * gmid.GRID / 2)
-    assert gmid.on_grid(w / nf) and w / nf <= gmid.FINGER_MOST
+def test_ladder_of_a_kit_refused_size_fails():
+    with pytest.raises(GmidError, match="fingers"):
+        gmid.ladder(synthetic(), 0.1)
+
+
+def test_third_keeps_the_fingers():
+    w, nf = gmid.third(440, 0.25, 88)
+    assert (w, nf) == (pytest.approx(146.52), 88)
+    assert gmid.on_grid(w / nf)
 
 
 def test_variant_changes_only_the_pierce_nfet():
@@ -132,6 +141,28 @@ CANDIDATES = [{"l": 0.15, "rneg": 376.85}, {"l": 0.25, "rneg": 395.66}, {"l": 0.
 @pytest.mark.parametrize("candidates", [CANDIDATES, CANDIDATES[::-1]])
 def test_choice_is_the_largest_rneg_in_either_order(candidates):
     assert gmid.choose(candidates)["l"] == 0.25
+
+
+LADDER = [{"w": 440, "rneg": 415.75}, {"w": 370, "rneg": 415.74}, {"w": 525, "rneg": 415.23},
+          {"w": 300, "rneg": 414.70}]
+
+
+@pytest.mark.parametrize("runs", [LADDER, LADDER[::-1]])
+def test_proposal_is_the_largest_rneg_in_either_order(runs):
+    assert gmid.proposal(runs)["w"] == 440
+
+
+@pytest.mark.parametrize("runs", [LADDER, LADDER[::-1]])
+def test_tie_on_the_ladder_takes_the_narrower(runs):
+    tied = [dict(run, rneg=415.75) if run["w"] == 370 else run for run in runs]
+    assert gmid.proposal(tied)["w"] == 370
+
+
+@pytest.mark.parametrize("end", [300, 525])
+def test_proposal_at_an_end_of_the_ladder_fails(end):
+    runs = [dict(run, rneg=416.0) if run["w"] == end else run for run in LADDER]
+    with pytest.raises(GmidError, match="end of the ladder"):
+        gmid.proposal(runs)
 
 
 def test_tie_is_undecided():

@@ -93,7 +93,7 @@ The bank is a cell of `signoff/matched.toml` and of `signoff/xosc.toml`, extract
 
 ## Oscillator core
 
-`cells/xosc.spice` is the core's schematic, written by hand: the Pierce nfet with its 250 kOhm bias resistor, the 1:22 bias mirror with P1 of 24/3 um, a source follower that lifts the IREF pin one VGS above the mirror gates, an amplitude loop in the manner of Vittoz, and the bank. The block is not laid out yet, so `signoff/xosc.toml` runs its benches on that schematic:
+`cells/xosc.spice` is the core's schematic, written by hand: the Pierce nfet with its 250 kOhm bias resistor, the 1:22 bias mirror with P1 of 24/3 um and a cascode on P2, a source follower that lifts the IREF pin one VGS above the mirror gates, an amplitude loop in the manner of Vittoz, and the bank. The block is not laid out yet, so `signoff/xosc.toml` runs its benches on that schematic:
 
 | Bench | Figures | Rows |
 |---|---|---|
@@ -101,7 +101,7 @@ The bank is a cell of `signoff/matched.toml` and of `signoff/xosc.toml`, extract
 | supply | `core_ua`, `iref_pin_v` | core_current, iref_headroom, iref_headroom_cold |
 | mirror | `ratio_error_pct`, P2 over P1 in the block against 22 | mirror_3sigma |
 
-`make loop-cost` compares Rneg at ss with a variant without the loop, `make mc` runs the mirror bench with 300 samples at tt, ss and ff, and `make gmid` sizes the Pierce nfet from gm/ID tables. The planted fault pierce_w_third cuts the Pierce nfet to a third of its width and is caught by the row rneg. The note "Oscillator core" gives the circuit, the operating point and the figures of each run.
+Outside CI, `make loop-cost` compares Rneg at ss with a variant without the loop, `make mc` runs the mirror bench with 300 samples at tt, ss and ff, and `make gmid` sizes the Pierce nfet from gm/ID tables and the rneg bench. `make crossings` runs rneg, supply and mirror at every process against every passive corner, temperature and supply, and `make core-op` prints the operating point. Both run `signoff/studies.toml`, which adds the crossing corners and the op bench to the block's configuration. The planted fault pierce_w_third cuts the Pierce nfet to a third of its width. The row rneg does not catch it at the chosen size, and it stays listed in `signoff/pending`. The note "Oscillator core" gives the circuit, the operating point and the figures of each run.
 
 ## Geometric check and planted faults
 

@@ -5,17 +5,19 @@ The core is a Pierce amplifier on one nfet_01v8 with its gate on XI and its drai
 ## Circuit
 
 - The Pierce nfet XMN is biased by 250 kOhm of poly resistor from XO to XI, so XI and XO sit at one VGS at DC.
-- IREF flows out of the pin through P1, and P2 is 22 copies of P1 into XO, so XMN carries 22 times IREF.
+- IREF flows out of the pin through P1, and P2 is 22 copies of P1, so XMN carries 22 times IREF.
 - P1 is not diode-connected. The follower XMF, with its gate on the pin, drives the P1 and P2 gates (PG), so the pin sits one VGS above the diode level and keeps its compliance at ss, -40 C and 1.62 V. XMF's sink XMS copies XP3, a small pfet on PG, through the diode XMB, so every bias current scales with IREF.
+- P2 feeds XO through the cascode XPK, whose gate is on PG and whose well is its own source. It holds P2's drain (P2D) one VSG above PG, within 0.1 V of the pin, so P1 and P2 see the same drain voltage. The follower alone cannot bring P1's drain down to XO, because the pin sits a whole nfet VGS above PG.
 - The amplitude loop limits the swing. The detector XMD sits in weak inversion on the gate voltage VB of XMB, and XCC and XCD couple about a third of the XI swing onto its gate. Its mean current rises with the swing, and XPD and XPC copy it into the pin, so P1 and P2 carry less. XMR, equal to XMD on VB, sinks the detector's rest current back out of the pin, so at rest P1 carries IREF.
 - The bank (cell `bank`) holds C1 on XI and C2 on XO, trimmed by TRIM4 to TRIM0.
 
 | Device | Kind | Size | Role |
 |---|---|---|---|
-| XMN | nfet_01v8 | 80/0.15 um, 16 fingers | Pierce amplifier |
+| XMN | nfet_01v8 | 440/0.25 um, 88 fingers | Pierce amplifier |
 | XRB1 to XRB5 | res_xhigh_po_0p35 | 5 x 6.805 um, 250 kOhm | bias from XO to XI |
 | XP1 | pfet_01v8 | 24/3 um, 6 fingers | mirror reference |
-| XP2_1 to XP2_22 | pfet_01v8 | 22 copies of XP1 | mirror output into XO |
+| XP2_1 to XP2_22 | pfet_01v8 | 22 copies of XP1 | mirror output |
+| XPK | pfet_01v8 | 800/0.15 um, 160 fingers, own well | cascode of P2 into XO |
 | XMF | nfet_01v8 | 80/1 um, 16 fingers | IREF level shift |
 | XP3 | pfet_01v8 | 1/3 um | bias of the shift and the detector |
 | XMB, XMS | nfet_01v8 | 8/1 um | diode on VB, sink of XMF |
@@ -26,15 +28,15 @@ The core is a Pierce amplifier on one nfet_01v8 with its gate on XI and its drai
 
 ## Operating point
 
-From .op runs of the schematic on 2026-12-23 at 10 uA, not committed, under the header and .spiceinit that signoff writes:
+From `make core-op` on 2026-12-23, which runs `benches/core_op.sp` on the schematic at 10 uA under signoff's own set-up:
 
-| Corner | XO, XI | IREF pin | PG | XMN current | gm of XMN | gm/ID | Detector rest | VDDA current |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.685 V | 1.164 V | 0.598 V | 221.8 uA | 3.99 mS | 18.0 | 0.35 uA | 233.9 uA |
-| ss | 0.668 V | 1.005 V | 0.538 V | 221.3 uA | 3.22 mS | 14.6 | 0.30 uA | 233.2 uA |
-| ff | 0.665 V | 1.343 V | 0.703 V | 222.5 uA | 5.12 mS | 23.0 | 0.39 uA | 234.8 uA |
+| Corner | XO, XI | IREF pin | PG | P2D | XMN current | gm of XMN | gm/ID | Detector rest | VDDA current |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.629 V | 1.164 V | 0.598 V | 1.251 V | 220.2 uA | 4.84 mS | 22.0 | 0.345 uA | 232.3 uA |
+| ss | 0.572 V | 1.005 V | 0.538 V | 1.027 V | 220.2 uA | 3.79 mS | 17.2 | 0.303 uA | 232.1 uA |
+| ff | 0.668 V | 1.343 V | 0.703 V | 1.432 V | 220.6 uA | 5.82 mS | 26.4 | 0.389 uA | 232.9 uA |
 
-XMN carries 22 times what P1 carries and 0.5 to 0.7% more. That is P2 above its ratio, because P1's drain sits at the pin, 0.5 to 0.7 V above XO.
+XMN carries 22 times IREF within 0.3%, as a hand calculation of the ratio expects. The gm/ID of 17.2 at ss agrees with the lookup table of `make gmid` (17.22 at 209 uA). Without the cascode, P2's drain sat at XO, 0.4 to 0.7 V below the pin, and XMN carried 0.5 to 1.1% more than 22 times IREF.
 
 ## Rows on the schematic
 
@@ -42,17 +44,24 @@ In `signoff run signoff/xosc.toml` on 2026-12-23 every row that a schematic can 
 
 | Row | Limit | Worst on the schematic | Where |
 |---|---|---|---|
-| rneg | at least 300 Ohm | 342.65 Ohm | ff, 10.5 uA, code 0 |
-| core_current | at most 250 uA | 246.49 uA | ff, 10.5 uA |
+| rneg | at least 300 Ohm | 394.42 Ohm | ff, 10.5 uA |
+| core_current | at most 250 uA | 244.51 uA | fs, 10.5 uA |
 | iref_headroom | at least 0.45 V | 0.999 V | ss, 10.5 uA |
 | iref_headroom_cold | at least 0.45 V | 0.910 V | tt, -40 C, 1.62 V, 10.5 uA |
-| mirror_3sigma | within 3% | -0.93 to 2.19% | tt, 40 samples |
+| mirror_3sigma | within 3% | -1.59 to 1.44% | tt, 40 samples |
 
-At ss the least Rneg was 353.63 Ohm at 9.5 uA, at code 31.
+At ss the least Rneg was 412.05 Ohm at 9.5 uA, at code 31.
 
-Rneg against the code at ss is drawn by `make build/doc/rneg_ss.png` (part of `make`). It is highest near code 4 and falls to its least at code 31, where the load is largest.
+Rneg against the code at ss is drawn by `make build/doc/rneg_ss.png` (part of `make`). It is highest near code 5 and falls to its least at code 31, where the load is largest.
 
-The crossings that the specification's ranges allow were run once outside CI with `signoff sim signoff/xosc.toml rneg supply --schematic --corner tt,ss,ff,sf,fs --at temp=-40,125 --at vdd=1.62,1.98` on 2026-12-23, each process at both temperatures and both supplies and both IREF values (40 cases). The least Rneg was 342.65 Ohm (ff, -40 C, 1.98 V, 10.5 uA), the largest VDDA current 246.93 uA (fs, 125 C, 1.98 V, 10.5 uA) and the lowest pin 0.834 V (sf, -40 C, 1.62 V, 10.5 uA). The passives stayed on each corner's own res and cap corner, so the crossing of passives against transistors was not run.
+The crossings that the specification's ranges allow were run once outside CI with `make crossings` on 2026-12-23. It runs the rneg, supply and mirror benches on the schematic at the five processes, each with its own passive corner and with the other ones (res and cap both low or both high, as `signoff/studies.toml` lists them), at -40 and 125 C and at 1.62 and 1.98 V. That is 52 cases, each at both IREF values for rneg and supply, and with 40 mismatch samples for the mirror. Every row held:
+
+| Row | Worst | Where |
+|---|---|---|
+| rneg | 393.81 Ohm | ff, -40 C, 1.62 V, 10.5 uA |
+| core_current | 245.52 uA | fs, 125 C, 1.98 V, 10.5 uA |
+| iref_headroom | 0.834 V | sf, -40 C, 1.62 V, 10.5 uA |
+| mirror_3sigma | -2.32% and 1.89% | sf, -40 C, 1.62 V, and fs, 125 C, 1.98 V |
 
 ## Negative resistance
 
@@ -60,7 +69,7 @@ The rneg bench drives 1 A of ac current into XI and out of XO with C0 of 3 pF ac
 
 ## Amplitude loop at rest
 
-`make loop-cost` runs the rneg bench at ss on the block and on a variant whose AMPLITUDE LOOP section (XMD, XMR, XPD, XPC, XCC, XCD and XRD) is removed. In the run of 2026-12-23 the loop cost 0.50% of Rneg at both IREF values (353.63 against 355.39 Ohm at 9.5 uA, 384.64 against 386.57 Ohm at 10.5 uA), against the budget of 2%. A transient probe at tt on the low-Q crystal at code 31, 30 us long and not committed, ran on the schematic with a follower of 20/1 um, before it was widened to 80/1 um. It settled by 9 us with XI between -0.015 and 1.02 V and VDDA current at 184 uA, so the loop limits the swing. The swing rows wait for the duty bench.
+`make loop-cost` runs the rneg bench at ss on the block and on a variant whose AMPLITUDE LOOP section (XMD, XMR, XPD, XPC, XCC, XCD and XRD) is removed. In the run of 2026-12-23 the loop cost 0.44% of Rneg at both IREF values (412.05 against 413.88 Ohm at 9.5 uA, 449.78 against 451.78 Ohm at 10.5 uA), against the budget of 2%. A transient probe at tt on the low-Q crystal at code 31, 30 us long and not committed, ran on an earlier schematic (a 80/0.15 um Pierce nfet, a follower of 20/1 um and no cascode). It settled by 9 us with XI between -0.015 and 1.02 V and VDDA current at 184 uA, so the loop limits the swing. The swing rows wait for the duty bench.
 
 ## Mirror Monte Carlo
 
@@ -68,28 +77,28 @@ The mirror bench reads P1 and the 22 P2 copies in the block at 10 uA. `make mc` 
 
 | Corner | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
 |---|---|---|---|---|
-| tt | 0.574% | 0.718% | -1.58% | 2.73% |
-| ss | 0.480% | 0.608% | -1.34% | 2.30% |
-| ff | 0.744% | 0.837% | -1.77% | 3.25% |
+| tt | -0.13% | 0.72% | -2.28% | 2.02% |
+| ss | -0.02% | 0.61% | -1.84% | 1.80% |
+| ff | -0.12% | 0.83% | -2.62% | 2.38% |
 
-The mean is P2's systematic excess from the drain voltages. At ff it adds to a sigma above that of 40 samples, and mean + 3 sigma exceeds the row's 3%. The row in CI takes 40 samples and meets it. A wider follower (80/1 um in place of 20/1 um) lowered the pin by 45 to 60 mV and the systematic excess at ff from 0.77% to 0.70% in .op runs, not committed, and is kept. The miss at ff stays listed in `signoff/pending`.
+Before the cascode, P2's drain sat at XO, and the mean was 0.48 to 0.74% with either Pierce size tried (80/0.15 and 440/0.25 um). With a sigma of 0.84% at ff, mean + 3 sigma reached 3.25% and missed the row's 3% (make mc on 2026-12-23, both sizes). A wider follower (80/1 um in place of 20/1 um) took only 0.07 points off that mean. The cascode was then sized in probe runs, not committed. In an .op run, 200/0.5 um in the n-well of VDDA left P2 in triode, with XMN at 181 uA at tt. With 300 samples at ff, 800/0.25 um in its own well overshot to a mean of -0.87% (-3.35% at mean - 3 sigma) and 1600/0.25 um to -0.79%. 800/0.15 um in its own well centres the mean within 0.13 points at tt, ss and ff.
 
 ## Sizing of the Pierce nfet
 
-`make gmid` writes gm/ID, ID/W, gds/ID and Cgg/W tables of nfet_01v8 at L = 0.15, 0.25, 0.5 and 1 um at tt, ss and ff into `build/gmid/`, proposes W for each L at the ss current of 209 uA, and runs the rneg bench at ss on the block with that W and with W/3. Its proposal is the W at which gm/ID reaches 90% of its weak-inversion value. In the run of 2026-12-23:
+`make gmid` writes gm/ID, ID/W, gds/ID and Cgg/W tables of nfet_01v8 at L = 0.15, 0.25, 0.5 and 1 um at tt, ss and ff into `build/gmid/`. For each L it runs the rneg bench at ss on the block over a ladder of widths in fingers of 5 um, a quarter octave apart. The ladder runs from the width at which the ss table's gm/ID has fallen to 90% of its weak-inversion value down to a 32nd of it. The proposal is the width of the largest Rneg on the ladder, and it must lie inside the ladder. Every width tried is written to `build/gmid/ladder.csv`. The script then runs the proposal with every finger cut to a third. In the run of 2026-12-23, on the schematic with the cascode:
 
-| L | W, fingers | gm/ID at ss | Rneg at ss | W/3 | Rneg at ss, W/3 |
+| L | W, fingers | gm/ID at 209 uA, ss | Rneg at ss | W/3 | Rneg at ss, W/3 |
 |---|---|---|---|---|---|
-| 0.15 um | 784 um, 160 | 16.67 | 376.85 Ohm | 261.29 um | 374.91 Ohm |
-| 0.25 um | 1476 um, 300 | 17.85 | 395.66 Ohm | 492.03 um | 415.64 Ohm |
-| 0.5 um | 3892 um, 800 | 18.31 | 319.94 Ohm | 1297.4 um | 391.57 Ohm |
-| 1 um | 7603 um, 7603 | 18.56 | 204.52 Ohm | 2535 um | 307.75 Ohm |
+| 0.15 um | 465 um, 93 | 16.29 | 373.04 Ohm | 154.845 um | 368.67 Ohm |
+| 0.25 um | 440 um, 88 | 17.22 | 412.05 Ohm | 146.52 um | 393.02 Ohm |
+| 0.5 um | 580 um, 116 | 17.07 | 404.10 Ohm | 193.14 um | 374.28 Ohm |
+| 1 um | 565 um, 113 | 16.35 | 374.56 Ohm | 188.145 um | 328.41 Ohm |
 
-The script picks 1476/0.25 um. At every length the third gave Rneg as high as the proposal or higher, so the 90% rule lands past the optimum, where the device's own capacitance costs more than its gm gains. The schematic still holds the first size of 80/0.15 um in 16 fingers (353.63 Ohm at ss), and the resize waits for a better proposal rule. This stands in pending row unbuilt:netlist:core. With any of the table's sizes the planted cut to a third would escape the row.
+The block uses 440/0.25 um in 88 fingers, the largest Rneg at ss. The optimum is flat. At L = 0.25 um every width from 310 to 620 um lies within 0.5% of it, because past that range the gate capacitance on XI costs more than the gm gains. The first proposal rule of the script took the 90% point itself. It picked 1476/0.25 um at 395.66 Ohm, and the third of each of its proposals did as well or better, so the ladder replaced it.
 
 ## Planted fault
 
-`tests/faults/pierce_w_third.patch` cuts each of the 16 fingers of XMN to a third, 26.64 um in all. In `signoff run signoff/xosc.toml` on 2026-12-23 the row rneg caught it with 290.43 Ohm at ss and 9.5 uA, against 353.63 Ohm of the design. The margin depends on the fingers. The same cut drawn as 6 fingers of 4.445 um gave 308.63 Ohm in a run of the gm/ID script and would escape.
+`tests/faults/pierce_w_third.patch` cuts each of the 88 fingers of XMN to a third, 146.52 um in all. The row rneg does not catch it. In `signoff run signoff/xosc.toml` on 2026-12-23 the faulted block gave 393.02 Ohm at ss and 9.5 uA, above the 300 Ohm limit, against 412.05 Ohm of the design. At this size the nfet is in moderate inversion (gm/ID of 17.2 at ss), and a third of the width loses little gm at the same current, as the plan expects of the cut. The nfet is not resized to catch the fault, so the fault stands in `signoff/pending` as xosc:faults:pierce_w_third with both figures. The first schematic's 80/0.15 um nfet in 16 fingers caught the same cut with 290.43 Ohm.
 
 ## Crystal
 
