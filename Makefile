@@ -18,7 +18,7 @@ PICTURES := $(MIRROR_CELLS:%=build/doc/%.png) build/doc/bank.png build/doc/rneg_
 
 SOURCES := isoplate/*.py isoplate/model_limits.csv Makefile $(VENV)/done
 
-.PHONY: all signoff test check-layout bank-schematic bank-wiring bench route-bench loop-cost mc crossings core-op model-limits mim-study mim-sizes mirror-study pelgrom gmid pictures clean
+.PHONY: all signoff test check-layout bank-schematic bank-wiring bench route-bench loop-cost mc crossings crossings-transient core-op buffer model-limits mim-study mim-sizes mirror-study pelgrom gmid pictures clean
 
 all: $(LAYOUTS) $(PICTURES)
 
@@ -168,9 +168,23 @@ crossings: $(VENV)/done
 		--at temp=-40,125 --at vdd=1.62,1.98 --out build/crossings
 	@cat build/crossings/spec/table.md
 
+# the buffer alone and the duty transients at the slow and fast processes and the mixed ones, each against both
+# passive corners, at the same temperatures and supplies; about half an hour on 8 cores
+CROSSINGS_TRANSIENT := ss,ss_passives_low,ff,ff_passives_high,sf_passives_low,sf_passives_high,fs_passives_low
+CROSSINGS_TRANSIENT := $(CROSSINGS_TRANSIENT),fs_passives_high
+crossings-transient: $(VENV)/done
+	signoff sim signoff/studies.toml buffer duty --schematic --corner $(CROSSINGS_TRANSIENT) \
+		--at temp=-40,125 --at vdd=1.62,1.98 --out build/crossings_transient
+	@cat build/crossings_transient/spec/table.md
+
 # the core's operating point at tt, ss and ff with 10 uA out of the pin, for doc/core.md
 core-op: $(VENV)/done
 	signoff sim signoff/studies.toml op --schematic --corner tt,ss,ff --out build/op
+
+# the squaring buffer alone on a sine of 0.2 to 0.8 V at tt, ss and ff, for doc/core.md
+buffer: $(VENV)/done
+	signoff sim signoff/studies.toml buffer --schematic --corner tt,ss,ff --out build/buffer
+	@cat build/buffer/spec/table.md
 
 # schematic Monte Carlo of bias-mirror sizes, for doc/matched.md
 mirror-study: $(VENV)/done
@@ -184,8 +198,9 @@ pelgrom: $(VENV)/done
 gmid: $(VENV)/done
 	$(RUN) scripts/gmid.py
 
-# pictures of the mirrors for doc/matched.md
-pictures: $(PICTURES)
+# pictures of the mirrors for doc/matched.md, and of the core for doc/core.md; the waveforms at ss take a
+# 30 us transient, so they are drawn here and not by make
+pictures: $(PICTURES) build/doc/duty_ss.png
 $(filter-out build/doc/rneg_ss.png,$(PICTURES)): build/doc/%.png: $(GDS)/%.gds scripts/picture.py
 	@mkdir -p build/doc
 	$(RUN) scripts/picture.py $< $@
@@ -196,6 +211,12 @@ build/doc/rneg_ss.png: cells/xosc.spice cells/bank.spice benches/rneg.sp scripts
 	signoff sim signoff/xosc.toml rneg --corner ss --schematic --out build/plot
 	$(RUN) scripts/plot_rneg.py $@ "9.5 uA=build/plot/spec/rneg/ss_iref_9.5u/rneg.txt" \
 		"10.5 uA=build/plot/spec/rneg/ss_iref_10.5u/rneg.txt"
+
+# XI, XO and CLKOUT over the last periods at ss and code 31, for doc/core.md
+build/doc/duty_ss.png: cells/xosc.spice cells/bank.spice benches/duty.sp scripts/plot_wave.py $(VENV)/done
+	@mkdir -p build/doc
+	signoff sim signoff/xosc.toml duty --corner ss --schematic --out build/plot_duty
+	$(RUN) scripts/plot_wave.py $@ build/plot_duty/spec/duty/ss/duty_code31.txt --title "at ss, code 31"
 
 clean:
 	rm -rf build

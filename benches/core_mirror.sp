@@ -1,8 +1,9 @@
 * Oscillator core: P2 over P1 in the block, as an error from the drawn ratio of 22
 * The block runs at its own operating point with 10 uA out of the IREF pin, and the currents are read
 * from the devices. P1 also carries what the amplitude loop leaves at rest, as in operation.
-Xdut vdda 0 xi xo iref 0 0 0 0 0 xosc
+Xdut vdda 0 xi xo iref 0 0 0 0 0 vdd clkout xosc
 Vdda vdda 0 {vdd}
+Vdd vdd 0 {vdd}
 Iref iref 0 10u
 
 .control

@@ -1,7 +1,8 @@
 * Oscillator core: operating point of the Pierce nfet, the bias mirror, the level shift and the detector
 * at 10 uA out of the IREF pin
-Xdut vdda 0 xi xo iref 0 0 0 0 0 xosc
+Xdut vdda 0 xi xo iref 0 0 0 0 0 vdd clkout xosc
 Vdda vdda 0 {vdd}
+Vdd vdd 0 {vdd}
 Iref iref 0 10u
 
 .control

@@ -2,8 +2,9 @@
 * The crystal's C0 of 3 pF is across XI and XO. An ac current of 1 A flows into XI and out of XO, so
 * Z is V(XI) - V(XO), and Rneg is -Re(Z). The IREF sink is a current source, as the chip's bias
 * generator is.
-Xdut vdda 0 xi xo iref trim0 trim1 trim2 trim3 trim4 xosc
+Xdut vdda 0 xi xo iref trim0 trim1 trim2 trim3 trim4 vdd clkout xosc
 Vdda vdda 0 {vdd}
+Vdd vdd 0 {vdd}
 Iref iref 0 {iref}
 C0 xi xo 3p
 Iac xo xi dc 0 ac 1

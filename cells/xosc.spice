@@ -1,5 +1,42 @@
-* 16 MHz Pierce oscillator core with its bias, amplitude loop and load bank
-.subckt xosc VDDA VSS XI XO IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
+* 16 MHz Pierce oscillator core with its bias, amplitude loop, load bank and squaring buffer
+
+* SQUARING BUFFER
+* The first inverter is AC-coupled to XI and biased by 2 MOhm of poly resistor from its output to its
+* input, so its output mean equals its input level and the stage holds its own duty cycle. Three equal
+* inverters follow. The long nfet and short pfet put the trip point near half the supply.
+.subckt buffer VDD VSS XI CLKOUT
+XCB BI XI sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XRS1 BO rs1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRS2 rs1 rs2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRS3 rs2 rs3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRS4 rs3 rs4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRS5 rs4 rs5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRS6 rs5 rs6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRS7 rs6 rs7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRS8 rs7 rs8 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRS9 rs8 rs9 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRS10 rs9 rs10 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRS11 rs10 rs11 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRS12 rs11 rs12 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRS13 rs12 rs13 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRS14 rs13 rs14 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRS15 rs14 rs15 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRS16 rs15 rs16 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRS17 rs16 rs17 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRS18 rs17 rs18 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRS19 rs18 rs19 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XRS20 rs19 BI VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+XN1 BO BI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1
+XP1 BO BI VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 nf=1
+XN2 B2 BO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1
+XP2 B2 BO VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 nf=1
+XN3 B3 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1
+XP3 B3 B2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 nf=1
+XN4 CLKOUT B3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1
+XP4 CLKOUT B3 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 nf=1
+.ends
+
+.subckt xosc VDDA VSS XI XO IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD CLKOUT
 
 * PIERCE AMPLIFIER
 XMN XO XI VSS VSS sky130_fd_pr__nfet_01v8 w=440 l=0.25 nf=88
@@ -49,14 +86,16 @@ XMS PG VB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1
 
 * AMPLITUDE LOOP
 * The detector XMD, in weak inversion and AC-coupled to XI, draws a mean current that rises with the
-* swing. XPD and XPC copy it into the pin, so P1 and P2 carry less. XMR, matched to XMD on the same
-* gate voltage, sinks the detector's rest current back out of the pin. XCC and XCD divide the swing
-* by about three, and the 2 MOhm chain XRD biases the detector gate from VB.
+* swing. XPD copies it twice into the pin (XPC and XPC2), so P1 and P2 carry less. XMR and XMR2, each
+* matched to XMD on the same gate voltage, sink twice the detector's rest current back out of the pin.
+* XCC and XCD halve the swing onto the detector gate, and the 2 MOhm chain XRD biases it from VB.
 XMD DD DG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
 XMR IREF VB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
+XMR2 IREF VB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
 XPD DD DD VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
 XPC IREF DD VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
-XCC DG XI sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XPC2 IREF DD VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
+XCC DG XI sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCD DG VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XRD1 VB rd1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
 XRD2 rd1 rd2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
@@ -81,4 +120,7 @@ XRD20 rd19 DG VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
 
 * LOAD BANK
 Xbank XI XO TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDDA VSS bank
+
+* SQUARING BUFFER
+Xbuf VDD VSS XI CLKOUT buffer
 .ends

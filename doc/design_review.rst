@@ -1,7 +1,7 @@
 Design review
 =============
 
-isoplate is to be proved on a 16 MHz Pierce crystal-oscillator core with two trimmed MIM load banks. So far the release-1 primitives exist (tech.py, models.py, via.py, mos.py, guard.py, mim.py, route.py and their test cells), and of release 2 the unit patterns, the current mirrors, the load bank and the geometric check (place.py, mirror.py, bank.py, check.py). Of release 3 the poly resistor (res.py) exists. The primitives sign-off configuration runs DRC, LVS and extraction on the primitives, the mim and segments benches on the MIM cells, the pair bench on the mirror-routed cell and the res bench on the resistor cells. The matched configuration runs DRC, LVS and extraction with wiring resistance on the four mirrors and the bank, and the mirror bench over 40 mismatch samples. The xosc configuration runs the load bench on the extracted bank at five corners. The planted faults of both are listed in the note "Matched current mirrors".
+isoplate is to be proved on a 16 MHz Pierce crystal-oscillator core with two trimmed MIM load banks. So far the release-1 primitives exist (tech.py, models.py, via.py, mos.py, guard.py, mim.py, route.py and their test cells), and of release 2 the unit patterns, the current mirrors, the load bank and the geometric check (place.py, mirror.py, bank.py, check.py). Of release 3 the poly resistor (res.py) and the schematic of the oscillator block (cells/xosc.spice) exist. The primitives sign-off configuration runs DRC, LVS and extraction on the primitives, the mim and segments benches on the MIM cells, the pair bench on the mirror-routed cell and the res bench on the resistor cells. The matched configuration runs DRC, LVS and extraction with wiring resistance on the four mirrors and the bank, and the mirror bench over 40 mismatch samples. The xosc configuration runs the load bench on the extracted bank at five corners, and the rneg, supply, mirror, duty and startup benches on the block's schematic. The planted faults of both are listed in the note "Matched current mirrors".
 
 The findings come from a design review of the plan. Their numbers come from short ngspice runs on the kit models with ideal stand-ins for the layout, from the kit's KLayout deck on small drawn cells and from Magic extractions of MIM test plates. None was run on an extracted block. The plan has been corrected for every finding, and each fix gets a test or run in the project. Where that part is not built yet, the last column says open and names the part of the plan that will cover it.
 
@@ -41,12 +41,12 @@ Findings
      - The swing was assumed to be a few hundred mV. A model core on the low-Q crystal swung XO from -0.02 to 1.80 V and XI from -0.46 to 1.97 V (ff, code 0). The second harmonic at XO (9 to 12%) moves a mean detector to 46.8% duty.
      - Risk to the duty cycle and to the off-state load.
      - The core must bound its amplitude. Off bottom plates are biased through far more than 24 kOhm, the buffer taps XI, and duty is measured on the whole block with the crystal at codes 0 and 31.
-     - Open (duty bench, start-up bench at codes 0 and 31).
+     - On the schematic. The duty bench runs the whole block with the low-Q crystal at codes 0 and 31 and tt, ss and ff, and the buffer taps XI. In signoff run signoff/xosc.toml on 2026-12-24 the duty at CLKOUT was 48.17 to 52.28%, and the amplitude loop held XI within 0.40 to 0.68 V of amplitude (note "Oscillator core", section Transients on the low-Q crystal). The rows stay pending until the block is laid out.
    * - 6
      - CI runs out of time. Each ngspice run spends 3.4 s reading the kit library, a transient costs 1 to 7 s per simulated us, and a trnoise run at 1 kHz offset on the real crystal takes hours per corner.
      - Blocks the 60-minute CI.
      - Every bench has a written time budget. The block is extracted with "c" and the bank with "rc". Start-up runs at 3 corners and phase noise at tt only. CI runs the short noise form from a saved steady state, and the long run is a make target outside CI.
-     - Open (bench timings in the CI log).
+     - Partly covered. The transients run with the KLU solver. On the schematic the duty bench took 319 to 323 s a corner and the start-up bench 164 to 173 s (note "Oscillator core", section Simulation time). On the rc bank under the schematic core the duty transient ran at 28.5 s per simulated us, so the extracted runs do not fit their budget yet (finding 25). The noise bench is not built.
    * - 7
      - Magic extracts a capm plate as one lumped device without plate resistance, and the Rs study would then see only how the buses are drawn. A full-length met4 strap on a 2.2 x 33 um strip adds 4.4 to 5.2% of C.
      - Likely fails rs_falling or mim_formula.
@@ -114,7 +114,7 @@ The design review of the plan, in its section Second review, read the corrected 
    * - 13
      - The plan gave no bound on the swing. Without regulation at code 0 (8 pF per side), the study saw 2.26 V between the drain and gate of the Pierce nfet at ff, with XI down to -0.46 V. Because ngspice models no breakdown, every row could still pass.
      - The core gets an amplitude regulation loop, and the rows swing_dg, node_floor and drive_level are measured in the duty transients at codes 0 and 31. The loop must subtract its own rest current, and its cost at rest is budgeted at 2% of Rneg, because the loop of the study cost 6% (321 to 301 Ohm at ss, 22 pF per side).
-     - Loop built, swing open. cells/xosc.spice holds the loop, and make loop-cost measured its cost at rest as 0.44% on 2026-12-23 (finding 26). The swing rows wait for the duty bench (pending rows xosc:spec:swing_dg*, xosc:spec:node_floor* and xosc:spec:drive_level*).
+     - On the schematic. make loop-cost measured the loop's cost at rest as 0.64% on 2026-12-24 (finding 26). In signoff run signoff/xosc.toml on 2026-12-24 the loop held the greatest drain-gate voltage to 1.325 V, the floor to -0.200 V and the drive to 40.17 uW. A probe without the loop reached 2.148 V and -0.423 V at ff and code 0 (note "Oscillator core", section The loop at work). The rows stay pending until the block is laid out (pending rows xosc:spec:swing_dg*, xosc:spec:node_floor* and xosc:spec:drive_level*).
    * - 14
      - An off bottom plate cannot be biased from either rail. Tied to VSS, a plate that follows 98% of the top-plate swing goes below ground and forward-biases its switch junction. Tied to VDDA, it rises above the 1.95 V rating of the off switch.
      - Off plates are biased near mid-supply through a resistance far above the 24 kOhm of one unit at 16 MHz. The off switch drains are part of the node_floor figure.
@@ -182,7 +182,7 @@ The design review, in its section Review of release 3, read the plan and the fir
    * - 23
      - A buffer self-biased through a MOS in triode from its output to its input rectifies the swing. A 0.42/10 um nfet gave 60.9 to 72.4% duty over tt, ss and ff at 0.35 and 0.7 V of amplitude, where an ideal 2 MOhm held 48.5 to 51.6%.
      - The first stage is biased by a linear poly resistor, a new primitive, and the amplifier's bias resistor is one too.
-     - Resistor built, buffer open. isoplate/res.py draws sky130_fd_pr__res_xhigh_po_0p35 chains, and in signoff run signoff/primitives.toml on 2026-12-23 the three resistor cells passed DRC, LVS and extraction, with extracted R within 1.09% of the kit model at every corner (note "Poly resistor"). The buffer and its bench stay in pending rows unbuilt:netlist:buffer and xosc:spec:duty*.
+     - On the schematic. The buffer's first inverter is biased by 2 MOhm of the library's poly resistor. make buffer on 2026-12-24 held the buffer alone at 48.50 to 53.57% over tt, ss and ff and 0.2 to 0.8 V of amplitude, and the duty bench of signoff run signoff/xosc.toml on the same day held the block at 48.17 to 52.28% (note "Oscillator core", section Squaring buffer). The row duty stays pending until the block is laid out (pending row xosc:spec:duty*).
    * - 24
      - A diode-connected 24/3 um P1 leaves the IREF pin 0.317 V at ss, -40 C and 1.62 V, against 0.45 V.
      - P1 is driven by an nfet source follower from the pin, and the row iref_headroom_cold holds the pin at that crossing.
@@ -190,7 +190,7 @@ The design review, in its section Review of release 3, read the plan and the fir
    * - 25
      - The duty and start-up transients on an extracted block would take 6 to 42 minutes at 1 to 7 s per simulated us.
      - The step and period counts are set from the rate measured on an rc netlist before the block is laid out.
-     - Open (duty and start-up benches, pending rows xosc:spec:duty* and unbuilt:bench:startup).
+     - Measured, not met. With KLU, the first microsecond on the rc bank under the schematic core took 33 s, and 12 us took 342 s of CPU time, 28.5 s per simulated us. The counts (30 us at steps of 0.5 ns at most) were set from it. On the schematic the duty and start-up benches took 5.4 min together on 8 cores, but on an rc netlist a duty run would take about 29 min (note "Oscillator core", section Simulation time). This stands in pending row xosc:spec:duty*.
    * - 26
      - A loop cost taken with the detector's gate grounded still runs the rest-current sink and reads about 4% of false cost.
      - The reference is a variant schematic with the whole loop removed, at ss and both IREF values.
@@ -198,4 +198,4 @@ The design review, in its section Review of release 3, read the plan and the fir
    * - 27
      - Tests of the duty post script at 45.0 and 44.9% would carry the limit into a judge of a row that signoff checks.
      - The tests expect the figure read from written waves within 0.02 points, pick floor and peak in both orders, and fail on a bad table.
-     - Open (duty post script, pending row xosc:spec:duty*).
+     - tests/test_duty.py reads back written waves of 44.9, 45.0, 55.0 and 55.1% within 0.02 points, picks the floor and the drain-gate peak with unequal values in both orders, and fails on a missing, short, unsettled or garbled table and on a CLKOUT that does not toggle. isoplate/measure/duty.py prints figures and judges no row.

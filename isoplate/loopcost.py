@@ -1,10 +1,11 @@
 import argparse
 import csv
+import re
 import subprocess
 import sys
 from pathlib import Path
 
-LOOP = {"XMD", "XMR", "XPD", "XPC", "XCC", "XCD"}  # and the XRD chain
+LOOP = {"XMD", "XMR", "XPD", "XPC", "XCC", "XCD"}  # with their numbered copies, and the XRD chain
 LOOP_NETS = {"DD", "DG"}
 LIMIT = 2.0  # % of Rneg at rest
 IREFS = ["9.5u", "10.5u"]
@@ -25,7 +26,8 @@ def without_loop(text):
     while end < len(lines) and not (lines[end].startswith("* ") and lines[end][2:].isupper()):
         end += 1
     removed = {line.split()[0] for line in lines[start + 1:end] if line.strip() and not line.startswith("*")}
-    devices = {name for name in removed if not name.startswith("XRD")}
+    # copies of a loop device carry a number after its name (XPC2, XMR2)
+    devices = {re.sub(r"\d+$", "", name) for name in removed if not name.startswith("XRD")}
     if devices != LOOP or not any(name.startswith("XRD") for name in removed):
         raise LoopError(f"the AMPLITUDE LOOP section holds {', '.join(sorted(removed))}, not the detector, "
                         "its copy, the rest-current sink, the coupling capacitors and the XRD chain")

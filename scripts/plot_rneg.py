@@ -2,9 +2,9 @@ import argparse
 from pathlib import Path
 
 import klayout.db as kdb
-import klayout.lay as lay
 
 from isoplate.measure import read_table
+from isoplate.plot import save_png
 
 # plot frame in database units of 1 nm: 32 codes across, 0 to 800 Ohm up
 WIDTH, HEIGHT = 64000, 40000
@@ -53,19 +53,4 @@ for index, entry in enumerate(args.tables):
 
 gds = Path(args.png).with_suffix(".gds")
 layout.write(str(gds))
-view = lay.LayoutView()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("apply-text-trans", "true")
-view.load_layout(str(gds), True)
-layers = view.begin_layers()
-while not layers.at_end():
-    properties = layers.current().dup()
-    colour = COLOURS.get((properties.source_layer, properties.source_datatype), 0x000000)
-    properties.fill_color = properties.frame_color = properties.text_color = colour
-    properties.dither_pattern = 0
-    view.set_layer_properties(layers, properties)
-    layers.next()
-view.max_hier()
-view.zoom_fit()
-view.save_image(args.png, 1600, 1000)
+save_png(gds, args.png, COLOURS)

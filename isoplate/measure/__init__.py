@@ -8,6 +8,18 @@ class MeasureError(Exception):
     pass
 
 
+def table_lines(path):
+    """The lines of a bench's table that hold anything, as (line number, words). An unread or empty table fails."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"table {path} not read: {error.strerror}") from error
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
+    if not lines:
+        raise MeasureError(f"table {path} is empty")
+    return lines
+
+
 def read_table(path, column, key="cell"):
     """A two-column table written by a bench deck, as {key: value}. Anything else in it is an error."""
     try:

@@ -3,7 +3,7 @@ import math
 import re
 from pathlib import Path
 
-from isoplate.measure import MeasureError, run, run_folder
+from isoplate.measure import MeasureError, run, run_folder, table_lines
 
 HEADER = ["code", "c1_pf", "c2_pf"]
 CODES = range(32)
@@ -11,13 +11,7 @@ CODES = range(32)
 
 def read_bank(path):
     """C1 and C2 in pF of the load bench's table, each as a list indexed by trim code."""
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise MeasureError(f"table {path} not read: {error.strerror}") from error
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
-    if not lines:
-        raise MeasureError(f"table {path} is empty")
+    lines = table_lines(path)
     number, header = lines[0]
     if header != HEADER:
         raise MeasureError(f"table {path}, line {number}: starts with {' '.join(header)!r}, not {' '.join(HEADER)!r}")
