@@ -10,7 +10,7 @@ The core is a Pierce amplifier on one nfet_01v8 with its gate on XI and its drai
 - P2 feeds XO through the cascode XPK, whose gate is on PG and whose well is its own source. It holds P2's drain (P2D) one VSG above PG, within 0.1 V of the pin, so P1 and P2 see the same drain voltage. The follower alone cannot bring P1's drain down to XO, because the pin sits a whole nfet VGS above PG.
 - The amplitude loop limits the swing. The detector XMD sits in weak inversion on the gate voltage VB of XMB, and XCC and XCD couple half of the XI swing onto its gate. Its mean current rises with the swing, and XPD copies it twice into the pin (XPC and XPC2), so P1 and P2 carry less. XMR and XMR2, each equal to XMD on VB, sink twice the detector's rest current back out of the pin, so at rest P1 carries IREF.
 - The bank (cell `bank`) holds C1 on XI and C2 on XO, trimmed by TRIM4 to TRIM0.
-- The buffer (subcircuit `buffer`) couples XI through XCB onto the first of four equal inverters, which 2 MOhm of poly resistor biases from its output to its input. No mean current flows in that resistor, so the first stage's output mean equals its input level and the stage holds its own duty cycle. Each inverter has a long nfet and a short pfet, which put the trip point near half the supply. The plan taps XI, because XO carries more second harmonic.
+- The buffer (subcircuit `buffer`) couples XI through XCB onto the first of four equal inverters, which 2 MOhm of poly resistor biases from its output to its input. No mean current flows in that resistor, so the first stage's output mean equals its input level and the stage holds its own duty cycle. Each inverter has a long nfet and a short pfet, which put the trip point near half the supply. The buffer taps XI, because XO carries more second harmonic.
 
 | Device | Kind | Size | Role |
 |---|---|---|---|
@@ -45,7 +45,7 @@ XMN carries 22 times IREF within 0.7%, as a hand calculation of the ratio expect
 
 ## Rows on the schematic
 
-In `signoff run signoff/xosc.toml` on 2026-12-24 every row that a schematic can answer was met on it. The rows stay open in `signoff/pending` until the block is laid out and extracted.
+In `signoff run signoff/xosc.toml` on 2026-12-24 every row that a schematic can answer was met on it, and only the stretch goal of start-up was missed. The rows stay open in `signoff/pending` until the block is laid out and extracted.
 
 | Row | Limit | Worst on the schematic | Where |
 |---|---|---|---|
@@ -82,7 +82,7 @@ The crossings that the specification's ranges allow were run once outside CI wit
 | node_floor | -0.211 V | sf, low passives, 125 C, 1.62 V |
 | drive_level | 41.11 uW | fs, high passives, 125 C, 1.98 V |
 
-The buffer alone missed its 45 to 55% in 3 of the 128 cases, all at sf, -40 C and 0.2 V of amplitude: 56.04% (low passives, 1.62 V), 55.62% (high passives, 1.62 V) and 55.07% (low passives, 1.98 V). There the slow nfet and fast pfet lift the trip point. In the block XI swings 0.40 V or more, where the buffer held, and the block's duty at those crossings stayed within 54.24%. The miss stands in pending row unbuilt:study:crossings.
+The buffer alone missed its 45 to 55% in 3 of the 128 cases, all at sf, -40 C and 0.2 V of amplitude: 56.04% (low passives, 1.62 V), 55.62% (high passives, 1.62 V) and 55.07% (low passives, 1.98 V). There the slow nfet and fast pfet lift the trip point. In the block XI swung 0.36 V or more at these crossings, and the buffer held at 0.35 V (54.44% at most at sf), so the block's duty stayed within 54.24%. The miss stands in pending row unbuilt:study:crossings.
 
 ## Negative resistance
 
