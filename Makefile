@@ -168,10 +168,10 @@ crossings: $(VENV)/done
 		--at temp=-40,125 --at vdd=1.62,1.98 --out build/crossings
 	@cat build/crossings/spec/table.md
 
-# the buffer alone and the duty transients at the slow and fast processes and the mixed ones, each against both
-# passive corners, at the same temperatures and supplies; about half an hour on 8 cores
-CROSSINGS_TRANSIENT := ss,ss_passives_low,ff,ff_passives_high,sf_passives_low,sf_passives_high,fs_passives_low
-CROSSINGS_TRANSIENT := $(CROSSINGS_TRANSIENT),fs_passives_high
+# the buffer alone and the duty transients at every process against both passive corners, at the same
+# temperatures and supplies; about 40 minutes on 8 cores
+CROSSINGS_TRANSIENT := tt,tt_passives_low,tt_passives_high,ss,ss_passives_low,ff,ff_passives_high,sf_passives_low
+CROSSINGS_TRANSIENT := $(CROSSINGS_TRANSIENT),sf_passives_high,fs_passives_low,fs_passives_high
 crossings-transient: $(VENV)/done
 	signoff sim signoff/studies.toml buffer duty --schematic --corner $(CROSSINGS_TRANSIENT) \
 		--at temp=-40,125 --at vdd=1.62,1.98 --out build/crossings_transient

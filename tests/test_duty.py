@@ -79,6 +79,23 @@ def test_duty_reads_back(folder, capsys, percent):
     assert found["xi_amplitude_v"] == pytest.approx(0.5, rel=1e-3)
 
 
+def test_settled_just_inside_the_fraction(folder, capsys):
+    # 0.03% a period puts the 16th period from the end 0.45% from the last, inside the 0.5% allowed
+    found = figures(post(folder, capsys, growth=1.0003))
+    assert found["duty_pct"] == pytest.approx(50.0, abs=0.02)
+
+
+@pytest.mark.parametrize("periods, whole", [(8.5, 8), (7.5, 7)])
+def test_clock_periods_at_the_least_count(tmp_path, periods, whole):
+    (tmp_path / "wave.txt").write_text(text())
+    wave = duty.read_wave(tmp_path / "wave.txt", duty.COLUMNS, duty.floor_column)
+    if whole >= duty.CLOCK_PERIODS:
+        assert duty.duty_pct(wave, 0, periods * PERIOD) == pytest.approx(50.0, abs=0.02)
+    else:
+        with pytest.raises(MeasureError, match=f"{whole} whole clock periods in the window where 8 are needed"):
+            duty.duty_pct(wave, 0, periods * PERIOD)
+
+
 def test_each_code_printed_under_the_same_names(folder, capsys):
     (folder / "duty_code0.txt").write_text(text(percent=47.0))
     (folder / "duty_code31.txt").write_text(text(percent=52.0, xi=0.3, xo=0.3))

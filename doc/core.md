@@ -73,7 +73,7 @@ The crossings that the specification's ranges allow were run once outside CI wit
 | iref_headroom | 0.834 V | sf, -40 C, 1.62 V, 10.5 uA |
 | mirror_3sigma | -2.32% and 1.88% | sf, -40 C, 1.62 V, and fs, 125 C, 1.98 V |
 
-`make crossings-transient` on 2026-12-24 ran the duty bench and the buffer alone at the slow and fast processes with both passive corners, and at sf and fs with low and with high passives, each at -40 and 125 C and at 1.62 and 1.98 V. That is 32 duty runs of both codes and 128 buffer runs. The typical process was not run there. The block held every transient row:
+`make crossings-transient` runs the duty bench and the buffer alone at every process against both passive corners, each at -40 and 125 C and at 1.62 and 1.98 V. On 2026-12-24 it ran in two parts. The target as first written covered the slow, fast and mixed processes (32 duty runs of both codes and 128 buffer runs), and `signoff sim signoff/studies.toml buffer duty --schematic --corner tt,tt_passives_low,tt_passives_high --at temp=-40,125 --at vdd=1.62,1.98` then added the typical process (12 and 48 more runs). The block held every transient row:
 
 | Row | Worst | Where |
 |---|---|---|
@@ -82,7 +82,7 @@ The crossings that the specification's ranges allow were run once outside CI wit
 | node_floor | -0.211 V | sf, low passives, 125 C, 1.62 V |
 | drive_level | 41.11 uW | fs, high passives, 125 C, 1.98 V |
 
-The buffer alone missed its 45 to 55% in 3 of the 128 cases, all at sf, -40 C and 0.2 V of amplitude: 56.04% (low passives, 1.62 V), 55.62% (high passives, 1.62 V) and 55.07% (low passives, 1.98 V). There the slow nfet and fast pfet lift the trip point. In the block XI swung 0.36 V or more at these crossings, and the buffer held at 0.35 V (54.44% at most at sf), so the block's duty stayed within 54.24%. The miss stands in pending row unbuilt:study:crossings.
+The buffer alone missed its 45 to 55% in 3 of the 176 cases, all at sf, -40 C and 0.2 V of amplitude: 56.04% (low passives, 1.62 V), 55.62% (high passives, 1.62 V) and 55.07% (low passives, 1.98 V). There the slow nfet and fast pfet lift the trip point. In the block XI swung 0.36 V or more at these crossings, and the buffer held at 0.35 V (54.44% at most at sf), so the block's duty stayed within 54.24%. At tt the buffer alone stayed within 46.93 to 54.69%. The miss stands in pending row unbuilt:study:crossings, and the start-up bench was not run at the crossings.
 
 ## Negative resistance
 
@@ -169,14 +169,16 @@ Before the cascode, P2's drain sat at XO, and the mean was 0.48 to 0.74% with ei
 
 ## Sizing of the Pierce nfet
 
-`make gmid` writes gm/ID, ID/W, gds/ID and Cgg/W tables of nfet_01v8 at L = 0.15, 0.25, 0.5 and 1 um at tt, ss and ff into `build/gmid/`. For each L it runs the rneg bench at ss on the block over a ladder of widths in fingers of 5 um, a quarter octave apart. The ladder runs from the width at which the ss table's gm/ID has fallen to 90% of its weak-inversion value down to a 32nd of it. The proposal is the width of the largest Rneg on the ladder, and it must lie inside the ladder. Every width tried is written to `build/gmid/ladder.csv`. The script then runs the proposal with every finger cut to a third. In the run of 2026-12-23, on the schematic with the cascode:
+`make gmid` writes gm/ID, ID/W, gds/ID and Cgg/W tables of nfet_01v8 at L = 0.15, 0.25, 0.5 and 1 um at tt, ss and ff into `build/gmid/`. For each L it runs the rneg bench at ss on the block over a ladder of widths in fingers of 5 um, a quarter octave apart. The ladder runs from the width at which the ss table's gm/ID has fallen to 90% of its weak-inversion value down to a 32nd of it. The proposal is the width of the largest Rneg on the ladder, and it must lie inside the ladder. Every width tried is written to `build/gmid/ladder.csv`. The script then runs the proposal with every finger cut to a third. In the run of 2026-12-24, on the final schematic:
 
 | L | W, fingers | gm/ID at 209 uA, ss | Rneg at ss | W/3 | Rneg at ss, W/3 |
 |---|---|---|---|---|---|
-| 0.15 um | 465 um, 93 | 16.29 | 373.04 Ohm | 154.845 um | 368.67 Ohm |
-| 0.25 um | 440 um, 88 | 17.22 | 412.05 Ohm | 146.52 um | 393.02 Ohm |
-| 0.5 um | 580 um, 116 | 17.07 | 404.10 Ohm | 193.14 um | 374.28 Ohm |
-| 1 um | 565 um, 113 | 16.35 | 374.56 Ohm | 188.145 um | 328.41 Ohm |
+| 0.15 um | 465 um, 93 | 16.29 | 372.08 Ohm | 154.845 um | 367.67 Ohm |
+| 0.25 um | 440 um, 88 | 17.22 | 411.11 Ohm | 146.52 um | 392.05 Ohm |
+| 0.5 um | 580 um, 116 | 17.07 | 403.23 Ohm | 193.14 um | 373.34 Ohm |
+| 1 um | 565 um, 113 | 16.35 | 373.77 Ohm | 188.145 um | 327.51 Ohm |
+
+The run of 2026-12-23, before the cascode, the buffer and the loop change, chose the same size at every length.
 
 The block uses 440/0.25 um in 88 fingers, the largest Rneg at ss. The optimum is flat. At L = 0.25 um every width from 310 to 620 um lies within 0.5% of it, because past that range the gate capacitance on XI costs more than the gm gains. The first proposal rule of the script took the 90% point itself. It picked 1476/0.25 um at 395.66 Ohm, and the third of each of its proposals did as well or better, so the ladder replaced it.
 
