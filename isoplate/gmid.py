@@ -239,10 +239,6 @@ def target_density(rows):
     raise GmidError(f"gm/ID never falls to {target:.3g} 1/V above its peak of {rows[peak][2]:.3g} 1/V")
 
 
-def on_grid(value):
-    return abs(value / GRID - round(value / GRID)) < 1e-6
-
-
 def check_size(w, l, nf):
     try:
         models.check_size(KIND, w, l, nf)

@@ -86,12 +86,16 @@ def test_garbled_table_fails(tmp_path, change, message):
 
 
 # SIZES
+def on_grid(value):
+    return abs(value / gmid.GRID - round(value / gmid.GRID)) < 1e-6
+
+
 def test_ladder_of_a_synthetic_table():
     # gm/ID falls to 18 1/V at step 60, where id_per_w is 1e-6 A/um, so 209 uA needs 209 um, or 42 fingers
     sizes = gmid.ladder(synthetic(), 0.15)
     assert sizes[0] == (210, 42)
     assert sizes[-1] == (5, 1)
-    assert all(w == pytest.approx(nf * gmid.FINGER) and gmid.on_grid(w / nf) for w, nf in sizes)
+    assert all(w == pytest.approx(nf * gmid.FINGER) and on_grid(w / nf) for w, nf in sizes)
     counts = [nf for _, nf in sizes]
     assert counts == sorted(set(counts), reverse=True)
     # a quarter octave a step until rounding to whole fingers merges steps
@@ -106,7 +110,7 @@ def test_ladder_of_a_kit_refused_size_fails():
 def test_third_keeps_the_fingers():
     w, nf = gmid.third(440, 0.25, 88)
     assert (w, nf) == (pytest.approx(146.52), 88)
-    assert gmid.on_grid(w / nf)
+    assert on_grid(w / nf)
 
 
 def test_variant_changes_only_the_pierce_nfet():
