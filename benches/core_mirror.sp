@@ -1,38 +1,32 @@
-* Oscillator core: P2 over P1 in the block, as an error from the drawn ratio of 22
-* The block runs at its own operating point with 10 uA out of the IREF pin, and the currents are read
-* from the devices. P1 also carries what the amplitude loop leaves at rest, as in operation.
+* Oscillator core: P2's output through the ports over 22 times IREF, as an error from the drawn ratio
+* A first operating point finds XO's level. XI is then held at 0 V, which turns the Pierce nfet off, and
+* XO at that level, so P2's output through the cascode leaves by the XO source and, through the bias
+* resistor, by the XI source. Their sum is P2's output, and the figure holds what the amplitude loop
+* leaves in P1 at rest.
 Xdut vdda 0 xi xo iref 0 0 0 0 0 vdd clkout xosc
 Vdda vdda 0 {vdd}
 Vdd vdd 0 {vdd}
 Iref iref 0 10u
+Vxi xi_hold 0 0
+Vxo xo_hold 0 0
+Rxi xi xi_hold 1e12
+Rxo xo xo_hold 1e12
 
 .control
+* A shell variable carries the level into the plot of the second operating point.
 op
-let p1 = @m.xdut.xp1.msky130_fd_pr__pfet_01v8[id]
-let p2 = 0
-let p2 = p2 + @m.xdut.xp2_1.msky130_fd_pr__pfet_01v8[id]
-let p2 = p2 + @m.xdut.xp2_2.msky130_fd_pr__pfet_01v8[id]
-let p2 = p2 + @m.xdut.xp2_3.msky130_fd_pr__pfet_01v8[id]
-let p2 = p2 + @m.xdut.xp2_4.msky130_fd_pr__pfet_01v8[id]
-let p2 = p2 + @m.xdut.xp2_5.msky130_fd_pr__pfet_01v8[id]
-let p2 = p2 + @m.xdut.xp2_6.msky130_fd_pr__pfet_01v8[id]
-let p2 = p2 + @m.xdut.xp2_7.msky130_fd_pr__pfet_01v8[id]
-let p2 = p2 + @m.xdut.xp2_8.msky130_fd_pr__pfet_01v8[id]
-let p2 = p2 + @m.xdut.xp2_9.msky130_fd_pr__pfet_01v8[id]
-let p2 = p2 + @m.xdut.xp2_10.msky130_fd_pr__pfet_01v8[id]
-let p2 = p2 + @m.xdut.xp2_11.msky130_fd_pr__pfet_01v8[id]
-let p2 = p2 + @m.xdut.xp2_12.msky130_fd_pr__pfet_01v8[id]
-let p2 = p2 + @m.xdut.xp2_13.msky130_fd_pr__pfet_01v8[id]
-let p2 = p2 + @m.xdut.xp2_14.msky130_fd_pr__pfet_01v8[id]
-let p2 = p2 + @m.xdut.xp2_15.msky130_fd_pr__pfet_01v8[id]
-let p2 = p2 + @m.xdut.xp2_16.msky130_fd_pr__pfet_01v8[id]
-let p2 = p2 + @m.xdut.xp2_17.msky130_fd_pr__pfet_01v8[id]
-let p2 = p2 + @m.xdut.xp2_18.msky130_fd_pr__pfet_01v8[id]
-let p2 = p2 + @m.xdut.xp2_19.msky130_fd_pr__pfet_01v8[id]
-let p2 = p2 + @m.xdut.xp2_20.msky130_fd_pr__pfet_01v8[id]
-let p2 = p2 + @m.xdut.xp2_21.msky130_fd_pr__pfet_01v8[id]
-let p2 = p2 + @m.xdut.xp2_22.msky130_fd_pr__pfet_01v8[id]
-let error = (p2/(22*p1) - 1)*100
+let level = v(xo)
+set level = "$&level"
+alter vxo dc = $level
+alter rxi r = 1e-3
+alter rxo r = 1e-3
+op
+let xi_ua = i(vxi)*1e6
+let xo_ua = i(vxo)*1e6
+let error = ((i(vxi) + i(vxo))/(22*10e-6) - 1)*100
+echo "xo_v = $level"
+echo "xi_ua = $&xi_ua"
+echo "xo_ua = $&xo_ua"
 echo "ratio_error_pct = $&error"
 .endc
 .end

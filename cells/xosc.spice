@@ -39,7 +39,7 @@ XP4 CLKOUT B3 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 nf=1
 .subckt xosc VDDA VSS XI XO IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD CLKOUT
 
 * PIERCE AMPLIFIER
-XMN XO XI VSS VSS sky130_fd_pr__nfet_01v8 w=440 l=0.25 nf=88
+XMN XO XI VSS VSS sky130_fd_pr__nfet_01v8 w=440 l=0.25 nf=20
 * 250 kOhm bias resistor from XO to XI
 XRB1 XO rb1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=6.805
 XRB2 rb1 rb2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=6.805
@@ -51,50 +51,65 @@ XRB5 rb4 XI VSS sky130_fd_pr__res_xhigh_po_0p35 l=6.805
 * P1 carries IREF out of the pin, and P2 is 22 copies of P1 into P2D. The cascode XPK, in its own
 * well and with its gate on PG, holds P2D one VSG above PG, near the pin, which sits one follower VGS
 * above PG, so P1 and P2 see about the same drain voltage.
-XP1 IREF PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XPK XO PG P2D P2D sky130_fd_pr__pfet_01v8 w=800 l=0.15 nf=160
-XP2_1 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_2 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_3 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_4 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_5 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_6 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_7 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_8 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_9 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_10 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_11 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_12 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_13 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_14 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_15 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_16 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_17 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_18 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_19 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_20 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_21 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
-XP2_22 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=6
+XP1 IREF PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=1
+XPK XO PG P2D P2D sky130_fd_pr__pfet_01v8 w=800 l=0.15 nf=32
+XP2_1 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=1
+XP2_2 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=1
+XP2_3 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=1
+XP2_4 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=1
+XP2_5 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=1
+XP2_6 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=1
+XP2_7 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=1
+XP2_8 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=1
+XP2_9 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=1
+XP2_10 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=1
+XP2_11 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=1
+XP2_12 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=1
+XP2_13 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=1
+XP2_14 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=1
+XP2_15 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=1
+XP2_16 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=1
+XP2_17 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=1
+XP2_18 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=1
+XP2_19 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=1
+XP2_20 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=1
+XP2_21 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=1
+XP2_22 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=1
 
 * IREF LEVEL SHIFT
 * The follower XMF lifts the pin one VGS above the P1 gate, which leaves the pin its compliance at
-* ss and -40 C. Its sink XMS copies the current of XP3, a quarter of one P1 finger, through XMB.
-XMF VDDA IREF PG VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=16
+* ss and -40 C. Its sink XMS copies the current of XP3, a twenty-fourth of P1, through XMB.
+XMF VDDA IREF PG VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4
 XP3 VB PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=3 nf=1
 XMB VB VB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1
 XMS PG VB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1
+
+* START-UP
+* The bias also holds a state with no current, in which PG follows VDDA up and the pin sits at 0 V. The
+* inverter XSP and XSN reads the pin, and while it lies below the inverter's trip point XSW pulls PG down,
+* so P1 turns on and lifts the pin. Once the pin runs (0.83 V or more) XSW is off and the inverter draws
+* only leakage.
+XSP SU IREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1
+XSN SU IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
+XSW PG SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
 
 * AMPLITUDE LOOP
 * The detector XMD, in weak inversion and AC-coupled to XI, draws a mean current that rises with the
 * swing. XPD copies it twice into the pin (XPC and XPC2), so P1 and P2 carry less. XMR and XMR2, each
 * matched to XMD on the same gate voltage, sink twice the detector's rest current back out of the pin.
+* XMD, XMR and XMR2 sit under equal cascodes with their gates on the pin, so all three see the same
+* drain voltage. With XMR on the pin and XMD on DD, each sink ran 4 to 10% above the detector.
 * XCC and XCD halve the swing onto the detector gate, and the 2 MOhm chain XRD biases it from VB.
-XMD DD DG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
-XMR IREF VB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
-XMR2 IREF VB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
-XPD DD DD VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
-XPC IREF DD VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
-XPC2 IREF DD VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
+XMD DS DG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
+XMR RK VB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
+XMR2 RK2 VB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
+XMDK DD IREF DS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
+XMRK IREF IREF RK VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
+XMRK2 IREF IREF RK2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
+XPD DD DD VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1
+XPC IREF DD VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1
+XPC2 IREF DD VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1
+XCF VDDA DD VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=16 nf=1
 XCC DG XI sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XCD DG VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XRD1 VB rd1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585

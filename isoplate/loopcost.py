@@ -5,8 +5,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-LOOP = {"XMD", "XMR", "XPD", "XPC", "XCC", "XCD"}  # with their numbered copies, and the XRD chain
-LOOP_NETS = {"DD", "DG"}
+# devices of the loop besides the XRD chain, each with its numbered copies
+LOOP = {"XMD", "XMR", "XMDK", "XMRK", "XPD", "XPC", "XCF", "XCC", "XCD"}
+LOOP_NETS = {"DD", "DG", "DS", "RK", "RK2"}
 LIMIT = 2.0  # % of Rneg at rest
 IREFS = ["9.5u", "10.5u"]
 
@@ -30,7 +31,8 @@ def without_loop(text):
     devices = {re.sub(r"\d+$", "", name) for name in removed if not name.startswith("XRD")}
     if devices != LOOP or not any(name.startswith("XRD") for name in removed):
         raise LoopError(f"the AMPLITUDE LOOP section holds {', '.join(sorted(removed))}, not the detector, "
-                        "its copy, the rest-current sink, the coupling capacitors and the XRD chain")
+                        "its copy and filter, the rest-current sinks, the cascodes, the coupling capacitors "
+                        "and the XRD chain")
     kept = lines[:start] + lines[end:]
     for line in kept:
         words = line.split()

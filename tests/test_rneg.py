@@ -114,10 +114,13 @@ XMN XO XI VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=16
 
 * AMPLITUDE LOOP
 * the loop
-XMD DD DG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
-XMR IREF VB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1
+XMD DS DG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
+XMR RK VB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
+XMDK DD IREF DS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
+XMRK IREF IREF RK VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1
 XPD DD DD VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
 XPC IREF DD VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
+XCF VDDA DD VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=16 nf=1
 XCC DG XI sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCD DG VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 XRD1 VB DG VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
@@ -130,7 +133,7 @@ Xbank XI XO VDDA VSS bank
 
 def test_variant_drops_the_whole_loop_and_nothing_else():
     variant = loopcost.without_loop(BLOCK)
-    for name in ("XMD", "XMR", "XPD", "XPC", "XCC", "XCD", "XRD1", "AMPLITUDE LOOP"):
+    for name in ("XMD", "XMR", "XMDK", "XMRK", "XPD", "XPC", "XCF", "XCC", "XCD", "XRD1", "AMPLITUDE LOOP"):
         assert name not in variant
     for name in ("XMN", "Xbank", "LOAD BANK", ".ends"):
         assert name in variant
@@ -140,7 +143,9 @@ def test_variant_drops_the_whole_loop_and_nothing_else():
     (lambda text: text.replace("* AMPLITUDE LOOP", "* LOOP"), "no AMPLITUDE LOOP section"),
     (lambda text: text.replace("XCD DG VSS", "XCD DG VSS").replace("XCD", "XCX"), "not the detector"),
     (lambda text: text.replace("XRD1 VB DG VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585\n", ""), "not the detector"),
+    (lambda text: text.replace("XMRK IREF IREF RK VSS sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1\n", ""), "not the detector"),
     (lambda text: text.replace("Xbank XI XO", "Xbank DG XO"), "Xbank outside the loop section is on a loop net"),
+    (lambda text: text.replace("Xbank XI XO", "Xbank RK XO"), "Xbank outside the loop section is on a loop net"),
 ])
 def test_variant_refuses_a_loop_it_cannot_remove_whole(change, message):
     with pytest.raises(loopcost.LoopError, match=message):
