@@ -18,7 +18,7 @@ PICTURES := $(MIRROR_CELLS:%=build/doc/%.png) build/doc/bank.png build/doc/rneg_
 
 SOURCES := isoplate/*.py isoplate/model_limits.csv Makefile $(VENV)/done
 
-.PHONY: all signoff test check-layout bank-schematic bank-wiring bench route-bench loop-cost mc crossings crossings-transient core-op buffer model-limits mim-study mim-sizes mirror-study pelgrom gmid pictures clean
+.PHONY: all signoff test check-layout bank-schematic bank-wiring bench route-bench loop-cost mc crossings crossings-transient record-study core-op buffer model-limits mim-study mim-sizes mirror-study pelgrom gmid pictures clean
 
 all: $(LAYOUTS) $(PICTURES)
 
@@ -159,12 +159,12 @@ mc: $(VENV)/done
 	signoff sim signoff/xosc.toml mirror --schematic --corner tt,ss,ff --samples 300 --out build/mc
 	@cat build/mc/spec/table.md
 
-# the core's short benches at every process, its own and the other passive corners, -40 and 125 C and
-# 1.62 and 1.98 V, for doc/core.md
+# the core's short benches and the power-up at every process, its own and the other passive corners, -40 and
+# 125 C and 1.62 and 1.98 V, for doc/core.md
 CROSSINGS := tt,ss,ff,sf,fs,tt_passives_low,tt_passives_high,ss_passives_low,ff_passives_high
 CROSSINGS := $(CROSSINGS),sf_passives_low,sf_passives_high,fs_passives_low,fs_passives_high
 crossings: $(VENV)/done
-	signoff sim signoff/studies.toml rneg supply mirror --schematic --corner $(CROSSINGS) \
+	signoff sim signoff/studies.toml rneg supply mirror powerup --schematic --corner $(CROSSINGS) \
 		--at temp=-40,125 --at vdd=1.62,1.98 --out build/crossings
 	@cat build/crossings/spec/table.md
 
@@ -176,6 +176,11 @@ crossings-transient: $(VENV)/done
 	signoff sim signoff/studies.toml buffer duty --schematic --corner $(CROSSINGS_TRANSIENT) \
 		--at temp=-40,125 --at vdd=1.62,1.98 --out build/crossings_transient
 	@cat build/crossings_transient/spec/table.md
+
+# the shortest duty record that settles at tt, ss and ff, from 20 us of XI at codes 0 and 31, for doc/core.md
+record-study: $(VENV)/done
+	signoff sim signoff/studies.toml record --schematic --corner tt,ss,ff --out build/record
+	$(RUN) -m isoplate.record $(foreach corner,tt ss ff,$(foreach code,0 31,build/record/spec/record/$(corner)/record_code$(code).txt))
 
 # the core's operating point at tt, ss and ff with 10 uA out of the pin, for doc/core.md
 core-op: $(VENV)/done
@@ -198,8 +203,8 @@ pelgrom: $(VENV)/done
 gmid: $(VENV)/done
 	$(RUN) scripts/gmid.py
 
-# pictures of the mirrors for doc/matched.md, and of the core for doc/core.md; the waveforms at ss take a
-# 30 us transient, so they are drawn here and not by make
+# pictures of the mirrors for doc/matched.md, and of the core for doc/core.md; the waveforms at ss take the
+# duty transient of two minutes, so they are drawn here and not by make
 pictures: $(PICTURES) build/doc/duty_ss.png
 $(filter-out build/doc/rneg_ss.png,$(PICTURES)): build/doc/%.png: $(GDS)/%.gds scripts/picture.py
 	@mkdir -p build/doc

@@ -1,6 +1,9 @@
 * Oscillator block on the low-Q crystal: duty cycle at CLKOUT, drain-gate swing, node floor and drive level
-* at trim codes 0 and 31. A 20 ns current pulse into XI starts the oscillation, and each code runs for
-* 30 us with steps of 0.5 ns at most. The last 2 us go into one table a code, which the post script checks
+* at trim codes 0 and 31. Each code starts near its settled state. At the operating point Ihold, across the
+* crystal's motional inductance, holds 95% of the least settled motional current of that code over tt, ss
+* and ff, and it falls to zero within 1 ns of t = 0, so the inductor hands that current to the motional
+* branch. A start above the settled amplitude drives the amplitude loop past IREF. Each code runs for
+* 13.5 us with steps of 0.5 ns at most. The last 2 us go into one table a code, which the post script checks
 * for a settled amplitude before it takes the figures. At code 0 every switch is off, so the table holds
 * the drains of all 24 switches for the floor.
 Xdut vdda 0 xi xo iref trim0 trim1 trim2 trim3 trim4 vdd clkout xosc
@@ -8,7 +11,7 @@ Vdda vdda 0 {vdd}
 Vdd vdd 0 {vdd}
 Iref iref 0 10u
 Xq xi xo xtal16_low_q
-Ikick 0 xi pulse(0 20u 10n 1n 1n 20n 1)
+Ihold xi xq.m1 pwl(0 0.67m 1n 0)
 Cload clkout 0 20f
 Vt0 trim0 0 0
 Vt1 trim1 0 0
@@ -22,7 +25,7 @@ set wr_singlescale
 set wr_vecnames
 
 * CODE 0
-tran 0.5n 30u 28u
+tran 0.5n 13.5u 11.5u
 let clkout = v(clkout)
 let xi = v(xi)
 let xo = v(xo)
@@ -60,7 +63,8 @@ alter vt1 dc = $&high
 alter vt2 dc = $&high
 alter vt3 dc = $&high
 alter vt4 dc = $&high
-tran 0.5n 30u 28u
+alter @ihold[pwl] = [ 0 0.99m 1n 0 ]
+tran 0.5n 13.5u 11.5u
 let clkout = v(clkout)
 let xi = v(xi)
 let xo = v(xo)
