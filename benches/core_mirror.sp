@@ -21,10 +21,12 @@ alter vxo dc = $level
 alter rxi r = 1e-3
 alter rxo r = 1e-3
 op
+let iref_ua = @iref[dc]*1e6
 let xi_ua = i(vxi)*1e6
 let xo_ua = i(vxo)*1e6
-let error = ((i(vxi) + i(vxo))/(22*10e-6) - 1)*100
+let error = ((xi_ua + xo_ua)/(22*iref_ua) - 1)*100
 echo "xo_v = $level"
+echo "iref_ua = $&iref_ua"
 echo "xi_ua = $&xi_ua"
 echo "xo_ua = $&xo_ua"
 echo "ratio_error_pct = $&error"

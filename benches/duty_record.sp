@@ -35,6 +35,8 @@ alter @ihold[pwl] = [ 0 0.99m 1n 0 ]
 tran 0.5n 20u
 let xi = v(xi)
 wrdata record_code31.txt xi
+
+* signoff wants one printed figure from every bench
 echo "record_us = 20"
 .endc
 .end

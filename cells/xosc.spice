@@ -83,11 +83,15 @@ XMF VDDA IREF PG VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4
 XP3 VB PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=3 nf=1
 XMB VB VB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1
 XMS PG VB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1
+* XCP, an nfet used as a capacitor of about 6 pF on the pin, makes the pin the slow node of the bias loop.
+* PG can fall only as fast as XMS discharges its 14 pF, and without XCP the pin fell faster and the bias
+* collapsed at code 0, -40 C and 1.62 V, where the amplitude loop takes most of IREF.
+XCP VSS IREF VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=16 nf=2
 
 * START-UP
 * The bias also holds a state with no current, in which PG follows VDDA up and the pin sits at 0 V. The
 * inverter XSP and XSN reads the pin, and while it lies below the inverter's trip point XSW pulls PG down,
-* so P1 turns on and lifts the pin. Once the pin runs (0.83 V or more) XSW is off and the inverter draws
+* so P1 turns on and lifts the pin. Once the pin runs (0.81 V or more) XSW is off and the inverter draws
 * only leakage.
 XSP SU IREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1
 XSN SU IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1
@@ -100,6 +104,8 @@ XSW PG SU VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
 * XMD, XMR and XMR2 sit under equal cascodes with their gates on the pin, so all three see the same
 * drain voltage. With XMR on the pin and XMD on DD, each sink ran 4 to 10% above the detector.
 * XCC and XCD halve the swing onto the detector gate, and the 2 MOhm chain XRD biases it from VB.
+* XCF, a pfet used as a capacitor on XPD's gate, passes only the mean of the detector's current pulses to
+* XPC and XPC2. Without it the pulses reached the pin and tripped the start-up path.
 XMD DS DG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
 XMR RK VB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1
 XMR2 RK2 VB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1

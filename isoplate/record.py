@@ -1,13 +1,13 @@
 import argparse
 import math
-import sys
 from bisect import bisect_left, bisect_right
 from pathlib import Path
 
-from isoplate.measure import MeasureError
+from isoplate.measure import MeasureError, run
 from isoplate.measure.duty import Wave, periods, read_wave, settled
 
 WINDOW = 2e-6  # s, the table that the duty bench writes at the end of its record
+START = 1e-12  # s, latest first sample of a table that starts at t = 0
 STEP = 0.25e-6  # s between the record lengths tried
 MARGIN = 1.25  # record taken over the shortest that settles
 ROUND = 0.5e-6  # s
@@ -33,6 +33,8 @@ def settles(wave, end):
 def shortest(wave):
     """The least record length on the STEP grid from which every longer record in the table settles."""
     times = wave.columns["time"]
+    if times[0] > START:
+        raise MeasureError(f"{wave.where(0, 0)}: the table starts at {times[0] * 1e6:g} us, not at 0")
     count = math.floor((times[-1] - times[0] - WINDOW) / STEP + 1e-9)
     if count < 1:
         raise MeasureError(f"{wave.where(0, -1)}: {(times[-1] - times[0]) * 1e6:.3f} us, shorter than a "
@@ -45,7 +47,7 @@ def shortest(wave):
         found = end
     if found is None:
         raise MeasureError(f"{wave.where(0, -1)}: XI does not settle by the end of the table")
-    return found - times[0]
+    return found
 
 
 def proposal(lengths):
@@ -71,8 +73,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

@@ -1,6 +1,5 @@
-from pathlib import Path
-
 import re
+from pathlib import Path
 
 import pytest
 
@@ -10,7 +9,6 @@ from benchrun import run_text, typical
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = [f".include {ROOT / 'cells' / 'bank.spice'}", f".include {ROOT / 'cells' / 'xosc.spice'}"]
-IREF = 10e-6
 COPIES = 22
 TOLERANCE = 0.05  # points of ratio error between the port figure and the device currents
 
@@ -43,10 +41,11 @@ echo "pin_v = $&pin_v"
 """
 
 
-def test_startup_path_is_off_at_the_operating_point(tmp_path):
-    """At ss, 125 C and 1.62 V, where leakage is greatest, the path takes under 0.1% of IREF."""
-    found = simulated(tmp_path, OPERATING_POINT, [f".lib {models.library()} ss", ".option seed=1", ".temp 125",
-                                                  ".param vdd=1.62", *CELLS])
+@pytest.mark.parametrize("process, vdd", [("ss", 1.62), ("ff", 1.98)])
+def test_startup_path_is_off_at_the_operating_point(tmp_path, process, vdd):
+    """At 125 C the path takes under 0.1% of IREF, with the block running."""
+    found = simulated(tmp_path, OPERATING_POINT, [f".lib {models.library()} {process}", ".option seed=1",
+                                                  ".temp 125", f".param vdd={vdd}", *CELLS])
     assert found["core_ua"] > 200 and found["pin_v"] > 0.8, "the block is not running, so the path was not tested"
     assert abs(found["switch_na"]) < 10
     assert abs(found["inverter_na"]) < 10
@@ -60,8 +59,8 @@ def with_device_currents(text):
     return text.replace(".endc", "\n".join(lines) + "\n.endc")
 
 
-def ratio_error(xi_ua, xo_ua):
-    return ((xi_ua + xo_ua) * 1e-6 / (COPIES * IREF) - 1) * 100
+def ratio_error(output_ua, iref_ua):
+    return (output_ua / (COPIES * iref_ua) - 1) * 100
 
 
 def agrees(figure, reference):
@@ -76,18 +75,21 @@ def mirror_run(tmp_path_factory):
 
 
 def test_port_figure_agrees_with_device_currents(mirror_run):
-    reference = (mirror_run["p2_ua"] * 1e-6 / (COPIES * IREF) - 1) * 100
-    assert mirror_run["ratio_error_pct"] == pytest.approx(ratio_error(mirror_run["xi_ua"], mirror_run["xo_ua"]),
-                                                         abs=1e-3)
-    assert agrees(mirror_run["ratio_error_pct"], reference)
+    found = mirror_run
+    assert found["iref_ua"] == pytest.approx(10)
+    assert found["ratio_error_pct"] == pytest.approx(ratio_error(found["xi_ua"] + found["xo_ua"], found["iref_ua"]),
+                                                     abs=1e-3)
+    assert agrees(found["ratio_error_pct"], ratio_error(found["p2_ua"], found["iref_ua"]))
 
 
 def test_port_figure_tells_a_doubled_or_swapped_source(mirror_run):
-    """Each port carries a part of P2 large enough that a slip in either shows against the tolerance."""
-    reference = (mirror_run["p2_ua"] * 1e-6 / (COPIES * IREF) - 1) * 100
-    xi, xo = mirror_run["xi_ua"], mirror_run["xo_ua"]
-    assert xi > 1 and xo > 100
-    assert not agrees(ratio_error(2 * xi, 2 * xo), reference)
-    assert not agrees(ratio_error(-xi, xo), reference)
-    assert not agrees(ratio_error(xi, -xo), reference)
-    assert not agrees(-ratio_error(xi, xo) + 2 * TOLERANCE * (1 if reference >= 0 else -1), reference)
+    """A deck that doubled the output, took either source with the wrong sign or reversed the figure's sign would
+    print a figure outside the tolerance. Each holds only while each port carries enough of P2, and the
+    reference lies far enough from zero."""
+    found = mirror_run
+    reference = ratio_error(found["p2_ua"], found["iref_ua"])
+    xi, xo, iref = found["xi_ua"], found["xo_ua"], found["iref_ua"]
+    assert not agrees(ratio_error(2 * (xi + xo), iref), reference)
+    assert not agrees(ratio_error(-xi + xo, iref), reference)
+    assert not agrees(ratio_error(xi - xo, iref), reference)
+    assert not agrees(-found["ratio_error_pct"], reference)

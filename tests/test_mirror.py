@@ -161,3 +161,11 @@ def test_mirror_needs_a_pattern():
 def test_mirror_refuses_other_devices():
     with pytest.raises(ValueError, match="unknown device"):
         mirror.mirror("nokit__nfet_01v8", 2, 16, 1, place.interdigitated(2, 2))
+
+
+# THE BLOCK'S FINGER COUNT
+def test_one_finger_bias_mirror_within_latch_up_reach():
+    """The block draws P1 and each P2 copy as one 24 um finger in the pattern of mirror_bias_24x3."""
+    cell, ports, placed, routed = mirror.mirror("pfet_01v8", 24, 3, 1, place.common_centroid(1, 22))
+    assert len(placed) == len(list(place.common_centroid(1, 22).units()))
+    assert guard.uncovered(cell, "LU.3").is_empty()
