@@ -78,20 +78,18 @@ XP2_22 P2D PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=24 l=3 nf=1
 
 * IREF LEVEL SHIFT
 * The follower XMF lifts the pin one VGS above the P1 gate, which leaves the pin its compliance at
-* ss and -40 C. Its sink XMS copies the current of XP3, a twenty-fourth of P1, through XMB.
+* ss and -40 C. Its sink XMS copies twice the current of XP3, a twenty-fourth of P1, through XMB. PG can
+* fall only as fast as XMS discharges the P1 and P2 gates, and with XMS equal to XMB the bias collapsed at
+* code 0, -40 C and 1.62 V, where the amplitude loop takes most of IREF.
 XMF VDDA IREF PG VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=4
 XP3 VB PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=3 nf=1
 XMB VB VB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1
-XMS PG VB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1
-* XCP, an nfet used as a capacitor of about 6 pF on the pin, makes the pin the slow node of the bias loop.
-* PG can fall only as fast as XMS discharges its 14 pF, and without XCP the pin fell faster and the bias
-* collapsed at code 0, -40 C and 1.62 V, where the amplitude loop takes most of IREF.
-XCP VSS IREF VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=16 nf=2
+XMS PG VB VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2
 
 * START-UP
 * The bias also holds a state with no current, in which PG follows VDDA up and the pin sits at 0 V. The
 * inverter XSP and XSN reads the pin, and while it lies below the inverter's trip point XSW pulls PG down,
-* so P1 turns on and lifts the pin. Once the pin runs (0.81 V or more) XSW is off and the inverter draws
+* so P1 turns on and lifts the pin. Once the pin runs (0.83 V or more) XSW is off and the inverter draws
 * only leakage.
 XSP SU IREF VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1
 XSN SU IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-isoplate is to be proved on a 16 MHz Pierce crystal-oscillator core with two trimmed MIM load banks. So far the release-1 primitives exist (tech.py, models.py, via.py, mos.py, guard.py, mim.py, route.py and their test cells), and of release 2 the unit patterns, the current mirrors, the load bank and the geometric check (place.py, mirror.py, bank.py, check.py). Of release 3 the poly resistor (res.py) and the schematic of the oscillator block (cells/xosc.spice) exist. The primitives sign-off configuration runs DRC, LVS and extraction on the primitives, the mim and segments benches on the MIM cells, the pair bench on the mirror-routed cell and the res bench on the resistor cells. The matched configuration runs DRC, LVS and extraction with wiring resistance on the four mirrors and the bank, and the mirror bench over 40 mismatch samples. The xosc configuration runs the load bench on the extracted bank at five corners, and the rneg, supply, mirror, duty and startup benches on the block's schematic. The planted faults of both are listed in the note "Matched current mirrors".
+isoplate is to be proved on a 16 MHz Pierce crystal-oscillator core with two trimmed MIM load banks. So far the release-1 primitives exist (tech.py, models.py, via.py, mos.py, guard.py, mim.py, route.py and their test cells), and of release 2 the unit patterns, the current mirrors, the load bank and the geometric check (place.py, mirror.py, bank.py, check.py). Of release 3 the poly resistor (res.py) and the schematic of the oscillator block (cells/xosc.spice) exist. The primitives sign-off configuration runs DRC, LVS and extraction on the primitives, the mim and segments benches on the MIM cells, the pair bench on the mirror-routed cell and the res bench on the resistor cells. The matched configuration runs DRC, LVS and extraction with wiring resistance on the four mirrors and the bank, and the mirror bench over 40 mismatch samples. The xosc configuration runs the load bench on the extracted bank at five corners, and the rneg, supply, powerup, mirror, duty and startup benches on the block's schematic. The planted faults of both are listed in the note "Matched current mirrors".
 
 The findings come from a design review of the plan. Their numbers come from short ngspice runs on the kit models with ideal stand-ins for the layout, from the kit's KLayout deck on small drawn cells and from Magic extractions of MIM test plates. None was run on an extracted block. The plan has been corrected for every finding, and each fix gets a test or run in the project. Where that part is not built yet, the last column says open and names the part of the plan that will cover it.
 
@@ -199,3 +199,59 @@ The design review, in its section Review of release 3, read the plan and the fir
      - Tests of the duty post script at 45.0 and 44.9% would carry the limit into a judge of a row that signoff checks.
      - The tests expect the figure read from written waves within 0.02 points, pick floor and peak in both orders, and fail on a bad table.
      - tests/test_duty.py reads back written waves of 44.9, 45.0, 55.0 and 55.1% within 0.02 points, picks the floor and the drain-gate peak with unequal values in both orders, and fails on a missing, short, unsettled or garbled table and on a CLKOUT that does not toggle. isoplate/measure/duty.py prints figures and judges no row.
+
+Review of the block layout
+--------------------------
+
+The design review, in its section Review of the block layout, read the plan's layout, benches and faults against the schematic block and found five cases, two of them checked with schematic runs. The core repair at schematic level covers findings 28, 29 and 31. Findings 30 and 32 wait for the layout of the core and the block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 30 34
+
+   * - No.
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - 28
+     - With VDDA and VDD ramped from 0 V and an IREF sink that stops at 0 V, the core stays at 0.011 uA at tt and 0.020 uA at ss, because PG follows VDDA up and nothing pulls it down. Every bench started from .op, which finds the biased state.
+     - A start-up path on PG. The inverter XSP and XSN reads the IREF pin, and while the pin lies below its trip point (0.44 to 0.58 V) XSW pulls PG towards VSS. The pin runs at 0.83 V or more, so XSW is off at every operating point.
+     - The powerup bench of signoff/xosc.toml and the locked row bias_start. On the first schematic the bench gave 0.011 uA at tt. In signoff run signoff/xosc.toml on 2026-12-24 the repaired core drew 221.44 to 245.01 uA at tt, ss and ff, both IREF values and both ramps, and make crossings on the same day held the row over 208 cases (220.27 uA at the least, sf, -40 C, 1.62 V). tests/test_core.py holds the path under 10 nA at 125 C, at ss with 1.62 V and at ff with 1.98 V, with the block running (0.39 and 0.41 nA in the inverter). The row stays pending until the block is laid out (pending row xosc:spec:bias_start*).
+   * - 29
+     - Through the ports, P2 over 22 times IREF was +0.36% at tt and +0.68% at ff without mismatch, because the loop's sinks and copies sat at other drain voltages than the devices they match and left P1 10.05 uA. Over 300 samples at ff the figure spanned -2.28 to +3.80%.
+     - XMD, XMR and XMR2 each sit under an equal cascode with its gate on the pin, so the sinks match the detector to 0.1%. The nfets are 4/2 um and the pfets 2/4 um, for mismatch. A MOS capacitor on XPD's gate keeps the detector's pulses off the pin, on which the cascodes and the start-up path sit. The follower's sink XMS is twice XMB, so PG falls fast enough that the bias does not collapse at code 0, -40 C and 1.62 V, where the amplitude loop takes most of IREF.
+     - The mirror bench measures P2 through the XI and XO ports with XI held at 0 V, and tests/test_core.py holds that figure to the device currents at tt within 0.05 points. make mc on 2026-12-24 gave -2.37 to 2.31% at tt, -1.91 to 2.04% at ss and -2.75 to 2.72% at ff over 300 samples. make loop-cost gave 0.75% against the budget of 2%. The row stays pending until the block is laid out (pending row xosc:spec:mirror_3sigma*).
+   * - 30
+     - The duty deck on Magic's rc netlists of the bank and the mirror runs at 79 s per simulated us, so the duty bench would take 79 min and one start-up run 40 min.
+     - The transient rows run on a "c" twin of the block, held to the rc netlist by a second simulation. Devices take the fewest fingers that the latch-up limit allows, and the duty record starts near its settled state.
+     - Open for the twin and its second simulation (plan, Block layout, Transient cost). On the schematic, the five wide devices went from 402 fingers to 79, which moved Rneg at ss by +1.0% and the mirror's mean + 3 sigma at ff by 0.08 points, and the duty record went from 30 to 13.5 us a code (note "Oscillator core", sections Finger counts and Transients on the low-Q crystal).
+   * - 31
+     - Element initial conditions need uic in ngspice 45, and with uic every other node starts at 0 V, the bias in its dead state and the off switch drains at -0.50 V.
+     - No uic. A current source across the crystal's motional inductance holds a motional current at the operating point and falls to zero within 1 ns of t = 0.
+     - The duty bench. make record-study on 2026-12-24 applied the post script's settling test to every shorter record of 20 us runs at tt, ss and ff and both codes. The longest needed was 10.5 us (ss, code 31), and the bench takes 13.5 us, a quarter more rounded up. The post script's settling test passed in every run of the bench since.
+   * - 32
+     - The bank's XO line ends 232 um from its XI line, which breaks the 3 Ohm wiring budget and the symmetry of XI and XO with the core at one end.
+     - The bank brings its XO line to the XI end, mirrored about the channel's axis.
+     - Open (plan, Block layout, Floorplan). The bank is unchanged so far.
+
+Review of the twin cell
+-----------------------
+
+The design review, in its section Review of the twin cell, read the revised plan and found two more cases with short power-up runs on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 30 34
+
+   * - No.
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - 33
+     - Twelve power-up transients at a 10 ns step over 110 us would take about 90 CPU-minutes on Magic's rc netlist, and the 1 ms ramp about 70 min, past signoff's 30 minutes a run.
+     - The powerup bench limits its step to 1 us and runs on the twin once the block is laid out.
+     - On the schematic. The bench's step limit is 1 us from t = 0, and the twelve runs of signoff run signoff/xosc.toml on 2026-12-24 took 10 s each at the most and 94 s in all. With a 1 us step and trapezoidal integration one crossing ran away numerically, so the deck integrates with Gear's method. Open on the twin (plan, Benches).
+   * - 34
+     - A start-up pfet from PG to VSS gated by VB stops near 1.0 V on PG, so P1 stays far below IREF, and the core drew 0.33 uA at tt 100 us after a 10 us ramp.
+     - The path senses the IREF pin, which runs at 0.83 V or more and sits at 0 V in the dead state, and lets go only when the inverter on the pin trips.
+     - The powerup bench and row bias_start, as for finding 28, at tt, ss and ff and the 52 crossings of make crossings.

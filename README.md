@@ -17,6 +17,7 @@ isoplate is a Python library of SKY130 layout generators written on klayout.db. 
 | `isoplate/bank.py` | the load bank's description (array of labelled units, TRIM bit of each group, sizes) and `bank()`, which draws the layout and writes the schematic from it |
 | `isoplate/crystal.py` | reader of the crystal cases in `tests/cases/crystal/`, with series resonance and Q |
 | `isoplate/loopcost.py` | `make loop-cost`: Rneg at ss of the core against a variant without its amplitude loop |
+| `isoplate/record.py` | `make record-study`: the shortest duty record whose table passes the settling test of the duty post script |
 | `isoplate/check.py` | the geometric check of a matched structure in a GDS: group centroids, dummies on all four sides, one orientation, closed guard rings |
 | `isoplate/measure/` | the post scripts of the mim, segments, pair, res, load and rneg benches, and `wiring.py`, the wiring resistance from a port to device terminals in an rc extraction |
 | `isoplate/structures.py` | the test structures of `cells/`: a MOS device in its ring, a via stack on a drain, a lone ring, a resistor chain in its ring, the three routed cells and the mirrors |
@@ -93,19 +94,20 @@ The bank is a cell of `signoff/matched.toml` and of `signoff/xosc.toml`, extract
 
 ## Oscillator core
 
-`cells/xosc.spice` is the schematic of the block, written by hand: the Pierce nfet with its 250 kOhm bias resistor, the 1:22 bias mirror with P1 of 24/3 um and a cascode on P2, a source follower that lifts the IREF pin one VGS above the mirror gates, an amplitude loop in the manner of Vittoz, the bank, and a squaring buffer from XI to CLKOUT on its own supply VDD. The block is not laid out yet, so `signoff/xosc.toml` runs its benches on that schematic:
+`cells/xosc.spice` is the schematic of the block, written by hand: the Pierce nfet with its 250 kOhm bias resistor, the 1:22 bias mirror with P1 of 24/3 um and a cascode on P2, a source follower that lifts the IREF pin one VGS above the mirror gates, a start-up path that pulls the mirror gates down while the IREF pin is dead, an amplitude loop in the manner of Vittoz, the bank, and a squaring buffer from XI to CLKOUT on its own supply VDD. The block is not laid out yet, so `signoff/xosc.toml` runs its benches on that schematic:
 
 | Bench | Figures | Rows |
 |---|---|---|
 | rneg | `rneg_min_ohm`, the least -Re(Z) between XI and XO at 16 MHz over the 32 codes, with C0 of 3 pF | rneg |
 | supply | `core_ua`, `iref_pin_v` | core_current, iref_headroom, iref_headroom_cold |
-| mirror | `ratio_error_pct`, P2 over P1 in the block against 22 | mirror_3sigma |
-| duty | `duty_pct`, `vdg_peak_v`, `v_floor_v`, `drive_uw` at codes 0 and 31, from 30 us on the low-Q crystal | duty, swing_dg, node_floor, drive_level |
+| powerup | `core_ua`, the VDDA current 100 us after VDDA and VDD ramp from 0 V, with an IREF sink that stops at 0 V | bias_start |
+| mirror | `ratio_error_pct`, P2's output through the XI and XO ports over 22 times IREF, with XI held at 0 V | mirror_3sigma |
+| duty | `duty_pct`, `vdg_peak_v`, `v_floor_v`, `drive_uw` at codes 0 and 31, from 13.5 us on the low-Q crystal started near its settled state | duty, swing_dg, node_floor, drive_level |
 | startup | `t_start_us`, the time to 90% of the settled XI amplitude at code 31 | startup (stretch) |
 
 The transients run with ngspice's KLU solver, which `[spice]` of `signoff/xosc.toml` selects. The post scripts `isoplate/measure/duty.py` and `isoplate/measure/startup.py` take the figures from the tables that the decks write, and fail on a table that is short, garbled or not settled.
 
-Outside CI, `make loop-cost` compares Rneg at ss with a variant without the loop, `make mc` runs the mirror bench with 300 samples at tt, ss and ff, and `make gmid` sizes the Pierce nfet from gm/ID tables and the rneg bench. `make crossings` runs rneg, supply and mirror at every process against every passive corner, temperature and supply, `make core-op` prints the operating point, and `make buffer` runs the buffer alone on a sine of 0.2 to 0.8 V. These run `signoff/studies.toml`, which adds the crossing corners, the op and buffer benches and the buffer's own row to the block's configuration. `make pictures` also draws XI, XO and CLKOUT at ss from a 30 us transient. The planted fault pierce_w_third cuts the Pierce nfet to a third of its width. The row rneg does not catch it at the chosen size, and it stays listed in `signoff/pending`. The note "Oscillator core" gives the circuit, the operating point and the figures of each run.
+Outside CI, `make loop-cost` compares Rneg at ss with a variant without the loop, `make mc` runs the mirror bench with 300 samples at tt, ss and ff, and `make gmid` sizes the Pierce nfet from gm/ID tables and the rneg bench. `make crossings` runs rneg, supply, mirror and powerup at every process against every passive corner, temperature and supply, `make core-op` prints the operating point, `make buffer` runs the buffer alone on a sine of 0.2 to 0.8 V, and `make record-study` finds the shortest duty record that settles. These run `signoff/studies.toml`, which adds the crossing corners, the op, buffer and record benches and the buffer's own row to the block's configuration. `make pictures` also draws XI, XO and CLKOUT at ss from the duty transient. The planted fault pierce_w_third cuts the Pierce nfet to a third of its width. The row rneg does not catch it at the chosen size, and it stays listed in `signoff/pending`. The note "Oscillator core" gives the circuit, the operating point and the figures of each run.
 
 ## Geometric check and planted faults
 

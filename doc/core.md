@@ -6,25 +6,31 @@ The core is a Pierce amplifier on one nfet_01v8 with its gate on XI and its drai
 
 - The Pierce nfet XMN is biased by 250 kOhm of poly resistor from XO to XI, so XI and XO sit at one VGS at DC.
 - IREF flows out of the pin through P1, and P2 is 22 copies of P1, so XMN carries 22 times IREF.
-- P1 is not diode-connected. The follower XMF, with its gate on the pin, drives the P1 and P2 gates (PG), so the pin sits one VGS above the diode level and keeps its compliance at ss, -40 C and 1.62 V. XMF's sink XMS copies XP3, a small pfet on PG, through the diode XMB, so every bias current scales with IREF.
+- P1 is not diode-connected. The follower XMF, with its gate on the pin, drives the P1 and P2 gates (PG), so the pin sits one VGS above the diode level and keeps its compliance at ss, -40 C and 1.62 V. XMF's sink XMS copies twice the current of XP3, a small pfet on PG, through the diode XMB, and every bias current scales with IREF. XMS sets how fast PG can fall (section Bias loop at code 0).
 - P2 feeds XO through the cascode XPK, whose gate is on PG and whose well is its own source. It holds P2's drain (P2D) one VSG above PG, within 0.1 V of the pin, so P1 and P2 see the same drain voltage. The follower alone cannot bring P1's drain down to XO, because the pin sits a whole nfet VGS above PG.
-- The amplitude loop limits the swing. The detector XMD sits in weak inversion on the gate voltage VB of XMB, and XCC and XCD couple half of the XI swing onto its gate. Its mean current rises with the swing, and XPD copies it twice into the pin (XPC and XPC2), so P1 and P2 carry less. XMR and XMR2, each equal to XMD on VB, sink twice the detector's rest current back out of the pin, so at rest P1 carries IREF.
+- The start-up path pulls PG down while the pin is dead. The inverter XSP and XSN reads the pin, and its output SU drives XSW from PG to VSS. With the pin at 0 V, SU follows VDDA and XSW pulls PG down, and P1 then lifts the pin. The inverter trips at 0.44 to 0.58 V of pin voltage, and the pin runs at 0.83 V or more. XSW is therefore off at every operating point.
+- The amplitude loop limits the swing. The detector XMD sits in weak inversion on the gate voltage VB of XMB, and XCC and XCD couple half of the XI swing onto its gate. Its mean current rises with the swing, and XPD copies it twice into the pin (XPC and XPC2), so P1 and P2 carry less. XMR and XMR2, each equal to XMD on VB, sink twice the detector's rest current back out of the pin, so at rest P1 carries IREF. XMD, XMR and XMR2 each sit under a cascode with its gate on the pin (XMDK, XMRK and XMRK2), and all three see the same drain voltage. The MOS capacitor XCF on XPD's gate takes the detector's current pulses, and XPC and XPC2 feed the pin only their mean.
 - The bank (cell `bank`) holds C1 on XI and C2 on XO, trimmed by TRIM4 to TRIM0.
 - The buffer (subcircuit `buffer`) couples XI through XCB onto the first of four equal inverters, which 2 MOhm of poly resistor biases from its output to its input. No mean current flows in that resistor, so the first stage's output mean equals its input level and the stage holds its own duty cycle. Each inverter has a long nfet and a short pfet, which put the trip point near half the supply. The buffer taps XI, because XO carries more second harmonic.
 
 | Device | Kind | Size | Role |
 |---|---|---|---|
-| XMN | nfet_01v8 | 440/0.25 um, 88 fingers | Pierce amplifier |
+| XMN | nfet_01v8 | 440/0.25 um, 20 fingers | Pierce amplifier |
 | XRB1 to XRB5 | res_xhigh_po_0p35 | 5 x 6.805 um, 250 kOhm | bias from XO to XI |
-| XP1 | pfet_01v8 | 24/3 um, 6 fingers | mirror reference |
+| XP1 | pfet_01v8 | 24/3 um, 1 finger | mirror reference |
 | XP2_1 to XP2_22 | pfet_01v8 | 22 copies of XP1 | mirror output |
-| XPK | pfet_01v8 | 800/0.15 um, 160 fingers, own well | cascode of P2 into XO |
-| XMF | nfet_01v8 | 80/1 um, 16 fingers | IREF level shift |
+| XPK | pfet_01v8 | 800/0.15 um, 32 fingers, own well | cascode of P2 into XO |
+| XMF | nfet_01v8 | 80/1 um, 4 fingers | IREF level shift |
 | XP3 | pfet_01v8 | 1/3 um | bias of the shift and the detector |
-| XMB, XMS | nfet_01v8 | 8/1 um | diode on VB, sink of XMF |
-| XMD, XMR | nfet_01v8 | 4/1 um | detector, rest-current sink |
-| XPD, XPC, XPC2 | pfet_01v8 | 2/2 um | copy of the detector current, twice |
-| XMR2 | nfet_01v8 | 4/1 um | second rest-current sink |
+| XMB | nfet_01v8 | 8/1 um | diode on VB |
+| XMS | nfet_01v8 | 16/1 um, 2 fingers | sink of XMF, twice XMB |
+| XSP | pfet_01v8 | 0.42/8 um | start-up inverter, pull-up |
+| XSN | nfet_01v8 | 4/0.5 um | start-up inverter, pull-down |
+| XSW | nfet_01v8 | 0.42/1 um | start-up switch on PG |
+| XMD, XMR, XMR2 | nfet_01v8 | 4/2 um | detector and its two rest-current sinks |
+| XMDK, XMRK, XMRK2 | nfet_01v8 | 4/1 um | cascodes of the detector and the sinks, gates on the pin |
+| XPD, XPC, XPC2 | pfet_01v8 | 2/4 um | copy of the detector current, twice |
+| XCF | pfet_01v8 | 24/16 um, gate on XPD's gate, source, drain and well on VDDA | filter of the detector current |
 | XCC, XCD | cap_mim_m3_1 | 14 x 14 um each | coupling and divider to the detector gate |
 | XRD1 to XRD20 | res_xhigh_po_0p35 | 20 x 13.585 um, 2 MOhm | DC bias of the detector gate |
 | XCB (buffer) | cap_mim_m3_1 | 10 x 10 um, bottom plate on XI | coupling of the buffer |
@@ -33,56 +39,80 @@ The core is a Pierce amplifier on one nfet_01v8 with its gate on XI and its drai
 
 ## Operating point
 
-From `make core-op` on 2026-12-24, which runs `benches/core_op.sp` on the schematic at 10 uA under signoff's own set-up:
+From `make core-op` on 2026-12-24, after the core repair, which runs `benches/core_op.sp` on the schematic at 10 uA under signoff's own set-up:
 
 | Corner | XO, XI | IREF pin | PG | P2D | XMN current | gm of XMN | gm/ID | Detector rest | VDDA current |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.630 V | 1.164 V | 0.598 V | 1.251 V | 220.8 uA | 4.85 mS | 22.0 | 0.346 uA | 233.3 uA |
-| ss | 0.572 V | 1.005 V | 0.538 V | 1.027 V | 220.5 uA | 3.79 mS | 17.2 | 0.303 uA | 232.7 uA |
-| ff | 0.668 V | 1.343 V | 0.702 V | 1.432 V | 221.5 uA | 5.85 mS | 26.4 | 0.390 uA | 234.3 uA |
+| tt | 0.625 V | 1.173 V | 0.580 V | 1.238 V | 219.8 uA | 4.88 mS | 22.2 | 0.283 uA | 233.1 uA |
+| ss | 0.563 V | 1.024 V | 0.523 V | 1.019 V | 220.1 uA | 3.82 mS | 17.4 | 0.274 uA | 233.0 uA |
+| ff | 0.668 V | 1.346 V | 0.684 V | 1.415 V | 219.9 uA | 5.85 mS | 26.6 | 0.293 uA | 233.4 uA |
 
-XMN carries 22 times IREF within 0.7%, as a hand calculation of the ratio expects. The gm/ID of 17.2 at ss agrees with the lookup table of `make gmid` (17.22 at 209 uA). Without the cascode, P2's drain sat at XO, 0.4 to 0.7 V below the pin, and XMN carried 0.5 to 1.1% more than 22 times IREF.
+XMN carries 22 times IREF within 0.1%, as a hand calculation of the ratio expects. Before the repair it carried 220.5 to 221.5 uA, because P1 carried the 0.05 uA that the loop's sinks left over (section Rest current of the loop). The gm/ID of 17.4 at ss agrees with the lookup table of `make gmid` (17.22 at 209 uA). Without the cascode, P2's drain sat at XO, 0.4 to 0.7 V below the pin, and XMN carried 0.5 to 1.1% more than 22 times IREF.
 
 ## Rows on the schematic
 
-In `signoff run signoff/xosc.toml` on 2026-12-24 every row that a schematic can answer was met on it, and only the stretch goal of start-up was missed. The rows stay open in `signoff/pending` until the block is laid out and extracted.
+In `signoff run signoff/xosc.toml` on 2026-12-24, after the core repair, every row that a schematic can answer was met on it, and only the stretch goal of start-up was missed. The rows stay open in `signoff/pending` until the block is laid out and extracted.
 
 | Row | Limit | Worst on the schematic | Where |
 |---|---|---|---|
-| rneg | at least 300 Ohm | 388.48 Ohm | ff, 10.5 uA |
-| core_current | at most 250 uA | 245.87 uA | ff, 10.5 uA |
-| iref_headroom | at least 0.45 V | 0.999 V | ss, 10.5 uA |
-| iref_headroom_cold | at least 0.45 V | 0.910 V | tt, -40 C, 1.62 V, 10.5 uA |
-| mirror_3sigma | within 3% | -1.59 to 1.44% | tt, 40 samples |
-| duty | 45 to 55% | 48.17 and 52.28% | ss, code 0, and ff, code 31 |
-| swing_dg | at most 1.8 V | 1.325 V | ss, code 0 |
-| node_floor | at least -0.3 V | -0.200 V on XI | ss, code 0 |
-| drive_level | at most 100 uW | 40.17 uW | ss, code 31 |
-| startup (stretch) | at most 10 us | 12.76 us, missed | ss |
+| rneg | at least 300 Ohm | 390.93 Ohm | ff, 10.5 uA |
+| core_current | at most 250 uA | 245.29 uA | fs, 10.5 uA |
+| iref_headroom | at least 0.45 V | 1.019 V | ss, 10.5 uA |
+| iref_headroom_cold | at least 0.45 V | 0.913 V | tt, -40 C, 1.62 V, 10.5 uA |
+| bias_start | at least 200 uA | 221.44 uA | ss, 9.5 uA, 1 ms ramp |
+| mirror_3sigma | within 3% | -1.55 to 1.62% | tt, 40 samples |
+| duty | 45 to 55% | 48.04 and 52.16% | ss, code 0, and ff, code 31 |
+| swing_dg | at most 1.8 V | 1.387 V | ss, code 0 |
+| node_floor | at least -0.3 V | -0.224 V on XI | ss, code 0 |
+| drive_level | at most 100 uW | 41.50 uW | ss, code 31 |
+| startup (stretch) | at most 10 us | 12.95 us, missed | ss |
 
-At ss the least Rneg was 411.11 Ohm at 9.5 uA, at code 31.
+At ss the least Rneg was 414.87 Ohm at 9.5 uA, at code 31. Before the repair the same run gave 388.48 Ohm at ff, 245.87 uA, 0.999 V, 0.910 V, 48.17 to 52.28%, 1.325 V, -0.200 V and 40.17 uW for the rows in the same order, and had no powerup bench.
 
 Rneg against the code at ss is drawn by `make build/doc/rneg_ss.png` (part of `make`). It is highest near code 5 and falls to its least at code 31, where the load is largest.
 
-The crossings that the specification's ranges allow were run once outside CI with `make crossings` on 2026-12-24. It runs the rneg, supply and mirror benches on the schematic at the five processes, each with its own passive corner and with the other ones (res and cap both low or both high, as `signoff/studies.toml` lists them), at -40 and 125 C and at 1.62 and 1.98 V. That is 52 cases, each at both IREF values for rneg and supply, and with 40 mismatch samples for the mirror. Every row held:
+The crossings that the specification's ranges allow were run once outside CI with `make crossings` on 2026-12-24, after the core repair. It runs the rneg, supply, mirror and powerup benches on the schematic at the five processes, each with its own passive corner and with the other ones (res and cap both low or both high, as `signoff/studies.toml` lists them), at -40 and 125 C and at 1.62 and 1.98 V. That is 52 cases, each at both IREF values for rneg, supply and powerup, at both ramps for powerup, and with 40 mismatch samples for the mirror. The powerup bench was run again at the same crossings with `signoff sim signoff/studies.toml powerup`, after it took Gear integration (section Start-up from power-up). Every row held:
 
 | Row | Worst | Where |
 |---|---|---|
-| rneg | 388.48 Ohm | ff, -40 C, 1.98 V, 10.5 uA |
-| core_current | 246.33 uA | fs, 125 C, 1.98 V, 10.5 uA |
-| iref_headroom | 0.834 V | sf, -40 C, 1.62 V, 10.5 uA |
-| mirror_3sigma | -2.32% and 1.88% | sf, -40 C, 1.62 V, and fs, 125 C, 1.98 V |
+| rneg | 390.93 Ohm | ff, -40 C, 1.98 V, 10.5 uA |
+| core_current | 246.53 uA | fs with high passives, 125 C, 1.98 V, 10.5 uA |
+| iref_headroom | 0.836 V | sf, -40 C, 1.62 V, 10.5 uA |
+| bias_start | 220.27 uA | sf, -40 C, 1.62 V, 9.5 uA, 10 us ramp |
+| mirror_3sigma | -2.23% and 2.05% | sf with high passives, -40 C, 1.62 V, and fs with low passives, 125 C, 1.98 V |
 
-`make crossings-transient` runs the duty bench and the buffer alone at every process against both passive corners, each at -40 and 125 C and at 1.62 and 1.98 V. On 2026-12-24 it ran in two parts. The target as first written covered the slow, fast and mixed processes (32 duty runs of both codes and 128 buffer runs), and `signoff sim signoff/studies.toml buffer duty --schematic --corner tt,tt_passives_low,tt_passives_high --at temp=-40,125 --at vdd=1.62,1.98` then added the typical process (12 and 48 more runs). The block held every transient row:
+The run before the repair, on the same day, gave 388.48 Ohm, 246.33 uA, 0.834 V and -2.32 to 1.88% at the same crossings, and had no powerup bench.
+
+`make crossings-transient` runs the duty bench and the buffer alone at every process against both passive corners, each at -40 and 125 C and at 1.62 and 1.98 V: 44 duty runs of both codes and 176 buffer runs. On 2026-12-24, on the repaired core, it took 29 min on 8 cores, and the block held every transient row:
 
 | Row | Worst | Where |
 |---|---|---|
-| duty | 45.85% and 54.24% | fs, low passives, 125 C, 1.98 V, and sf, high passives, -40 C, 1.62 V |
-| swing_dg | 1.406 V | sf, low passives, -40 C, 1.62 V |
-| node_floor | -0.211 V | sf, low passives, 125 C, 1.62 V |
-| drive_level | 41.11 uW | fs, high passives, 125 C, 1.98 V |
+| duty | 45.70% and 54.24% | fs with high passives, 125 C, 1.98 V, and sf with high passives, -40 C, 1.62 V |
+| swing_dg | 1.434 V | ss with low passives, 125 C, 1.62 V |
+| node_floor | -0.229 V | sf with high passives, 125 C, 1.98 V |
+| drive_level | 42.78 uW | fs with high passives, 125 C, 1.98 V |
+
+A first run of the target on the repaired core with XMS equal to XMB failed to settle at five crossings (section Bias loop at code 0). The run before the repair gave 45.85 to 54.24%, 1.406 V, -0.211 V and 41.11 uW.
 
 The buffer alone missed its 45 to 55% in 3 of the 176 cases, all at sf, -40 C and 0.2 V of amplitude: 56.04% (low passives, 1.62 V), 55.62% (high passives, 1.62 V) and 55.07% (low passives, 1.98 V). There the slow nfet and fast pfet lift the trip point. In the block XI swung 0.36 V or more at these crossings, and the buffer held at 0.35 V (54.44% at most at sf), so the block's duty stayed within 54.24%. At tt the buffer alone stayed within 46.93 to 54.69%. The miss stands in pending row unbuilt:study:crossings, and the start-up bench was not run at the crossings.
+
+## Start-up from power-up
+
+The powerup bench (`benches/powerup.sp`) ramps VDDA and VDD together from 0 V over the row's ramp time, 10 us or 1 ms, and takes the current from VDDA 100 us after the ramp. The IREF sink is a behavioural source of IREF times tanh(V / 50 mV) on its pin. It stops sinking as the pin reaches 0 V, as the chip's bias generator does. No crystal is connected, the block does not oscillate, and the step may grow to 1 us. With trapezoidal integration and that step, one crossing (ss with low passives, -40 C, 1.62 V, 10.5 uA, 10 us ramp) ran away numerically, with XI rising to 12 kV, and it started cleanly with steps of 0.1 us. The deck therefore integrates with Gear's method, which took 230 time points for that case.
+
+On the first schematic the bench reproduced the review's dead state. At tt the core drew 0.011 uA after both ramps and both IREF values, with the pin at 0 V (signoff sim on 2026-12-24). PG follows VDDA up through the 14 pF of P1 and P2 gate, so P1, P2 and XP3 stay off, XMS copies XP3 and is off too, and XMF can only pull PG up.
+
+The start-up path senses the pin, which the dead state holds at 0 V and the running bias at 0.83 V or more (0.836 V at sf, -40 C, 1.62 V and 10.5 uA). While the pin lies below the trip point of the inverter XSP and XSN, SU is high and XSW pulls PG towards VSS. P1 then charges the pin until the inverter trips, and XSW lets go. A path gated by VB would let go when XP3 first conducts, with PG near 1.0 V and P1 still far below IREF (design review, finding 34). The inverter's trip point, from a DC sweep of the two devices alone, was:
+
+| Corner | tt | ss | ff | ss, -40 C, 1.62 V | sf, -40 C, 1.62 V | fs, -40 C, 1.62 V |
+|---|---|---|---|---|---|---|
+| trip | 0.521 V | 0.438 V | 0.582 V | 0.533 V | 0.481 V | 0.557 V |
+
+A first inverter of 0.42/2 and 2/0.5 um tripped at 0.52 to 0.66 V. The pfet was lengthened and the nfet widened to leave the pin's ripple more room (section Rest current of the loop).
+
+At the operating point the pin holds SU at VSS. `tests/test_core.py` runs the block at 125 C and 10.5 uA, at ss with 1.62 V and at ff with 1.98 V, and requires the block to run and both XSW and the inverter to carry under 10 nA, 0.1% of IREF. XSW carried 0.007 and 0.016 nA and the inverter 0.39 and 0.41 nA in the run of 2026-12-24.
+
+In `signoff run signoff/xosc.toml` on 2026-12-24 the row bias_start was met at tt, ss and ff, both IREF values and both ramps, with 221.44 to 245.01 uA, the same currents as the supply bench at each corner within 0.01 uA. At the crossings of `make crossings` the least was 220.27 uA (sf, -40 C, 1.62 V, 9.5 uA, 10 us ramp) over 208 cases.
 
 ## Negative resistance
 
@@ -103,30 +133,50 @@ A first sizing of 1/0.5 um and 4/0.5 um per inverter, in probe runs not committe
 
 ## Transients on the low-Q crystal
 
-The duty bench (`benches/duty.sp`) runs the block on the low-Q crystal with 10 uA out of the IREF pin and 20 fF on CLKOUT. A 20 ns pulse of 20 uA into XI starts the oscillation, and each of codes 0 and 31 runs for 30 us with steps of 0.5 ns at most. The last 2 us of each go into a table. `isoplate/measure/duty.py` finds the XI periods, requires each of the last 16 to lie within 0.5% of the last one's amplitude, and takes over those 16 periods the duty at CLKOUT, the greatest |V(XO) - V(XI)|, the least voltage on XI, XO and (at code 0) the drains of all 24 switches, and the mean power in the crystal's Rm. It prints the figures of both codes under the same names, so signoff judges each. In `signoff run signoff/xosc.toml` on 2026-12-24:
+The duty bench (`benches/duty.sp`) runs the block on the low-Q crystal with 10 uA out of the IREF pin and 20 fF on CLKOUT. Each of codes 0 and 31 starts near its settled state and runs for 13.5 us with steps of 0.5 ns at most. The last 2 us of each go into a table. `isoplate/measure/duty.py` finds the XI periods, requires each of the last 16 to lie within 0.5% of the last one's amplitude, and takes over those 16 periods the duty at CLKOUT, the greatest |V(XO) - V(XI)|, the least voltage on XI, XO and (at code 0) the drains of all 24 switches, and the mean power in the crystal's Rm. It prints the figures of both codes under the same names, so signoff judges each. In `signoff run signoff/xosc.toml` on 2026-12-24:
 
 | Corner | Code | XI amplitude | Frequency | Duty | Drain-gate peak | Floor | Drive |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 0.584 V | 16.602 MHz | 50.23% | 1.165 V | -0.121 V (XI) | 17.69 uW |
-| tt | 31 | 0.409 V | 16.313 MHz | 50.79% | 0.842 V | -0.004 V (XO) | 35.35 uW |
-| ss | 0 | 0.676 V | 16.556 MHz | 48.17% | 1.325 V | -0.200 V (XI) | 25.98 uW |
-| ss | 31 | 0.398 V | 16.286 MHz | 49.02% | 0.821 V | -0.004 V (XO) | 40.17 uW |
-| ff | 0 | 0.513 V | 16.650 MHz | 51.92% | 1.046 V | -0.059 V (XI) | 12.60 uW |
-| ff | 31 | 0.401 V | 16.344 MHz | 52.28% | 0.828 V | -0.003 V (XO) | 28.43 uW |
+| tt | 0 | 0.628 V | 16.599 MHz | 50.12% | 1.252 V | -0.150 V (XI) | 20.38 uW |
+| tt | 31 | 0.431 V | 16.312 MHz | 50.70% | 0.878 V | -0.005 V (XO) | 39.05 uW |
+| ss | 0 | 0.705 V | 16.554 MHz | 48.04% | 1.387 V | -0.224 V (XI) | 28.28 uW |
+| ss | 31 | 0.405 V | 16.285 MHz | 48.99% | 0.827 V | -0.005 V (XO) | 41.50 uW |
+| ff | 0 | 0.562 V | 16.646 MHz | 51.63% | 1.141 V | -0.087 V (XI) | 14.99 uW |
+| ff | 31 | 0.432 V | 16.343 MHz | 52.16% | 0.884 V | -0.004 V (XO) | 32.71 uW |
 
-The low-Q crystal runs 1.8 to 4.1% above 16 MHz, because its motional capacitance is a hundred times the real one's, so the load pulls it a hundred times as far. At code 31 the floor is XO, 3 to 4 mV below ground at the bottom of its swing.
+Against the first schematic (0.584, 0.409, 0.676, 0.398, 0.513 and 0.401 V in the same order) XI swings more, because the repaired loop's detector rests at 0.28 uA in place of 0.35 uA and must rectify a larger swing for the same current. The greatest drain-gate voltage rose from 1.325 to 1.387 V and the floor fell from -0.200 to -0.224 V, both at ss and code 0.
 
-`tests/test_duty.py` compares the drive of the tt run by hand. The crystal's peak voltage over the motional impedance at the measured frequency, |Rm + j(w Lm - 1/(w Cm))|, gives the motional current, and I²Rm/2 gives 18.78 uW at code 0 and 35.53 uW at code 31, against 17.69 and 35.35 uW of the bench. The peak holds harmonics that the motional branch filters out, which accounts for the 6% at code 0.
+The low-Q crystal runs 1.8 to 4.0% above 16 MHz, because its motional capacitance is a hundred times the real one's, so the load pulls it a hundred times as far. At code 31 the floor is XO, 4 to 5 mV below ground at the bottom of its swing.
 
-The start-up bench (`benches/startup.sp`) runs code 31 for 30 us with the same kick and step, and `isoplate/measure/startup.py` takes the end of the first XI period that reaches 90% of the settled amplitude. It took 8.81 us at tt, 12.76 us at ss and 6.46 us at ff. The stretch goal of 10 us is missed at ss. The kick puts 0.4 pC into XI, a step of about 20 mV on the load of code 31, so the figure is the start-up from that step and not from noise. It lags the true 90% point by half a period to a period and a half.
+`tests/test_duty.py` compares the drive of the tt run by hand. The crystal's peak voltage over the motional impedance at the measured frequency, |Rm + j(w Lm - 1/(w Cm))|, gives the motional current, and I²Rm/2 gives 21.96 uW at code 0 and 38.98 uW at code 31, against 20.38 and 39.05 uW of the bench. The peak holds harmonics that the motional branch filters out, which accounts for the 8% at code 0.
 
-XI, XO and CLKOUT over the last four periods at ss and code 31 are drawn by `make build/doc/duty_ss.png` (part of `make pictures`, not of `make`, because it runs the 30 us transient).
+### Start of the duty record
+
+The bench does not start the oscillation from a kick. At the operating point the current source Ihold, across the crystal's motional inductance, carries a motional current that circulates through the inductor, and it falls to zero within 1 ns of t = 0. The inductor then hands that current to the motional branch. No `uic` is needed, and every other node starts at its operating point. Element initial conditions are ignored by ngspice 45 without `uic`, and with it every other node starts at 0 V and the bias in its dead state (design review, finding 31). ngspice reaches the inductor's inner node as `xq.m1` from the deck.
+
+Ihold is 0.67 mA at code 0 and 0.99 mA at code 31, 95% of the least settled motional current of each code over tt, ss and ff (0.707 and 1.043 mA at ff, from the drive as sqrt(2 P / Rm)). The first choice, the settled current at tt (0.824 mA at code 0), started ff 17% above its settled amplitude. The loop then took more than IREF from P1, the bias fell into its state with no current, and the start-up path restarted it four times in 12 us before XI settled (probe of 2026-12-24, not committed). The same start on the first schematic, without the start-up path, left the core dead with XI decaying. The loop's current is not yet limited below IREF. At code 0 it already takes most of IREF in the settled state. In probes of the duty deck at 10.5 uA, P1 carried 3.65 uA at tt, 5.10 uA at ss and 2.88 uA at ff over the last 2 us. A limit must therefore sit between about three quarters of IREF and IREF itself. This weakness is written in the reason of pending row xosc:spec:duty*. The start-up bench, which grows XI from a kick, settled at tt, ss and ff without a restart.
+
+`make record-study` runs `benches/duty_record.sp`, 20 us of each code with the same start, at tt, ss and ff. `isoplate/record.py` cuts each table into the records that the duty bench would write, ending every 0.25 us, applies the post script's settling test to each, and takes the shortest record from which every longer one settles. In the run of 2026-12-24:
+
+| Corner | Code 0 | Code 31 |
+|---|---|---|
+| tt | 4.25 us | 8.00 us |
+| ss | 6.75 us | 10.50 us |
+| ff | 7.25 us | 4.75 us |
+
+The bench takes 10.5 us with a quarter more, rounded up to 13.5 us. `tests/test_record.py` holds the script to a hand calculation on an envelope that decays as exp(-t / tau), and fails it on a record that never settles, a table shorter than one record and a garbled table.
+
+On the repaired schematic before XMS was widened (section Bias loop at code 0), the 30 us record of the first bench gave duty within 0.2 points of the 13.5 us record, floors within 3.2 mV and drain-gate peaks within 1.9%. The largest differences were at ss and code 31, where the 13.5 us record gave an XI amplitude 0.9% lower, a drain-gate peak 1.9% lower (0.827 against 0.843 V) and a drive 1.8% lower (41.52 against 42.29 uW), because the settling test allows a slow creep of 0.5% over 16 periods (signoff sim of both decks together on 2026-12-24). These figures lie far inside their limits.
+
+The start-up bench (`benches/startup.sp`) keeps its kick. It runs code 31 for 30 us from a 20 ns pulse of 20 uA into XI, and `isoplate/measure/startup.py` takes the end of the first XI period that reaches 90% of the settled amplitude. It took 9.12 us at tt, 12.95 us at ss and 6.83 us at ff. The stretch goal of 10 us is missed at ss. The kick puts 0.4 pC into XI, a step of about 20 mV on the load of code 31, so the figure is the start-up from that step and not from noise. It lags the true 90% point by half a period to a period and a half.
+
+XI, XO and CLKOUT over the last four periods at ss and code 31 are drawn by `make build/doc/duty_ss.png` (part of `make pictures`, not of `make`, because it runs the duty transient).
 
 ### The loop at work
 
-A probe run of the duty bench on the variant without the loop (`signoff sim signoff/xosc.toml duty --schematic` on the schematic that `isoplate.loopcost` writes, 2026-12-24, not committed) gave:
+A probe run of the duty bench, then 30 us from a kick, on the variant without the loop (`signoff sim signoff/xosc.toml duty --schematic` on the schematic that `isoplate.loopcost` writes, 2026-12-24, before the core repair, not committed) gave:
 
-| Corner | Code | XI amplitude, loop | XI amplitude, no loop | Drain-gate peak, no loop | Floor, no loop | Drive, no loop |
+| Corner | Code | XI amplitude, loop before the repair | XI amplitude, no loop | Drain-gate peak, no loop | Floor, no loop | Drive, no loop |
 |---|---|---|---|---|---|---|
 | tt | 0 | 0.584 V | 1.067 V | 2.037 V | -0.397 V (switch drain) | 54.71 uW |
 | tt | 31 | 0.409 V | 0.551 V | 1.111 V | -0.071 V (XI) | 61.73 uW |
@@ -135,41 +185,114 @@ A probe run of the duty bench on the variant without the loop (`signoff sim sign
 | ff | 0 | 0.513 V | 1.114 V | 2.148 V | -0.423 V (switch drain) | 53.82 uW |
 | ff | 31 | 0.401 V | 0.623 V | 1.245 V | -0.113 V (XI) | 65.25 uW |
 
-Without the loop, code 0 breaks swing_dg and node_floor at every corner. The loop of the first schematic coupled a third of the XI swing and copied the detector current once. In probe runs of 40 us, not committed, it still let XI swing 0.79 V at ff and code 0, down to -0.22 V. Halving the swing onto the detector gate or copying its current twice each took that to 0.64 to 0.67 V, and both together to 0.51 V, which the block uses. Its cost at rest rose from 0.44 to 0.64% of Rneg.
+Without the loop, code 0 breaks swing_dg and node_floor at every corner. The loop of the first schematic coupled a third of the XI swing and copied the detector current once. In probe runs of 40 us, not committed, it still let XI swing 0.79 V at ff and code 0, down to -0.22 V. Halving the swing onto the detector gate or copying its current twice each took that to 0.64 to 0.67 V, and both together to 0.51 V, which the block used until the repair. Its cost at rest rose from 0.44 to 0.64% of Rneg.
 
 ## Simulation time
 
-Each transient runs with ngspice's KLU solver, selected in `[spice]` of `signoff/xosc.toml`. With the default solver, the first microsecond of the duty bench on the rc-extracted bank of release 2 under the schematic core of that day (before the loop was strengthened) took 161 s, and 33 s with KLU. The counts of 30 us and 0.5 ns were set after that measurement. On that rc netlist at tt and code 0, 12 us took 342 s of CPU time, 28.5 s per simulated us, so one duty run of two codes would take about 29 min, and the duty and start-up benches together would exceed their budget of 15 min about twofold even with a core per run. The budget needs 2.5 s per us or less. The layout issue has to bring the rc netlist down (fewer wiring nodes) or shorten the record. This stands in the reason of pending row xosc:spec:duty*.
+Each transient runs with ngspice's KLU solver, selected in `[spice]` of `signoff/xosc.toml`. With the default solver, the first microsecond of the duty bench on the rc-extracted bank of release 2 under the schematic core of that day took 161 s, and 33 s with KLU. On that rc netlist at tt and code 0, 12 us took 342 s of CPU time, 28.5 s per simulated us. At that rate one duty run of two 13.5 us records would take about 13 min and one start-up run of 30 us about 14 min, within the budget of 20 min for both together only if each has a core of its own, and with no margin. The block's transient rows therefore wait for the "c" twin of the layout (design review, finding 30). This stands in the reason of pending row xosc:spec:duty*.
 
-On the schematic, in `signoff sim signoff/xosc.toml buffer duty startup --schematic` on 2026-12-24 with 18 runs on 8 cores, the whole took 5 min 24 s:
+Shortening the duty record from 30 us to 13.5 us cut a duty run on the schematic from 327 to 353 s to 135 to 141 s, with both decks run together at tt, ss and ff, six runs on 8 cores (signoff sim on 2026-12-24). In the sign-off of the same day each bench of `signoff/xosc.toml` took, as one run a corner and on 8 cores shared by all runs:
 
-| Bench | Runs a corner | Time a run, tt | ss | ff | Budget |
-|---|---|---|---|---|---|
-| buffer (studies only) | 4 | 30 to 33 s | 29 to 32 s | 25 to 31 s | none |
-| duty | 1 (two codes) | 319 s | 320 s | 323 s | 15 min with start-up |
-| startup | 1 | 168 s | 164 s | 173 s | see duty |
+| Bench | Runs | Longest run | Budget |
+|---|---|---|---|
+| rneg | 6 | 14 s | 1 min a configuration |
+| supply | 14 | 5 s | 1 min a configuration |
+| powerup | 12 | 10 s (94 s for all twelve) | 5 min |
+| mirror | 40 | 2 s | 4 min |
+| duty | 3, two codes each | 318 s | 20 min with start-up |
+| startup | 3 | 311 s | see duty |
+
+`make crossings-transient` ran on the same 8 cores at the same time. The duty runs took 318 s here, against 135 to 141 s with six runs on 8 cores in the comparison above.
 
 ## Amplitude loop at rest
 
-`make loop-cost` runs the rneg bench at ss on the block and on a variant whose AMPLITUDE LOOP section (XMD, XMR, XMR2, XPD, XPC, XPC2, XCC, XCD and XRD) is removed. In the run of 2026-12-23 the loop cost 0.64% of Rneg at 9.5 uA (411.11 against 413.69 Ohm) and 0.64% at 10.5 uA (448.71 against 451.58 Ohm), against the budget of 2%. The loop at work is described under Transients below.
+`make loop-cost` runs the rneg bench at ss on the block and on a variant whose AMPLITUDE LOOP section (XMD, XMR, XMR2, their cascodes, XPD, XPC, XPC2, XCF, XCC, XCD and XRD) is removed. In the run of 2026-12-24, after the core repair, the loop cost 0.75% of Rneg at 9.5 uA (414.87 against 418.00 Ohm) and 0.73% at 10.5 uA (452.90 against 456.24 Ohm), against the budget of 2%. Before the repair it cost 0.64% (run of 2026-12-23). The larger detector gate (4/2 um in place of 4/1 um) loads the divider onto it a little more.
 
-## Mirror Monte Carlo
+## Rest current of the loop
 
-The mirror bench reads P1 and the 22 P2 copies in the block at 10 uA. `make mc` runs it with 300 samples at tt, ss and ff. In the run of 2026-12-24, on the block with the buffer and the strengthened loop:
+At rest the loop must leave P1 with IREF alone. XMR and XMR2 sink the detector's rest current back out of the pin, and they must match XMD and not only share its gate voltage. In the first schematic XMR and XMR2 sat on the pin (1.0 to 1.3 V) and XMD on XPD's gate (0.7 to 0.8 V), and XPC and XPC2 likewise drove the pin while XPD sat at its own VSG. In .op probes on 2026-12-24 under signoff's set-up, not committed, at 10 uA:
+
+| Corner | XMR over XMD, first schematic | XPC over XPD | P1 | XMR over XMD, now | XPC over XPD | P1 |
+|---|---|---|---|---|---|---|
+| tt | 1.068 | 0.994 | 10.05 uA | 1.001 | 0.995 | 10.00 uA |
+| ss | 1.039 | 0.995 | 10.03 uA | 1.000 | 0.996 | 10.00 uA |
+| ff | 1.097 | 0.992 | 10.08 uA | 1.001 | 0.994 | 10.00 uA |
+
+The difference follows the drain voltage, not the length: XMD and XMR at 8/2 or 16/4 um still differed by 3 to 10%. Each of XMD, XMR and XMR2 now sits under an equal 4/1 um cascode whose gate is on the pin, and all three drains sit one cascode VGS below the pin (0.46 to 0.64 V, and 0.24 V at sf, -40 C and 1.62 V). The pfets were left as they are. XPC's drain must stay on the pin, above XPD's, and its 0.5% shortfall is 0.003 uA at rest.
+
+The cascode on the detector follows the pin, and the pin took the detector's current pulses at 16 MHz. In a probe at ff and code 31 the pin swung 0.48 V peak to peak and dipped below the start-up path's trip point. The path fired, and XI settled 31% high. The MOS capacitor XCF on XPD's gate, 2.0 to 2.3 pF at tt, ss and ff in .op runs, passes the mean of the pulses to XPC and XPC2. With it the pin's ripple was 0.05 V in the same probe, and XI settled at 0.432 V against 0.401 V in the first schematic.
+
+Each sink and copy then adds its mismatch to P1. With the 4/1 um nfets and 2/2 um pfets of the first loop under 2/1 um cascodes, the port figure of the mirror bench (section Mirror through the ports) spanned -3.03 to 2.99% at ff over 300 samples (sigma 1.00%), against 0.83% for P2 over P1 alone. Probes of 300 samples at ff, with 2/1 um cascodes and without XCF, gave:
+
+| XMD, XMR | XPD, XPC | Detector rest at tt | Mean - 3 sigma | Mean + 3 sigma |
+|---|---|---|---|---|
+| 4/1 um | 2/2 um | 0.33 uA | -3.03% | 2.99% |
+| 4/2 um | 2/4 um | 0.25 uA | -2.67% | 2.54% |
+| 4/3 um | 2/4 um | 0.21 uA | -2.65% | 2.50% |
+| 8/4 um | 4/4 um | 0.38 uA | -2.69% | 2.57% |
+
+The loop takes 4/2 and 2/4 um. The longer nfet halves the detector's share of the mismatch, because it has twice the area and three quarters of the current, and it adds less gate capacitance to the divider than 8/4 um. The lower rest current raises the settled swing a little, because the detector must rectify a larger swing for the same current (section Transients on the low-Q crystal).
+
+## Bias loop at code 0
+
+At code 0 the amplitude loop takes most of IREF from P1 in the settled state, and at -40 C and 1.62 V nearly all of it. The pin, P1, the follower XMF and PG form a loop of their own, and PG can fall only as fast as XMS discharges its 14 pF of P1 and P2 gate (0.05 V per us at 0.7 uA, with XMS equal to XMB). When the detector's current fell, the pin, with under 1 pF of its own, fell faster than PG. XMF turned off, the pin dropped to the start-up path's trip point, and the path restarted the bias.
+
+`make crossings-transient` on the repaired core with XMS equal to XMB found this at five crossings, all at -40 C, 1.62 V and code 0 (tt, ss and sf with low passives, sf with high passives, and ff). XI did not settle in the 13.5 us record, and it did not settle in 30 us from the first bench's kick either. The pin swung in a cycle of about 0.6 us before it fell (probe at tt with low passives, not committed). The first schematic, started the same way from the operating point, fell into the state with no current and stayed there, because it had no start-up path.
+
+Four mends were probed, and each settled XI at the five crossings:
+
+| Mend | Core current at fs, 10.5 uA | tt, ss and ff in make record-study | The five crossings in the duty bench |
+|---|---|---|---|
+| XMS four times XMB (32/1 um) | 247.20 uA | settled by 10.75 us | settled |
+| XMS twice XMB (16/1 um) | 245.29 uA | settled by 10.50 us | settled |
+| 6 pF of nfet gate on the pin | unchanged, no DC path | ff at code 0 never settled, XI wandered between 0.51 and 0.64 V over 20 us | settled |
+| 2 pF of nfet gate on the pin | unchanged, no DC path | settled by 10.50 us | settled |
+
+A capacitor on the pin slows the pin below PG, but it also slows the loop that the amplitude regulation runs through, and 6 pF made the amplitude loop ring at ff. The block takes XMS at twice XMB, which raises PG's slew instead, for 1.4 uA more of the 250 uA row. These were probe runs of 2026-12-24 (signoff sim with the variant schematic as `core`, not committed).
+
+## Mirror through the ports
+
+The mirror bench (`benches/core_mirror.sp`) measures P2 through the ports, because an extracted netlist renumbers its devices. A first .op finds XO's level. XI is then held at 0 V by a source, which turns XMN off, and XO at that level by a second source. P2's output leaves through the cascode into the XO source and, through the bias resistor, into the XI source. The figure is their sum over 22 times IREF, and it also holds what the loop leaves in P1 at rest.
+
+`tests/test_core.py` runs the bench on the schematic at tt and adds the currents of the 22 P2 devices. The port figure was -0.073% against -0.073% from the devices, within the 0.05 points that the test allows, with 2.50 uA in the XI source and 217.34 uA in the XO source. A doubled sum, either source taken with the wrong sign and the figure's sign reversed each fall outside the tolerance, and the test holds that they do.
+
+Without mismatch, before the repair of the loop, the port figure was +0.36% at tt, +0.22% at ss and +0.67% at ff (signoff sim on 2026-12-24, the review's figures within 0.01 points), because P1 carried 10.05 uA. With 40 samples at ff it reached 3.52%. `make mc` runs the bench with 300 samples at tt, ss and ff. In the run of 2026-12-24, on the repaired core:
 
 | Corner | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
 |---|---|---|---|---|
-| tt | -0.13% | 0.72% | -2.27% | 2.02% |
-| ss | -0.02% | 0.61% | -1.84% | 1.80% |
-| ff | -0.12% | 0.83% | -2.62% | 2.37% |
+| tt | -0.03% | 0.78% | -2.37% | 2.31% |
+| ss | 0.07% | 0.66% | -1.91% | 2.04% |
+| ff | -0.02% | 0.91% | -2.75% | 2.72% |
 
-The run of 2026-12-23 with the cascode, before the buffer and the loop change, gave the same figures within 0.01 points.
+The run of `make mc` on the first schematic with the figure read from the devices, P2 over P1, gave -2.62 to 2.37% at ff. The port figure is wider by the mismatch of the loop's sinks and copies.
 
-Before the cascode, P2's drain sat at XO, and the mean was 0.48 to 0.74% with either Pierce size tried (80/0.15 and 440/0.25 um). With a sigma of 0.84% at ff, mean + 3 sigma reached 3.25% and missed the row's 3% (make mc on 2026-12-23, both sizes). A wider follower (80/1 um in place of 20/1 um) took only 0.07 points off that mean. The cascode was then sized in probe runs, not committed. In an .op run, 200/0.5 um in the n-well of VDDA left P2 in triode, with XMN at 181 uA at tt. With 300 samples at ff, 800/0.25 um in its own well overshot to a mean of -0.87% (-3.35% at mean - 3 sigma) and 1600/0.25 um to -0.79%. 800/0.15 um in its own well centres the mean within 0.13 points at tt, ss and ff.
+Before the cascode XPK, P2's drain sat at XO, and the mean was 0.48 to 0.74% with either Pierce size tried (80/0.15 and 440/0.25 um). With a sigma of 0.84% at ff, mean + 3 sigma reached 3.25% and missed the row's 3% (make mc on 2026-12-23, both sizes). A wider follower (80/1 um in place of 20/1 um) took only 0.07 points off that mean. The cascode was then sized in probe runs, not committed. In an .op run, 200/0.5 um in the n-well of VDDA left P2 in triode, with XMN at 181 uA at tt. With 300 samples at ff, 800/0.25 um in its own well overshot to a mean of -0.87% (-3.35% at mean - 3 sigma) and 1600/0.25 um to -0.79%. 800/0.15 um in its own well centres the mean within 0.13 points at tt, ss and ff.
+
+## Finger counts
+
+Extraction gives one device per finger, and ngspice evaluates each. The wide devices therefore take the fewest fingers that the latch-up limit allows (27.445 um at the most, section Latch-up limit of the README) with a finger width on the 5 nm grid. P1 and every P2 copy keep one count.
+
+| Device | Size | Fingers, first schematic | Fingers now | Finger width |
+|---|---|---|---|---|
+| XMN | 440/0.25 um | 88 | 20 | 22 um |
+| XPK | 800/0.15 um | 160 | 32 | 25 um |
+| XMF | 80/1 um | 16 | 4 | 20 um |
+| XP1 and each XP2 copy | 24/3 um | 6 | 1 | 24 um |
+
+The five devices held 402 fingers and now hold 79. `mirror()` accepts a 24 um finger in the common-centroid pattern of `mirror_bias_24x3`. Every new count lies in another model bin than the old one, so both benches that the counts touch were run on the repaired schematic with the old counts and with the new ones (signoff sim on 2026-12-24):
+
+| Figure | Old counts | New counts | Change |
+|---|---|---|---|
+| least Rneg at ss, 9.5 uA | 410.72 Ohm | 414.87 Ohm | +1.0% |
+| least Rneg at ss, 10.5 uA | 448.38 Ohm | 452.90 Ohm | +1.0% |
+| port figure at ff, 300 samples, mean - 3 sigma | -2.72% | -2.75% | 0.03 points |
+| port figure at ff, 300 samples, mean + 3 sigma | 2.64% | 2.72% | 0.08 points |
+
+Rneg rose, and the bounds of the port figure moved by 0.08 points at the most, within the 0.2 points that a count may cost. The new counts are taken.
 
 ## Sizing of the Pierce nfet
 
-`make gmid` writes gm/ID, ID/W, gds/ID and Cgg/W tables of nfet_01v8 at L = 0.15, 0.25, 0.5 and 1 um at tt, ss and ff into `build/gmid/`. For each L it runs the rneg bench at ss on the block over a ladder of widths in fingers of 5 um, a quarter octave apart. The ladder runs from the width at which the ss table's gm/ID has fallen to 90% of its weak-inversion value down to a 32nd of it. The proposal is the width of the largest Rneg on the ladder, and it must lie inside the ladder. Every width tried is written to `build/gmid/ladder.csv`. The script then runs the proposal with every finger cut to a third. In the run of 2026-12-24, on the final schematic:
+`make gmid` writes gm/ID, ID/W, gds/ID and Cgg/W tables of nfet_01v8 at L = 0.15, 0.25, 0.5 and 1 um at tt, ss and ff into `build/gmid/`. For each L it runs the rneg bench at ss on the block over a ladder of widths in fingers of 5 um, a quarter octave apart. The ladder runs from the width at which the ss table's gm/ID has fallen to 90% of its weak-inversion value down to a 32nd of it. The proposal is the width of the largest Rneg on the ladder, and it must lie inside the ladder. Every width tried is written to `build/gmid/ladder.csv`. The script then runs the proposal with every finger cut to a third. In the run of 2026-12-24, on the schematic before the core repair:
 
 | L | W, fingers | gm/ID at 209 uA, ss | Rneg at ss | W/3 | Rneg at ss, W/3 |
 |---|---|---|---|---|---|
@@ -180,11 +303,11 @@ Before the cascode, P2's drain sat at XO, and the mean was 0.48 to 0.74% with ei
 
 The run of 2026-12-23, before the cascode, the buffer and the loop change, chose the same size at every length.
 
-The block uses 440/0.25 um in 88 fingers, the largest Rneg at ss. The optimum is flat. At L = 0.25 um every width from 310 to 620 um lies within 0.5% of it, because past that range the gate capacitance on XI costs more than the gm gains. The first proposal rule of the script took the 90% point itself. It picked 1476/0.25 um at 395.66 Ohm, and the third of each of its proposals did as well or better, so the ladder replaced it.
+The block uses 440/0.25 um, the largest Rneg at ss, drawn since the core repair in 20 fingers of 22 um (section Finger counts), which gave 1.0% more Rneg at ss than 88 fingers. The ladder still steps in fingers of 5 um and was not run again on the repaired core. The optimum is flat. At L = 0.25 um every width from 310 to 620 um lies within 0.5% of it, because past that range the gate capacitance on XI costs more than the gm gains. The first proposal rule of the script took the 90% point itself. It picked 1476/0.25 um at 395.66 Ohm, and the third of each of its proposals did as well or better, so the ladder replaced it.
 
 ## Planted fault
 
-`tests/faults/pierce_w_third.patch` cuts each of the 88 fingers of XMN to a third, 146.52 um in all. The row rneg does not catch it. In `signoff run signoff/xosc.toml` on 2026-12-23 the faulted block gave 393.02 Ohm at ss and 9.5 uA, above the 300 Ohm limit, against 412.05 Ohm of the design. At this size the nfet is in moderate inversion (gm/ID of 17.2 at ss), and a third of the width loses little gm at the same current, as the plan expects of the cut. The nfet is not resized to catch the fault, so the fault stands in `signoff/pending` as xosc:faults:pierce_w_third with both figures. The first schematic's 80/0.15 um nfet in 16 fingers caught the same cut with 290.43 Ohm.
+`tests/faults/pierce_w_third.patch` cuts each of the 20 fingers of XMN to a third, 7.335 um on the 5 nm grid and 146.7 um in all. The row rneg does not catch it. In `signoff run signoff/xosc.toml` on 2026-12-24 the faulted block gave 399.50 Ohm at ss and 9.5 uA, above the 300 Ohm limit, against 414.87 Ohm of the design. Before the repair, with 88 fingers, it gave 392.05 against 411.11 Ohm. At this size the nfet is in moderate inversion (gm/ID of 17.4 at ss), and a third of the width loses little gm at the same current, as the plan expects of the cut. The nfet is not resized to catch the fault, so the fault stands in `signoff/pending` as xosc:faults:pierce_w_third with both figures. The first schematic's 80/0.15 um nfet in 16 fingers caught the same cut with 290.43 Ohm.
 
 ## Crystal
 

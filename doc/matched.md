@@ -145,4 +145,4 @@ The two bank patches on the description rebuild the bank's layout and schematic 
 
 ## Open
 
-- The oscillator's bias mirror takes P1 of 24/3 um in 6 fingers, as `mirror_bias_24x3`. The block's row mirror_3sigma stays open until the block's schematic exists.
+- The oscillator's bias mirror takes P1 of 24/3 um, as `mirror_bias_24x3`, but in one finger of 24 um, because extraction gives a device per finger (note "Oscillator core", section Finger counts). The block's row mirror_3sigma stays open until the block is laid out.
