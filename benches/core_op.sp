@@ -10,12 +10,12 @@ op
 let xo = v(xo)
 let xi = v(xi)
 let pin = v(iref)
-let pg = v(xdut.pg)
-let p2d = v(xdut.p2d)
-let mn_ua = @m.xdut.xmn.msky130_fd_pr__nfet_01v8[id]*1e6
-let mn_gm_ms = @m.xdut.xmn.msky130_fd_pr__nfet_01v8[gm]*1e3
-let mn_gm_over_id = @m.xdut.xmn.msky130_fd_pr__nfet_01v8[gm]/@m.xdut.xmn.msky130_fd_pr__nfet_01v8[id]
-let detector_ua = @m.xdut.xmd.msky130_fd_pr__nfet_01v8[id]*1e6
+let pg = v(xdut.xcore.pg)
+let p2d = v(xdut.xcore.p2d)
+let mn_ua = @m.xdut.xcore.xmn.msky130_fd_pr__nfet_01v8[id]*1e6
+let mn_gm_ms = @m.xdut.xcore.xmn.msky130_fd_pr__nfet_01v8[gm]*1e3
+let mn_gm_over_id = @m.xdut.xcore.xmn.msky130_fd_pr__nfet_01v8[gm]/@m.xdut.xcore.xmn.msky130_fd_pr__nfet_01v8[id]
+let detector_ua = @m.xdut.xcore.xmd.msky130_fd_pr__nfet_01v8[id]*1e6
 let core_ua = -i(vdda)*1e6
 echo "xo_v = $&xo"
 echo "xi_v = $&xi"

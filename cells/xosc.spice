@@ -1,4 +1,4 @@
-* 16 MHz Pierce oscillator core with its bias, amplitude loop, load bank and squaring buffer
+* 16 MHz Pierce oscillator: the core with its bias and amplitude loop, the load bank and the squaring buffer
 
 * SQUARING BUFFER
 * The first inverter is AC-coupled to XI and biased by 2 MOhm of poly resistor from its output to its
@@ -36,7 +36,7 @@ XN4 CLKOUT B3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1
 XP4 CLKOUT B3 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 nf=1
 .ends
 
-.subckt xosc VDDA VSS XI XO IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD CLKOUT
+.subckt core VDDA VSS XI XO IREF
 
 * PIERCE AMPLIFIER
 XMN XO XI VSS VSS sky130_fd_pr__nfet_01v8 w=440 l=0.25 nf=20
@@ -136,10 +136,10 @@ XRD17 rd16 rd17 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
 XRD18 rd17 rd18 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
 XRD19 rd18 rd19 VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
 XRD20 rd19 DG VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585
+.ends
 
-* LOAD BANK
+.subckt xosc VDDA VSS XI XO IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD CLKOUT
+Xcore VDDA VSS XI XO IREF core
 Xbank XI XO TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDDA VSS bank
-
-* SQUARING BUFFER
 Xbuf VDD VSS XI CLKOUT buffer
 .ends

@@ -28,8 +28,8 @@ Vdd vdd 0 {vdd}
 Iref iref 0 10.5u
 .control
 op
-let switch_na = @m.xdut.xsw.msky130_fd_pr__nfet_01v8[id]*1e9
-let inverter_na = @m.xdut.xsp.msky130_fd_pr__pfet_01v8[id]*1e9
+let switch_na = @m.xdut.xcore.xsw.msky130_fd_pr__nfet_01v8[id]*1e9
+let inverter_na = @m.xdut.xcore.xsp.msky130_fd_pr__pfet_01v8[id]*1e9
 let core_ua = -i(vdda)*1e6
 let pin_v = v(iref)
 echo "switch_na = $&switch_na"
@@ -54,7 +54,7 @@ def test_startup_path_is_off_at_the_operating_point(tmp_path, process, vdd):
 # MIRROR THROUGH THE PORTS
 def with_device_currents(text):
     """The mirror bench with P2 read from its devices as well, which only the schematic allows."""
-    p2 = " + ".join(f"@m.xdut.xp2_{copy}.msky130_fd_pr__pfet_01v8[id]" for copy in range(1, COPIES + 1))
+    p2 = " + ".join(f"@m.xdut.xcore.xp2_{copy}.msky130_fd_pr__pfet_01v8[id]" for copy in range(1, COPIES + 1))
     lines = [f"let p2_ua = ({p2})*1e6", 'echo "p2_ua = $&p2_ua"']
     return text.replace(".endc", "\n".join(lines) + "\n.endc")
 
