@@ -232,7 +232,7 @@ The design review, in its section Review of the block layout, read the plan's la
    * - 32
      - The bank's XO line ends 232 um from its XI line, which breaks the 3 Ohm wiring budget and the symmetry of XI and XO with the core at one end.
      - The bank brings its XO line to the XI end, mirrored about the channel's axis.
-     - Open (plan, Block layout, Floorplan). The bank is unchanged so far.
+     - Bank done, block open (plan, Block layout, Floorplan). Both bank pins are at the left end of the channel, XI at (-6.40, 1.85) um and XO at (-6.40, -1.85) um, and tests/test_bank.py holds them and the mirrored lines (note "Load bank", Top plates). In make bank-wiring on 2026-12-24 XI was 1.53 Ohm and XO 1.50 Ohm to their units, as before the move, and signoff run signoff/xosc.toml on the same day met every load row, with C1 against C2 at 0.021% at worst, and caught unit_removed, msb_miswired and guard_ring_deleted. The routes from the bank to the core wait for the block's layout (pending row unbuilt:layout:xosc).
 
 Review of the twin cell
 -----------------------

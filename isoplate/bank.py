@@ -42,7 +42,7 @@ LINE_SPACE = 0.5
 TRACK_SPACE = 0.8  # between met2 tracks under a column
 TRACK_MOST = 6.0  # widest met2 track
 TRACK_PER_UNIT = 1.5  # met2 track width for each unit on a switched net
-OUTER = 8.0  # um from the array's outer capm edges to the ends of the XI and XO lines
+OUTER = 8.0  # um from the array's left capm edge to the XI and XO pins
 SIDE_WIRES = ("TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "VDDA")
 PORTS = ["XI", "XO", "TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "VDDA", "VSS"]
 
@@ -351,43 +351,52 @@ def draw_array(slots):
         raise ValueError("every quadrant of the array needs active units")
     if not (nets["TL"] == nets["BR"] != nets["TR"] == nets["BL"]):
         raise ValueError("the channel joins the quadrants crosswise: TL and BR must be one side, TR and BL the other")
-    draw_channel(drawn, grid, nets["TL"], nets["TR"])
+    draw_channel(drawn, grid, nets["TL"], nets["BL"], straps)
     drawn.spice = "\n".join(lines)
     return drawn, grid, tracks, (top_edge, bottom_edge)
 
 
-def draw_channel(drawn, grid, left_net, right_net):
-    """Two met4 lines along the channel; each net crosses from the upper line to the lower one at the axis.
+def draw_channel(drawn, grid, upper_net, lower_net, straps):
+    """Two met4 lines along the channel, both nets leaving at its left end, mirrored about y = 0.
 
-    right_net stays on met4 and left_net dips to met3 under it, so only the crossing differs between the sides.
+    upper_net takes the upper line left of the axis and the lower line right of it, lower_net the reverse.
+    lower_net stays on met4 across the axis and upper_net dips to met3 under it, so only the crossing differs
+    between the sides. On the right each line ends at the edge of its last strap.
     """
     axis = grid.axis
     space = tech.dbu(LINE_SPACE)
     width = tech.dbu(LINE)
     upper = (space // 2, space // 2 + width)
     lower = (-space // 2 - width, -space // 2)
-    outer = tech.dbu(OUTER)
-    west, east = -outer, 2 * axis + outer
+    west = -tech.dbu(OUTER)
     half = width // 2
     gap = half + space
     bridge = width
 
-    # right_net: upper line right of the axis, down the axis, lower line left of it
-    drawn.add("met4", axis - half, upper[0], east, upper[1])
-    drawn.add("met4", axis - half, lower[0], axis + half, upper[1])
-    drawn.add("met4", grid.left(1), lower[0], axis + half, lower[1])
+    # right ends at the last strap of each line
+    ends = {}
+    for name, (low, high) in (("upper", upper), ("lower", lower)):
+        found = [box[2] for box in straps if box[0] > axis and box[1] <= high and box[3] >= low]
+        if not found:
+            raise ValueError(f"no strap reaches the {name} line right of the axis")
+        ends[name] = max(found)
 
-    # left_net: upper line left of the axis, a met3 bridge under the crossing, lower line right of it
+    # lower_net: lower line left of the axis, up the axis, upper line right of it
+    drawn.add("met4", west, lower[0], axis + half, lower[1])
+    drawn.add("met4", axis - half, lower[0], axis + half, upper[1])
+    drawn.add("met4", axis - half, upper[0], ends["upper"], upper[1])
+
+    # upper_net: upper line left of the axis, a met3 bridge under the crossing, lower line right of it
     drawn.add("met4", west, upper[0], axis - gap, upper[1])
-    drawn.add("met4", axis + gap, lower[0], grid.left(grid.columns - 1), lower[1])
+    drawn.add("met4", axis + gap, lower[0], ends["lower"], lower[1])
     drawn.add("met3", axis - gap - bridge, lower[0], axis - gap, upper[1])
     drawn.add("met3", axis - gap - bridge, lower[0], axis + gap + bridge, lower[1])
     cuts(drawn, "via3", axis - gap - bridge, upper[0], bridge, width)
     cuts(drawn, "via3", axis + gap, lower[0], bridge, width)
 
-    # pins at the outer ends
-    drawn.pin(left_net, "met4", kdb.Box(west, upper[0], west + width, upper[1]))
-    drawn.pin(right_net, "met4", kdb.Box(east - width, upper[0], east, upper[1]))
+    # pins side by side at the left end
+    drawn.pin(upper_net, "met4", kdb.Box(west, upper[0], west + width, upper[1]))
+    drawn.pin(lower_net, "met4", kdb.Box(west, lower[0], west + width, lower[1]))
 
 
 # SWITCH REGION

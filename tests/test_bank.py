@@ -4,9 +4,11 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from isoplate import bank, mim, tech
+from isoplate.layout import Drawn
 from isoplate.measure.load import read_bank
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -130,6 +132,56 @@ def test_every_unit_has_one_orientation():
             above = [m for m in met3 if m.bottom == box.top + tech.dbu(tech.rule("capm.3"))
                      and box.left <= m.left and m.right <= box.right]
             assert above, (slot.row, slot.column)
+
+
+def channel_metal(drawn, low, high):
+    """Merged met4 of the drawing between y = low and y = high, in database units."""
+    metal = kdb.Region([box for layer, box in drawn.shapes if layer == "met4"]).merged()
+    return metal & kdb.Region(kdb.Box(-10**9, low, 10**9, high))
+
+
+def test_both_ports_leave_at_the_left_end(built):
+    drawn = built[0]
+    xi, xo = drawn.pins["XI"], drawn.pins["XO"]
+    assert xi.layer == xo.layer == "met4"
+    assert (xi.box.left, xi.box.right) == (xo.box.left, xo.box.right)
+    assert xi.box.right < 0  # left of the first capm column
+    assert (xi.box.bottom, xi.box.top) == (-xo.box.top, -xo.box.bottom)
+    assert xi.box.bottom > 0
+    assert xi.box.width() == xo.box.width() == xi.box.height() == tech.dbu(bank.LINE)
+    assert (tech.um(xi.box.center().x), tech.um(xi.box.center().y)) == pytest.approx((-6.40, 1.85))
+    assert (tech.um(xo.box.center().x), tech.um(xo.box.center().y)) == pytest.approx((-6.40, -1.85))
+
+
+def test_channel_lines_are_mirrored_but_for_the_crossing(built):
+    drawn = built[0]
+    slots = bank.read_array()
+    grid = bank.Grid(len(slots), len(slots[0]))
+    reach = tech.dbu(bank.LINE_SPACE) // 2 + tech.dbu(bank.LINE)
+    crossing = tech.dbu(bank.LINE) // 2 + tech.dbu(bank.LINE_SPACE)
+    lines = channel_metal(drawn, -reach, reach)
+    outside = lines - kdb.Region(kdb.Box(grid.axis - crossing, -reach, grid.axis + crossing, reach))
+    assert not outside.is_empty()
+    assert (outside ^ outside.transformed(kdb.Trans.M0)).is_empty()
+    assert lines.bbox().left == drawn.pins["XI"].box.left
+
+
+def test_each_line_ends_at_its_last_strap_on_the_right(built):
+    drawn = built[0]
+    reach = tech.dbu(bank.LINE_SPACE) // 2 + tech.dbu(bank.LINE)
+    step = tech.dbu(1.0)
+    for low, high, beyond in ((0, reach, (reach, reach + step)), (-reach, 0, (-reach - step, -reach))):
+        line = channel_metal(drawn, low, high).bbox()
+        straps = channel_metal(drawn, *beyond).bbox()
+        assert line.right == straps.right
+
+
+def test_channel_without_a_strap_on_the_right_is_refused():
+    slots = bank.read_array()
+    grid = bank.Grid(len(slots), len(slots[0]))
+    strap = (grid.left(1), tech.dbu(bank.LINE_SPACE) // 2, grid.left(1) + 330, tech.dbu(20.0))
+    with pytest.raises(ValueError, match="no strap reaches the upper line"):
+        bank.draw_channel(Drawn(), grid, "XI", "XO", [strap])
 
 
 def test_switch_and_bias_per_switched_piece(built):
