@@ -11,7 +11,7 @@ isoplate is a Python library of SKY130 layout generators written on klayout.db. 
 | `isoplate/guard.py` | `ptap_ring` and `nwell_ring`, closed rings around a box, one net each, and the latch-up reach from a ring's contacts |
 | `isoplate/res.py` | `resistor(length, segments)`, a chain of equal sky130_fd_pr__res_xhigh_po_0p35 segments joined on li1, `segments_for(r_ohm, length)` and `nominal(length, segments)` |
 | `isoplate/mim.py` | `mim_array(total_area, segments, unit_width, ...)`, one capm area split into equal cap_mim_m3_1 segments with met4 straps and dummies, and `formula(w, l, corner)`, the kit model's capacitance in area-plus-perimeter form |
-| `isoplate/route.py` | `route(drawn, nets, area, pairs)`, a grid router on met1 to met4 with wide nets and mirrored pairs |
+| `isoplate/route.py` | `route(drawn, nets, area, pairs)`, a grid router on met1 to met4 with wide nets and mirrored pairs: the nets, their order and the tear-ups here, the track grid with its obstacles, keep-outs and holdings in `route_grid.py`, A* in `route_search.py`, the stubs onto pins in `route_access.py`, mirrored pairs in `route_pairs.py` and the committed paths and drawn shapes in `route_draw.py`; `scripts/routed_digests.py` writes the GDS digests of every routed layout that `tests/test_routed_gds.py` compares |
 | `isoplate/place.py` | `common_centroid(a, b)` and `interdigitated(a, b)`, unit patterns of two devices closed by a ring of dummies |
 | `isoplate/mirror.py` | `mirror(kind, w, l, nf, pattern)`, a current mirror of unit devices on a pattern, in one guard ring, with IN and OUT routed |
 | `isoplate/bank.py` | the load bank's description (array of labelled units, TRIM bit of each group, sizes) and `bank()`, which draws the layout and writes the schematic from it |
