@@ -106,14 +106,20 @@ bank-schematic: $(VENV)/done
 	$(RUN) cells/bank_cell.py --schematic cells/bank.spice bank $(GDS)/bank.gds
 
 # GEOMETRIC CHECK
-# cell:units:pattern of every matched structure
+# cell:units:pattern of every matched structure, with the unit size (such as pfet_24x3) as a fourth field in a
+# cell that holds other MOS groups beside it; RINGED cells are checked for their rings alone
 MATCHED := mirror_cc:mos:common-centroid mirror_id:mos:interdigitated mirror_bias:mos:common-centroid \
 	mirror_bias_24x3:mos:common-centroid bank:mim:common-centroid
+RINGED := $(RES_CELLS) route_mos
 
-check-layout: $(MIRROR_CELLS:%=$(GDS)/%.gds) $(GDS)/bank.gds
+check-layout: $(MIRROR_CELLS:%=$(GDS)/%.gds) $(GDS)/bank.gds $(RINGED:%=$(GDS)/%.gds)
 	@status=0; for entry in $(MATCHED); do \
 		set -- $$(echo $$entry | tr : ' '); \
-		$(RUN) -m isoplate.check $(GDS)/$$1.gds --units $$2 --pattern $$3 --report build/check/$$1.txt || status=1; \
+		$(RUN) -m isoplate.check $(GDS)/$$1.gds --units $$2 --pattern $$3 $${4:+--select $$4} \
+			--report build/check/$$1.txt || status=1; \
+	done; \
+	for cell in $(RINGED); do \
+		$(RUN) -m isoplate.check $(GDS)/$$cell.gds --rings-only --report build/check/$$cell.txt || status=1; \
 	done; exit $$status
 
 # SIGN-OFF

@@ -1,5 +1,6 @@
 import argparse
 import math
+import re
 import sys
 from collections import Counter
 from dataclasses import dataclass, field
@@ -12,6 +13,10 @@ from isoplate import tech
 
 PATTERNS = ("common-centroid", "interdigitated")
 UNIT_KINDS = ("mos", "mim")
+SIZE = re.compile(r"(nfet|pfet)_([0-9]+(?:p[0-9]+)?)x([0-9]+(?:p[0-9]+)?)")
+MOS_NAMES = {"nfet": "NMOS", "pfet": "PMOS"}
+NEEDS = {"NMOS": "p-tap", "PMOS": "n-tap", "MIM": "p-tap", "RES": "p-tap"}
+NAMES = {"NMOS": "NMOS gate", "PMOS": "PMOS gate", "MIM": "MIM unit", "RES": "resistor body"}
 TRANSFORMS = [kdb.Trans(rotation, mirror, 0, 0) for mirror in (False, True) for rotation in range(4)]
 DUMMY = "dummy"
 
@@ -22,12 +27,18 @@ class CheckError(Exception):
 
 @dataclass
 class Device:
-    kind: str  # NMOS, PMOS or MIM
+    kind: str  # NMOS, PMOS, MIM or RES
     nets: dict  # terminal name -> net name
-    area: float  # gate or plate area in dbu^2
+    area: float  # gate, plate or resistor body area in dbu^2
     centre: tuple  # area centre in dbu
-    region: kdb.Region  # gate or capm shapes
+    region: kdb.Region  # gate, capm or resistor body shapes
     sources: dict = field(default_factory=dict)  # MOS: net -> centre of its diffusion terminal
+    w: float = 0.0  # MOS: finger width in um
+    l: float = 0.0  # MOS: gate length in um
+
+    def where(self):
+        x, y = self.centre
+        return f"({tech.um(x):.3f}, {tech.um(y):.3f}) um"
 
 
 @dataclass
@@ -223,6 +234,13 @@ class Extraction:
                 terminals[(reference.device().id(), reference.terminal_id())] = reference
         self.devices = [self.device(device, terminals) for device in circuit.each_device()]
 
+        # RESISTOR BODIES
+        # The poly under the marker is the body of a res_xhigh_po segment, which the extraction leaves as wire.
+        self.resistors = []
+        for polygon in (self.drawn["poly"] & self.drawn["polyres"]).each_merged():
+            area, centre = region_moments(kdb.Region(polygon))
+            self.resistors.append(Device("RES", {}, area, centre, kdb.Region(polygon)))
+
     def terminal_region(self, reference, layers):
         shapes = self.l2n.shapes_of_terminal(reference, kdb.ICplxTrans())
         region = kdb.Region()
@@ -248,6 +266,7 @@ class Extraction:
         area, centre = region_moments(region)
         found = Device(kind, nets, area, centre, region)
         if kind != "MIM":
+            found.w, found.l = device.parameter("W"), device.parameter("L")
             for name in ("S", "D"):
                 _, where = region_moments(self.terminal_region(references[name], self.sd_layers))
                 found.sources.setdefault(nets[name], []).append(where)
@@ -255,8 +274,45 @@ class Extraction:
 
 
 # UNITS AND GROUPS
-def mos_units(extraction):
-    """Units as pieces of joined diffusion, each with the fingers that lie on it."""
+def parse_size(text):
+    """(device kind, W, L) of a unit size written like the cell names, pfet_24x3 or nfet_0p42x0p15."""
+    match = SIZE.fullmatch(text or "")
+    if not match:
+        raise CheckError(f"unit size {text!r}: write it as nfet_WxL or pfet_WxL in um, with p for the point "
+                         "(pfet_24x3, nfet_0p42x0p15)")
+    width, length = (float(value.replace("p", ".")) for value in match.group(2, 3))
+    if width <= 0 or length <= 0:
+        raise CheckError(f"unit size {text!r}: W and L must be positive")
+    return MOS_NAMES[match.group(1)], width, length
+
+
+def size_name(kind, width, length):
+    short = next(name for name, device in MOS_NAMES.items() if device == kind)
+    return f"{short}_{width:g}x{length:g}".replace(".", "p")
+
+
+def unit_size(unit):
+    """(device kind, total width, length) of a MOS unit; None if its fingers differ in kind or length."""
+    kinds = {device.kind for device in unit.devices}
+    lengths = {round(device.l, 4) for device in unit.devices}
+    if len(kinds) != 1 or len(lengths) != 1:
+        return None
+    return kinds.pop(), round(sum(device.w for device in unit.devices), 4), lengths.pop()
+
+
+def same_size(found, wanted):
+    # half a grid step either way, so that a unit one step wider or longer is another size
+    step = tech.GRID * tech.DBU / 2
+    return (found is not None and found[0] == wanted[0] and abs(found[1] - wanted[1]) < step
+            and abs(found[2] - wanted[2]) < step)
+
+
+def mos_units(extraction, size=None):
+    """Units as pieces of joined diffusion, each with the fingers that lie on it.
+
+    With a size (kind, W, L) only the units of that size are kept, so that a cell can hold other MOS groups
+    beside one matched structure.
+    """
     devices = [device for device in extraction.devices if device.kind != "MIM"]
     pieces = list(extraction.drawn["diff"].each_merged())
     units = [Unit(piece.bbox(), []) for piece in pieces]
@@ -270,6 +326,13 @@ def mos_units(extraction):
         else:
             raise CheckError(f"{device.kind} gate at {point} lies on no diffusion")
     units = [unit for unit in units if unit.devices]
+    if size is not None:
+        sizes = Counter(unit_size(unit) for unit in units)
+        units = [unit for unit in units if same_size(unit_size(unit), size)]
+        if not units:
+            present = ", ".join(f"{size_name(*found)} ({count})" if found else f"mixed ({count})"
+                                for found, count in sorted(sizes.items(), key=str))
+            raise CheckError(f"no MOS unit of {size_name(*size)} in the layout; its units are {present or 'none'}")
 
     # active units by the nets of their gates and diffusions; the source is the net that every one of them shares
     nets = []
@@ -472,51 +535,144 @@ def check_symmetry(units, groups, report):
             report.lines.append(f"symmetry: group {name} mirrors onto {', '.join(images[name])}")
 
 
-def check_rings(extraction, kind, report):
-    """Every MOS device inside a closed ring of its own tap, and every MIM unit inside a closed p-tap ring."""
-    taps = {"p-tap": extraction.drawn["tap"] & extraction.drawn["psdm"],
-            "n-tap": extraction.drawn["tap"] & extraction.drawn["nsdm"]}
-    needs = {"NMOS": "p-tap", "PMOS": "n-tap", "MIM": "p-tap"}
-    guarded = [device for device in extraction.devices if device.kind != "MIM" or kind == "mim"]
-    inside = {}
-    for name, region in taps.items():
-        inside[name] = kdb.Region()
+@dataclass
+class Opening:
+    """One opening of a closed ring of tap."""
+    kind: str  # p-tap or n-tap
+    ring: kdb.Region  # the ring's merged tap, openings and tap strips included
+    region: kdb.Region  # the opening
+    area: int  # dbu^2
+    others: kdb.Region  # tap inside the opening: another ring, an opened one or a loose tap
+    wells: kdb.Region = None  # n-tap: the n-well under the ring
+
+
+def box_text(box):
+    return ", ".join(f"{tech.um(value):.3f}" for value in (box.left, box.bottom, box.right, box.top))
+
+
+def tap_kinds(drawn):
+    """p-tap and n-tap; an n-tap counts only in n-well, where it ties the well."""
+    return {"p-tap": drawn["tap"] & drawn["psdm"], "n-tap": drawn["tap"] & drawn["nsdm"] & drawn["nwell"]}
+
+
+def find_openings(drawn, report):
+    """Every opening of every closed ring, and a report line for each ring, open or closed."""
+    openings = []
+    for kind, region in tap_kinds(drawn).items():
         for polygon in region.each_merged():
-            holes = kdb.Region(polygon).holes()
-            inside[name] += holes
-            box = polygon.bbox()
-            where = ", ".join(f"{tech.um(value):.3f}" for value in (box.left, box.bottom, box.right, box.top))
+            where = box_text(polygon.bbox())
             if not polygon.holes():
-                report.lines.append(f"ring: {name} ({where}) um is open")
+                report.lines.append(f"ring: {kind} ({where}) um is open")
                 continue
-            held = sum(1 for device in guarded if needs[device.kind] == name and (device.region - holes).is_empty())
-            report.lines.append(f"ring: {name} ({where}) um is closed with {polygon.holes()} opening(s) and holds "
-                                f"{held} device(s) of its kind")
+            ring = kdb.Region(polygon)
+            wells = drawn["nwell"].interacting(ring) if kind == "n-tap" else None
+            for hole in ring.holes().each():
+                inside = kdb.Region(hole)
+                openings.append(Opening(kind, ring, inside, hole.area(), drawn["tap"].overlapping(inside), wells))
+    return openings
+
+
+def enclosing(device, openings):
+    """The openings that hold the whole of a device."""
+    box = device.region.bbox()
+    return [opening for opening in openings
+            if box.inside(opening.region.bbox()) and (device.region - opening.region).is_empty()]
+
+
+def innermost(openings):
+    """The smallest of a device's openings, which lies inside every other that holds the device."""
+    return min(openings, key=lambda opening: opening.area, default=None)
+
+
+def check_rings(extraction, kind, report):
+    """Every MOS device and resistor body in a ring of its own tap kind, and MIM plates in a closed p-tap ring.
+
+    A device's own ring is the innermost closed ring of its tap kind around it, and the opening that holds the
+    device must hold no other tap. A ring whose opening also holds another ring, such as a block's ring around
+    several groups, is therefore no device's own ring, and a group whose ring is deleted fails inside it. A
+    pfet's own ring must also sit in the n-well of its gate. MIM plates are checked when kind is mim; a plate
+    needs only a closed p-tap ring around it, because the ring of a unit-cap array also holds the rings of its
+    switches.
+    """
+    openings = find_openings(extraction.drawn, report)
+    guarded = [device for device in extraction.devices if device.kind != "MIM" or kind == "mim"]
+    guarded += extraction.resistors
+    own = {}
     for device in guarded:
-        ring = needs[device.kind]
-        if not (device.region - inside[ring]).is_empty():
-            x, y = device.centre
-            what = "MIM unit" if device.kind == "MIM" else f"{device.kind} gate"
-            report.fail(f"{what} at ({tech.um(x):.3f}, {tech.um(y):.3f}) um is not inside a closed {ring} ring")
-    mos_count = sum(1 for device in guarded if device.kind != "MIM")
-    report.lines.append(f"rings: {mos_count} MOS gate(s) and {len(guarded) - mos_count} MIM plate(s) need a ring")
+        needed = NEEDS[device.kind]
+        around = enclosing(device, [opening for opening in openings if opening.kind == needed])
+        what = f"{NAMES[device.kind]} at {device.where()}"
+        if not around:
+            report.fail(f"{what} is not inside a closed {needed} ring")
+            continue
+        if device.kind == "MIM":
+            continue
+        ring = innermost(around)
+        if not ring.others.is_empty():
+            other = next(ring.others.each_merged()).bbox()
+            report.fail(f"{what} has no ring of its own: its innermost closed {needed} ring "
+                        f"({box_text(ring.ring.bbox())}) um also holds tap at ({box_text(other)}) um")
+            continue
+        if ring.wells is not None and ring.wells.interacting(device.region).is_empty():
+            report.fail(f"{what} lies in an n-well that its n-tap ring ({box_text(ring.ring.bbox())}) um does "
+                        "not tie")
+            continue
+        own.setdefault(id(ring.ring), []).append(device)
+
+    rings = {}
+    for opening in openings:
+        rings.setdefault(id(opening.ring), []).append(opening)
+    for members in rings.values():
+        first = members[0]
+        held = sum(1 for device in guarded if NEEDS[device.kind] == first.kind and enclosing(device, members))
+        others = sum(1 for opening in members for _ in opening.others.each_merged())
+        line = (f"ring: {first.kind} ({box_text(first.ring.bbox())}) um is closed with {len(members)} opening(s) "
+                f"and holds {held} device(s) of its kind")
+        if others:
+            line += f" and {others} other tap shape(s), so it is the own ring of no MOS device or resistor"
+        else:
+            line += f", the own ring of {len(own.get(id(first.ring), []))}"
+        report.lines.append(line)
+    counts = Counter(device.kind for device in guarded)
+    report.lines.append(f"rings: {counts['NMOS'] + counts['PMOS']} MOS gate(s), {counts['RES']} resistor body(ies) "
+                        f"and {counts['MIM']} MIM plate(s) need a ring")
+    return len(guarded)
 
 
-def check(path, units="mos", pattern="common-centroid", gradient=1.0):
-    """The geometric check of one matched structure in a GDS: a Report, failed or passed."""
+def check(path, units="mos", pattern="common-centroid", gradient=1.0, select=None, rings_only=False):
+    """The geometric check of one matched structure in a GDS, or of the rings alone: a Report, failed or passed.
+
+    select is a unit size such as pfet_24x3; the matched structure is then the MOS units of that size, and the
+    rest of the cell is checked for its rings only.
+    """
     if units not in UNIT_KINDS:
         raise CheckError(f"unknown unit kind {units!r}: kinds are {', '.join(UNIT_KINDS)}")
     if pattern not in PATTERNS:
         raise CheckError(f"unknown pattern {pattern!r}: patterns are {', '.join(PATTERNS)}")
     if not gradient > 0:
         raise CheckError(f"gradient = {gradient} ppm/um: it must be positive")
+    size = None
+    if select is not None:
+        if rings_only:
+            raise CheckError("a unit size picks a matched structure, and a check of the rings alone has none")
+        if units != "mos":
+            raise CheckError(f"a unit size selects MOS units, not {units} units")
+        size = parse_size(select)
     layout, top = read_layout(path)
     extraction = Extraction(layout, top)
-    report = Report(top.name, units, pattern)
-    report.lines.append(f"check of {top.name} ({path}): {units} units, {pattern}")
 
+    if rings_only:
+        report = Report(top.name, units, "rings")
+        report.lines.append(f"check of {top.name} ({path}): rings only, {units} devices")
+        if not check_rings(extraction, units, report):
+            raise CheckError(f"{path}: the layout holds no device that needs a ring")
+        return report
+
+    report = Report(top.name, units, pattern)
+    chosen = f", units of {size_name(*size)} only" if size else ""
+    report.lines.append(f"check of {top.name} ({path}): {units} units, {pattern}{chosen}")
     if units == "mos":
-        found, source = mos_units(extraction)
+        found, source = mos_units(extraction, size)
     else:
         found, source = mim_units(extraction), None
     if not found:
@@ -552,10 +708,16 @@ def main(argv=None):
     parser.add_argument("--units", choices=UNIT_KINDS, default="mos")
     parser.add_argument("--pattern", choices=PATTERNS, default="common-centroid")
     parser.add_argument("--gradient", type=float, default=1.0, help="ppm/um for the gradient residual")
+    scope = parser.add_mutually_exclusive_group()
+    scope.add_argument("--select", metavar="SIZE",
+                       help="the matched units are the MOS units of this size (pfet_24x3); other groups are "
+                            "checked for their rings only")
+    scope.add_argument("--rings-only", action="store_true",
+                       help="check every device's own ring and no matched structure")
     parser.add_argument("--report", help="also write the report here")
     args = parser.parse_args(argv)
     try:
-        report = check(args.gds, args.units, args.pattern, args.gradient)
+        report = check(args.gds, args.units, args.pattern, args.gradient, args.select, args.rings_only)
     except CheckError as error:
         print(f"CHECK ERROR: {error}")
         return 2

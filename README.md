@@ -18,7 +18,7 @@ isoplate is a Python library of SKY130 layout generators written on klayout.db. 
 | `isoplate/crystal.py` | reader of the crystal cases in `tests/cases/crystal/`, with series resonance and Q |
 | `isoplate/loopcost.py` | `make loop-cost`: Rneg at ss of the core against a variant without its amplitude loop |
 | `isoplate/record.py` | `make record-study`: the shortest duty record whose table passes the settling test of the duty post script |
-| `isoplate/check.py` | the geometric check of a matched structure in a GDS: group centroids, dummies on all four sides, one orientation, closed guard rings |
+| `isoplate/check.py` | the geometric check of a matched structure in a GDS (group centroids, dummies on all four sides, one orientation), also of one structure picked by unit size in a cell of several groups, and the own closed ring of every MOS device and resistor body |
 | `isoplate/measure/` | the post scripts of the mim, segments, pair, res, load and rneg benches, and `wiring.py`, the wiring resistance from a port to device terminals in an rc extraction |
 | `isoplate/structures.py` | the test structures of `cells/`: a MOS device in its ring, a via stack on a drain, a lone ring, a resistor chain in its ring, the three routed cells and the mirrors |
 | `isoplate/layout.py` | the shape container, with mirror and pin renaming, and the GDS writer with port labels |
