@@ -18,7 +18,7 @@ PICTURES := $(MIRROR_CELLS:%=build/doc/%.png) build/doc/bank.png build/doc/rneg_
 
 SOURCES := isoplate/*.py isoplate/model_limits.csv Makefile $(VENV)/done
 
-.PHONY: all signoff test check-layout bank-schematic bank-wiring bench route-bench loop-cost mc crossings crossings-transient record-study core-op buffer model-limits mim-study mim-sizes mirror-study pelgrom gmid pictures clean
+.PHONY: all signoff test check-layout bank-schematic bank-wiring net-stats bench route-bench loop-cost mc crossings crossings-transient record-study core-op buffer model-limits mim-study mim-sizes mirror-study pelgrom gmid pictures clean
 
 all: $(LAYOUTS) $(PICTURES)
 
@@ -99,6 +99,14 @@ bank-wiring: $(GDS)/bank.gds
 	signoff extract signoff/matched.toml bank
 	$(RUN) -m isoplate.measure.wiring build/extracted/bank.spice --budget 3 --path xi:XI:cap_mim:0 \
 		--path xo:XO:cap_mim:0 --path return:VSS:nfet:0+2:1=^TRIM
+
+# resistors and nodes of each net of the rc netlists by layer, and the shorted dummy devices; NET_CELLS and
+# NET_CONFIG name other cells, such as core and buffer in signoff/xosc.toml
+NET_CELLS ?= bank mirror_bias_24x3
+NET_CONFIG ?= signoff/matched.toml
+net-stats: $(VENV)/done $(filter $(LAYOUTS),$(NET_CELLS:%=$(GDS)/%.gds))
+	signoff extract $(NET_CONFIG) $(NET_CELLS)
+	@for cell in $(NET_CELLS); do $(RUN) -m isoplate.measure.netstats build/extracted/$$cell.spice || exit 1; done
 
 # rewrite the committed schematic of the bank from its description
 bank-schematic: $(VENV)/done

@@ -299,10 +299,11 @@ def rneg_row():
     return rows[0]
 
 
-def least_rneg(text, path, corner="ss"):
-    """The row's own figure at a corner from a values.csv: the least Rneg over the IREF values of the row."""
-    row = rneg_row()
-    expected = [f"{corner} iref={iref}" for iref in row["at"]["iref"]]
+def rneg_values(text, path, corner="ss"):
+    """{IREF: Rneg} at a corner from a values.csv, one for each IREF value of the rneg row. Rows of other
+    corners are passed over."""
+    irefs = rneg_row()["at"]["iref"]
+    expected = [f"{corner} iref={iref}" for iref in irefs]
     table = csv.DictReader(text.splitlines())
     if table.fieldnames != VALUES:
         raise GmidError(f"{path} has the columns {table.fieldnames}, not {VALUES}")
@@ -312,6 +313,8 @@ def least_rneg(text, path, corner="ss"):
             continue
         if None in entry or None in entry.values():
             raise GmidError(f"{path}: the line of rneg at {entry['where']} has not {len(VALUES)} columns")
+        if entry["where"].split()[:1] != [corner]:
+            continue
         if entry["where"] not in expected or entry["where"] in found:
             raise GmidError(f"{path}: rneg at '{entry['where']}' is not one of {expected} or comes twice")
         if entry["unit"] != "ohm" or entry["netlist"] != "schematic":
@@ -320,28 +323,58 @@ def least_rneg(text, path, corner="ss"):
     missing = [where for where in expected if where not in found]
     if missing:
         raise GmidError(f"{path} has no rneg at {', '.join(missing)}")
-    return min(found.values())
+    return {iref: found[where] for iref, where in zip(irefs, expected)}
 
 
-def simulate_rneg(core, out, corner="ss"):
-    """Least Rneg of the rneg bench at a corner on a core schematic, checked to have run on that schematic."""
-    run_signoff(["rneg", "--corner", corner, "-D", f"core={relative(core)}"], out)
-    pierce = [line for line in Path(core).read_text().splitlines() if line.split()[:1] == ["XMN"]]
-    if len(pierce) != 1:
-        raise GmidError(f"{core} has {len(pierce)} lines of XMN, not 1")
+def least_rneg(text, path, corner="ss"):
+    """The row's own figure at a corner from a values.csv: the least Rneg over the IREF values of the row."""
+    return min(rneg_values(text, path, corner).values())
+
+
+def read_values(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise GmidError(f"{path} not read: {error.strerror}") from error
+
+
+def cards(text):
+    """Words of each card of a netlist, without comments and blank lines, and .ends without its name."""
+    found = [line.split() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    return [words[:1] if words[0].lower() == ".ends" else words for words in found]
+
+
+def check_runs(core, out, corner="ss"):
+    """Every rneg run at a corner must have simulated the core schematic given, whose cards its cells.spice
+    holds in order. signoff drops the comments and names each .ends."""
+    try:
+        wanted = cards(Path(core).read_text())
+    except OSError as error:
+        raise GmidError(f"{core} not read: {error.strerror}") from error
+    if not wanted:
+        raise GmidError(f"{core} holds no cards")
     runs = sorted((Path(out) / "spec" / "rneg").glob(f"{corner}_iref_*"))
     if not runs:
         raise GmidError(f"no rneg runs at {corner} in {out}")
     for run in runs:
         netlist = run / "cells.spice"
-        if not netlist.is_file() or pierce[0] not in netlist.read_text().splitlines():
-            raise GmidError(f"{netlist} does not hold the variant's line '{pierce[0]}'")
+        held = cards(netlist.read_text()) if netlist.is_file() else []
+        starts = [index for index, words in enumerate(held) if words == wanted[0]]
+        if not any(held[index:index + len(wanted)] == wanted for index in starts):
+            raise GmidError(f"{netlist} does not hold the schematic {core}")
+
+
+def rneg_run(core, out, corner="ss"):
+    """{IREF: Rneg} of the rneg bench at a corner on a core schematic, checked to have run on that schematic."""
+    run_signoff(["rneg", "--corner", corner, "-D", f"core={relative(core)}"], out)
+    check_runs(core, out, corner)
     path = Path(out) / "spec" / "values.csv"
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise GmidError(f"{path} not read: {error.strerror}") from error
-    return least_rneg(text, path, corner)
+    return rneg_values(read_values(path), path, corner)
+
+
+def simulate_rneg(core, out, corner="ss"):
+    """Least Rneg of the rneg bench at a corner on a core schematic."""
+    return min(rneg_run(core, out, corner).values())
 
 
 # CHOICE

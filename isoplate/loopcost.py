@@ -1,30 +1,40 @@
 import argparse
-import csv
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from isoplate import gmid
+from isoplate.gmid import GmidError
 
 # devices of the loop besides the XRD chain, each with its numbered copies
 LOOP = {"XMD", "XMR", "XMDK", "XMRK", "XPD", "XPC", "XCF", "XCC", "XCD"}
 LOOP_NETS = {"DD", "DG", "DS", "RK", "RK2"}
 LIMIT = 2.0  # % of Rneg at rest
-IREFS = ["9.5u", "10.5u"]
 
 
 class LoopError(Exception):
     pass
 
 
+def card(line):
+    words = line.split()
+    return words[0].lower() if words else ""
+
+
 def without_loop(text):
-    """The block schematic with the AMPLITUDE LOOP section removed, which must hold the whole loop and nothing else."""
+    """The schematic with the AMPLITUDE LOOP section removed, which must hold the whole loop and nothing else.
+
+    The section ends at the next section heading or at the end of its subcircuit, and its nets are looked for
+    in the rest of that subcircuit only, because another subcircuit may use the same names.
+    """
     lines = text.splitlines()
     try:
         start = lines.index("* AMPLITUDE LOOP")
     except ValueError:
         raise LoopError("the schematic has no AMPLITUDE LOOP section") from None
     end = start + 1
-    while end < len(lines) and not (lines[end].startswith("* ") and lines[end][2:].isupper()):
+    while end < len(lines) and not (lines[end].startswith("* ") and lines[end][2:].isupper()) \
+            and card(lines[end]) not in (".ends", ".subckt"):
         end += 1
     removed = {line.split()[0] for line in lines[start + 1:end] if line.strip() and not line.startswith("*")}
     # copies of a loop device carry a number after its name (XPC2, XMR2)
@@ -33,63 +43,41 @@ def without_loop(text):
         raise LoopError(f"the AMPLITUDE LOOP section holds {', '.join(sorted(removed))}, not the detector, "
                         "its copy and filter, the rest-current sinks, the cascodes, the coupling capacitors "
                         "and the XRD chain")
-    kept = lines[:start] + lines[end:]
-    for line in kept:
+
+    # the subcircuit around the section, or the whole file
+    bounds = [index for index in range(start) if card(lines[index]) in (".subckt", ".ends")]
+    inside = bool(bounds) and card(lines[bounds[-1]]) == ".subckt"
+    first = bounds[-1] + 1 if inside else 0
+    last = next((index for index in range(end, len(lines)) if card(lines[index]) == ".ends"), len(lines)) \
+        if inside else len(lines)
+    if inside and LOOP_NETS & set(lines[first - 1].split()[2:]):
+        raise LoopError(f"the subcircuit around the loop has a loop net among its ports: {lines[first - 1]}")
+    for line in lines[first:start] + lines[end:last]:
         words = line.split()
-        if words and not line.startswith("*") and LOOP_NETS & set(words[1:-1]):
+        if words and not line.startswith("*") and not line.startswith(".") and LOOP_NETS & set(words[1:-1]):
             raise LoopError(f"{words[0]} outside the loop section is on a loop net")
-    return "\n".join(kept) + "\n"
-
-
-def least_rneg(values, corner="ss"):
-    """Least Rneg of each IREF at a corner, from a values.csv that signoff sim wrote."""
-    try:
-        rows = list(csv.DictReader(Path(values).open()))
-    except OSError as error:
-        raise LoopError(f"{values} not read: {error.strerror}") from error
-    found = {}
-    for row in rows:
-        if row.get("row") != "rneg":
-            continue
-        where = row.get("where", "").split()
-        if len(where) != 2 or where[0] != corner or not where[1].startswith("iref="):
-            continue
-        try:
-            found[where[1][5:]] = float(row["value"])
-        except (TypeError, ValueError):
-            raise LoopError(f"{values}: rneg at {row.get('where')} is {row.get('value')!r}, not a number") from None
-    missing = [iref for iref in IREFS if iref not in found]
-    if missing:
-        raise LoopError(f"{values} has no rneg at {corner} for IREF {', '.join(missing)}")
-    return {iref: found[iref] for iref in IREFS}
+    return "\n".join(lines[:start] + lines[end:]) + "\n"
 
 
 def cost(block, reference):
     """Rneg given up to the loop, in % of the reference without it, for each IREF."""
-    return {iref: (reference[iref] - block[iref]) / reference[iref] * 100 for iref in IREFS}
-
-
-def simulate(core, out):
-    command = ["signoff", "sim", "signoff/xosc.toml", "rneg", "--corner", "ss", "--schematic", "-D", f"core={core}",
-               "--out", str(out)]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode:
-        raise LoopError(f"{' '.join(command)} failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return least_rneg(Path(out) / "spec" / "values.csv")
+    if block.keys() != reference.keys():
+        raise LoopError(f"the block has Rneg at IREF {', '.join(block)} and the variant at {', '.join(reference)}")
+    return {iref: (reference[iref] - block[iref]) / reference[iref] * 100 for iref in reference}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Rneg at ss of the block against a variant without the amplitude loop")
-    parser.add_argument("--schematic", default="cells/xosc.spice")
-    parser.add_argument("--out", default="build/loop")
+    parser.add_argument("--schematic", type=Path, default=gmid.CORE)
+    parser.add_argument("--out", type=Path, default=gmid.ROOT / "build" / "loop")
     args = parser.parse_args(argv)
 
-    out = Path(args.out)
+    out = args.out.resolve()
     out.mkdir(parents=True, exist_ok=True)
     variant = out / "xosc_noloop.spice"
-    variant.write_text(without_loop(Path(args.schematic).read_text()))
-    block = simulate(args.schematic, out / "block")
-    reference = simulate(variant, out / "noloop")
+    variant.write_text(without_loop(args.schematic.read_text()))
+    block = gmid.rneg_run(args.schematic, out / "block")
+    reference = gmid.rneg_run(variant, out / "noloop")
     worst = 0.0
     print("iref    block_ohm  noloop_ohm  cost_pct")
     for iref, percent in cost(block, reference).items():
@@ -105,6 +93,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except LoopError as error:
+    except (LoopError, GmidError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(2)

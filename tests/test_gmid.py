@@ -127,8 +127,18 @@ def test_least_of_the_two_iref_values():
     assert gmid.least_rneg(VALUES, "values.csv") == 353.69
 
 
+def test_values_of_another_corner_are_passed_over():
+    text = VALUES + "rneg,tt iref=9.5u,300.1,ohm,schematic\n"
+    assert gmid.rneg_values(text, "values.csv") == {"9.5u": 353.69, "10.5u": 380.2}
+    assert gmid.least_rneg(text, "values.csv") == 353.69
+
+
 @pytest.mark.parametrize("text, message", [
     (VALUES.replace("rneg,ss iref=10.5u,380.2,ohm,schematic\n", ""), "no rneg at ss iref=10.5u"),
+    (VALUES + "rneg,ss iref=11u,390.0,ohm,schematic\n", "'ss iref=11u' is not one of"),
+    (VALUES + "rneg,ss iref=9.5u,353.69,ohm,schematic\n", "comes twice"),
+    (VALUES.replace("380.2,ohm,schematic", "380.2,ohm,extracted"), "on the extracted"),
+    ("row,where,value,unit,netlist\n", "no rneg at ss iref=9.5u, ss iref=10.5u"),
     (VALUES.replace("380.2", "n/a"), "'n/a' is not a number"),
     (VALUES.replace("380.2,ohm,", "380.2,"), "has not 5 columns"),
     (VALUES.replace("row,where", "row,at"), "has the columns"),

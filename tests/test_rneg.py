@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from isoplate import loopcost
+from isoplate import gmid, loopcost
+from isoplate.gmid import GmidError
 from isoplate.measure import rneg as rneg_post
 from isoplate.measure import run
 
@@ -15,6 +16,7 @@ from printed import figures
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "measure"
+LOOP_CASES = ROOT / "tests" / "cases" / "loop"
 
 
 def table(folder, values):
@@ -152,6 +154,35 @@ def test_variant_refuses_a_loop_it_cannot_remove_whole(change, message):
         loopcost.without_loop(change(BLOCK))
 
 
+def test_variant_of_a_split_schematic_keeps_every_subcircuit():
+    text = (LOOP_CASES / "split.spice").read_text()
+    variant = loopcost.without_loop(text)
+    for name in ("XMD", "XMR", "XMDK", "XMRK", "XPD", "XPC", "XCF", "XCC", "XCD", "XRD1", "AMPLITUDE LOOP"):
+        assert name not in variant
+    lines = variant.splitlines()
+    assert [line for line in lines if line.startswith(".")] == [
+        ".subckt core VDDA VSS XI XO IREF", ".ends", ".subckt buffer VDD VSS XI CLKOUT", ".ends",
+        ".subckt xosc VDDA VSS XI XO IREF VDD CLKOUT", ".ends"]
+    assert lines[lines.index(".subckt core VDDA VSS XI XO IREF") + 4] == ".ends"
+    # the buffer's own DG is no loop net
+    assert "XN1 CLKOUT DG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1" in lines
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("XMN XO XI VSS", "XMN XO DG VSS"), "XMN outside the loop section is on a loop net"),
+    (lambda text: text.replace(".subckt core VDDA VSS XI XO IREF", ".subckt core VDDA VSS XI XO IREF DG"),
+     "a loop net among its ports"),
+    (lambda text: text.replace("XRD1 VB DG VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585\n.ends\n", ".ends\n"
+                               "XRD1 VB DG VSS sky130_fd_pr__res_xhigh_po_0p35 l=13.585\n"), "not the detector"),
+])
+def test_variant_of_a_split_schematic_refuses_a_loop_it_cannot_remove_whole(change, message):
+    text = (LOOP_CASES / "split.spice").read_text()
+    changed = change(text)
+    assert changed != text
+    with pytest.raises(loopcost.LoopError, match=message):
+        loopcost.without_loop(changed)
+
+
 def values(tmp_path, rows):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\n" + "".join(f"{row}\n" for row in rows))
@@ -168,19 +199,59 @@ def test_cost_just_past_the_budget_and_in_both_orders(tmp_path):
     assert loopcost.cost({"9.5u": 404.0, "10.5u": 420.0}, reference)["9.5u"] == pytest.approx(-1.0)
 
 
+def test_cost_of_unequal_iref_values_fails():
+    with pytest.raises(loopcost.LoopError, match="IREF"):
+        loopcost.cost({"9.5u": 400.0}, {"9.5u": 400.0, "10.5u": 420.0})
+
+
 def test_values_are_read_per_iref(tmp_path):
     path = values(tmp_path, ["rneg,ss iref=10.5u,384.57,ohm,schematic", "rneg,ss iref=9.5u,353.69,ohm,schematic",
                              "rneg,tt iref=9.5u,497.61,ohm,schematic", "supply,ss iref=9.5u,1,V,schematic"])
-    assert loopcost.least_rneg(path) == {"9.5u": 353.69, "10.5u": 384.57}
+    assert gmid.rneg_values(gmid.read_values(path), path) == {"9.5u": 353.69, "10.5u": 384.57}
 
 
 @pytest.mark.parametrize("rows, message", [
     (None, "not read"),
-    (["rneg,ss iref=9.5u,353.69,ohm,schematic"], "no rneg at ss for IREF 10.5u"),
+    (["rneg,ss iref=9.5u,353.69,ohm,schematic"], "no rneg at ss iref=10.5u"),
     (["rneg,ss iref=9.5u,3S3.69,ohm,schematic", "rneg,ss iref=10.5u,384.57,ohm,schematic"], "not a number"),
     (["rneg,tt iref=9.5u,353.69,ohm,schematic", "rneg,tt iref=10.5u,384.57,ohm,schematic"], "no rneg at ss"),
+    (["rneg,ss iref=9.5u,353.69,ohm,schematic", "rneg,ss iref=10.5u,ohm,schematic"], "has not 5 columns"),
+    ([], "no rneg at ss"),
 ])
 def test_bad_values_fail(tmp_path, rows, message):
     path = tmp_path / "values.csv" if rows is None else values(tmp_path, rows)
-    with pytest.raises(loopcost.LoopError, match=message):
-        loopcost.least_rneg(path)
+    with pytest.raises(GmidError, match=message):
+        gmid.rneg_values(gmid.read_values(path), path)
+
+
+def runs(tmp_path, netlists):
+    for name, text in netlists.items():
+        folder = tmp_path / "spec" / "rneg" / name
+        folder.mkdir(parents=True)
+        if text is not None:
+            (folder / "cells.spice").write_text(text)
+    return tmp_path
+
+
+def test_runs_on_the_variant_pass(tmp_path):
+    core = LOOP_CASES / "split.spice"
+    # as signoff writes it, without comments and with each .ends named
+    body = "\n".join(line for line in core.read_text().splitlines() if not line.startswith("*"))
+    held = "* The cells of bench rneg\n.subckt bank XI XO VDDA VSS\n.ends bank\n\n" + body.replace(".ends", ".ends x")
+    gmid.check_runs(core, runs(tmp_path, {"ss_iref_9.5u": held, "ss_iref_10.5u": held}))
+
+
+@pytest.mark.parametrize("netlists, message", [
+    ({}, "no rneg runs at ss"),
+    ({"ss_iref_9.5u": None}, "does not hold the schematic"),
+    ({"ss_iref_9.5u": "variant", "ss_iref_10.5u": "block"}, "ss_iref_10.5u/cells.spice does not hold the schematic"),
+    ({"ss_iref_9.5u": "block"}, "does not hold the schematic"),
+])
+def test_runs_not_on_the_variant_fail(tmp_path, netlists, message):
+    core = LOOP_CASES / "split.spice"
+    variant = loopcost.without_loop(core.read_text())
+    texts = {"block": core.read_text(), "variant": variant, None: None}
+    path = tmp_path / "variant.spice"
+    path.write_text(variant)
+    with pytest.raises(GmidError, match=message):
+        gmid.check_runs(path, runs(tmp_path, {name: texts[text] for name, text in netlists.items()}))

@@ -16,10 +16,10 @@ isoplate is a Python library of SKY130 layout generators written on klayout.db. 
 | `isoplate/mirror.py` | `mirror(kind, w, l, nf, pattern)`, a current mirror of unit devices on a pattern, in one guard ring, with IN and OUT routed |
 | `isoplate/bank.py` | the load bank's description (array of labelled units, TRIM bit of each group, sizes) and `bank()`, which draws the layout and writes the schematic from it |
 | `isoplate/crystal.py` | reader of the crystal cases in `tests/cases/crystal/`, with series resonance and Q |
-| `isoplate/loopcost.py` | `make loop-cost`: Rneg at ss of the core against a variant without its amplitude loop |
+| `isoplate/loopcost.py` | `make loop-cost`: Rneg at ss of the core against a variant without its amplitude loop, run and read through the rneg functions of `isoplate/gmid.py` |
 | `isoplate/record.py` | `make record-study`: the shortest duty record whose table passes the settling test of the duty post script |
 | `isoplate/check.py` | the geometric check of a matched structure in a GDS: group centroids, dummies on all four sides, one orientation, closed guard rings |
-| `isoplate/measure/` | the post scripts of the mim, segments, pair, res, load and rneg benches, and `wiring.py`, the wiring resistance from a port to device terminals in an rc extraction |
+| `isoplate/measure/` | the post scripts of the mim, segments, pair, res, load and rneg benches, `wiring.py`, the wiring resistance from a port to device terminals in an rc extraction, and `netstats.py`, the resistors and nodes of each net of an rc extraction in metal, well or substrate and diffusion or poly, and the shorted dummy devices (`make net-stats`) |
 | `isoplate/structures.py` | the test structures of `cells/`: a MOS device in its ring, a via stack on a drain, a lone ring, a resistor chain in its ring, the three routed cells and the mirrors |
 | `isoplate/layout.py` | the shape container, with mirror and pin renaming, and the GDS writer with port labels |
 | `isoplate/spice.py` | reader for the SPICE subset of our schematics |
