@@ -13,7 +13,8 @@ ROUTE_CELLS := route_mos route_dense route_mirror
 RES_CELLS := res_0p51 res_250k res_2meg
 PRIMITIVES := $(MOS_CELLS) via_li1_met4 ptap_ring nwell_ring $(MIM_CELLS) $(ROUTE_CELLS) $(RES_CELLS)
 MIRROR_CELLS := mirror_cc mirror_id mirror_bias mirror_bias_24x3
-LAYOUTS := $(PRIMITIVES:%=$(GDS)/%.gds) $(MIRROR_CELLS:%=$(GDS)/%.gds) $(GDS)/bank.gds
+CORE_CELLS := core buffer
+LAYOUTS := $(PRIMITIVES:%=$(GDS)/%.gds) $(MIRROR_CELLS:%=$(GDS)/%.gds) $(GDS)/bank.gds $(CORE_CELLS:%=$(GDS)/%.gds)
 PICTURES := $(MIRROR_CELLS:%=build/doc/%.png) build/doc/bank.png build/doc/rneg_ss.png
 
 SOURCES := isoplate/*.py isoplate/model_limits.csv Makefile $(VENV)/done
@@ -93,6 +94,10 @@ $(GDS)/bank.gds: cells/bank_cell.py $(SOURCES)
 	@mkdir -p $(GDS)
 	$(RUN) cells/bank_cell.py --schematic build/bank.spice bank $@
 	cmp -s build/bank.spice cells/bank.spice || { echo "cells/bank.spice is stale: make bank-schematic"; exit 1; }
+
+$(CORE_CELLS:%=$(GDS)/%.gds): $(GDS)/%.gds: cells/core_cell.py cells/xosc.spice $(SOURCES)
+	@mkdir -p $(GDS)
+	$(RUN) cells/core_cell.py $* $@
 
 # wiring resistance of the bank from its rc extraction, against the budget of 3 Ohm
 bank-wiring: $(GDS)/bank.gds

@@ -44,11 +44,12 @@ def runs(row):
     return found
 
 
-def mirror(kind, w, l, nf, pattern, column_gap=1.0, channel=2.0, bus=1.0, strap=2.0, kit="sky130"):
+def mirror(kind, w, l, nf, pattern, column_gap=1.0, channel=2.0, bus=1.0, strap=2.0, diode=True, kit="sky130"):
     """A current mirror of unit devices placed by a pattern of place.py, in one guard ring.
 
     A units are the reference: diode-connected, drains on IN. B units drive OUT. Every unit is mos(kind, w, l,
-    nf) in one orientation, and dummies have gate, source and drain on S. Each row stands on a met1 source bus
+    nf) in one orientation, and dummies have gate, source and drain on S. With diode=False the gates are
+    a net of their own, G, and IN joins the A drains alone. Each row stands on a met1 source bus
     over a tap strip, the buses meet a met1-to-met3 strap on each side, and the gates of each run of active
     units in a row are joined on li1. IN and OUT are routed. Sizes are in um. Returns the cell, its ports, the
     units' (label, Box) in database units and the routing.
@@ -132,10 +133,17 @@ def mirror(kind, w, l, nf, pattern, column_gap=1.0, channel=2.0, bus=1.0, strap=
     for row, text in enumerate(pattern.rows):
         for first, _ in runs(text):
             gates.extend(unit.pins["G"] for label, r, c, unit in units if r == row and c == first)
-    nets = [route.Net("IN", [unit.pins["D"] for unit in reference] + gates),
-            route.Net("OUT", [unit.pins["D"] for unit in outputs])]
+    drains = [unit.pins["D"] for unit in reference]
+    if diode:
+        nets = [route.Net("IN", drains + gates)]
+    else:
+        nets = [route.Net(name, pins) for name, pins in (("IN", drains), ("G", gates)) if len(pins) > 1]
+    nets.append(route.Net("OUT", [unit.pins["D"] for unit in outputs]))
     routed = route.route(cell, nets, area=ring.marks["inner"])
     cell.shapes.extend(routed.drawn.shapes)
     cell.pin("IN", "met1", reference[0].pins["D"].box)
     cell.pin("OUT", "met1", outputs[0].pins["D"].box)
-    return cell, PORTS, placed, routed
+    if diode:
+        return cell, PORTS, placed, routed
+    cell.pin("G", "met1", gates[0].box)
+    return cell, PORTS + ["G"], placed, routed
