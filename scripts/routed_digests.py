@@ -23,7 +23,7 @@ for folder in (ROOT, ROOT / "tests"):
     if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
 
-from isoplate import bank, layout, route, structures  # noqa: E402
+from isoplate import bank, core, layout, route, structures  # noqa: E402
 import test_route  # noqa: E402
 
 DIGESTS = ROOT / "tests" / "cases" / "routed_gds.sha256"
@@ -57,6 +57,8 @@ LAYOUTS = {
     **{f"mirror_{kind}": cell(lambda kind=kind: structures.mirror_structure(kind), f"mirror_{kind}")
        for kind in sorted(structures.MIRRORS)},
     "bank": cell(bank.bank, "bank"),
+    **{name: cell(lambda plan=plan: core.draw((ROOT / "cells" / "xosc.spice").read_text(), plan), name)
+       for name, plan in sorted(core.FLOORPLANS.items())},
     **{"case_" + re.sub(r"\W+", "_", name): case(build) for name, build in sorted(test_route.CASES.items())},
     **{f"case_wall_{layer}": case(lambda layer=layer: test_route.wall_case(layer, [layer]))
        for layer in test_route.METALS},

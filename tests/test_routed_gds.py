@@ -27,8 +27,8 @@ def test_digest_file_names_every_layout(committed):
 
 def test_every_routed_cell_of_the_makefile_is_digested():
     text = (ROOT / "Makefile").read_text()
-    groups = dict(re.findall(r"^(ROUTE_CELLS|MIRROR_CELLS) := (.+)$", text, re.M))
-    cells = groups["ROUTE_CELLS"].split() + groups["MIRROR_CELLS"].split() + ["bank"]
+    groups = dict(re.findall(r"^(ROUTE_CELLS|MIRROR_CELLS|CORE_CELLS) := (.+)$", text, re.M))
+    cells = groups["ROUTE_CELLS"].split() + groups["MIRROR_CELLS"].split() + groups["CORE_CELLS"].split() + ["bank"]
     assert sorted(set(cells) - set(routed_digests.LAYOUTS)) == []
 
 
