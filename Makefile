@@ -15,7 +15,7 @@ PRIMITIVES := $(MOS_CELLS) via_li1_met4 ptap_ring nwell_ring $(MIM_CELLS) $(ROUT
 MIRROR_CELLS := mirror_cc mirror_id mirror_bias mirror_bias_24x3
 CORE_CELLS := core buffer
 LAYOUTS := $(PRIMITIVES:%=$(GDS)/%.gds) $(MIRROR_CELLS:%=$(GDS)/%.gds) $(GDS)/bank.gds $(CORE_CELLS:%=$(GDS)/%.gds)
-PICTURES := $(MIRROR_CELLS:%=build/doc/%.png) build/doc/bank.png build/doc/rneg_ss.png
+PICTURES := $(MIRROR_CELLS:%=build/doc/%.png) build/doc/bank.png $(CORE_CELLS:%=build/doc/%.png) build/doc/rneg_ss.png
 
 SOURCES := isoplate/*.py isoplate/model_limits.csv Makefile $(VENV)/done
 
@@ -122,10 +122,10 @@ bank-schematic: $(VENV)/done
 # cell:units:pattern of every matched structure, with the unit size (such as pfet_24x3) as a fourth field in a
 # cell that holds other MOS groups beside it; RINGED cells are checked for their rings alone
 MATCHED := mirror_cc:mos:common-centroid mirror_id:mos:interdigitated mirror_bias:mos:common-centroid \
-	mirror_bias_24x3:mos:common-centroid bank:mim:common-centroid
-RINGED := $(RES_CELLS) route_mos
+	mirror_bias_24x3:mos:common-centroid bank:mim:common-centroid core:mos:common-centroid:pfet_24x3
+RINGED := $(RES_CELLS) route_mos buffer
 
-check-layout: $(MIRROR_CELLS:%=$(GDS)/%.gds) $(GDS)/bank.gds $(RINGED:%=$(GDS)/%.gds)
+check-layout: $(MIRROR_CELLS:%=$(GDS)/%.gds) $(GDS)/bank.gds $(GDS)/core.gds $(RINGED:%=$(GDS)/%.gds)
 	@status=0; for entry in $(MATCHED); do \
 		set -- $$(echo $$entry | tr : ' '); \
 		$(RUN) -m isoplate.check $(GDS)/$$1.gds --units $$2 --pattern $$3 $${4:+--select $$4} \
