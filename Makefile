@@ -19,7 +19,7 @@ PICTURES := $(MIRROR_CELLS:%=build/doc/%.png) build/doc/bank.png $(CORE_CELLS:%=
 
 SOURCES := isoplate/*.py isoplate/model_limits.csv Makefile $(VENV)/done
 
-.PHONY: all signoff test check-layout bank-schematic bank-wiring net-stats bench route-bench loop-cost mc crossings crossings-transient record-study core-op buffer model-limits mim-study mim-sizes mirror-study pelgrom gmid pictures clean
+.PHONY: all signoff test check-layout check-matched bank-schematic bank-wiring net-stats bench route-bench loop-cost mc crossings crossings-transient record-study core-op buffer model-limits mim-study mim-sizes mirror-study pelgrom gmid pictures clean
 
 all: $(LAYOUTS) $(PICTURES)
 
@@ -120,19 +120,29 @@ bank-schematic: $(VENV)/done
 
 # GEOMETRIC CHECK
 # cell:units:pattern of every matched structure, with the unit size (such as pfet_24x3) as a fourth field in a
-# cell that holds other MOS groups beside it; RINGED cells are checked for their rings alone
+# cell that holds other MOS groups beside it; RINGED cells are checked for their rings alone. check-matched
+# holds the structures of signoff/matched.toml, whose planted fault breaks the mirror generator that the
+# core also draws with.
 MATCHED := mirror_cc:mos:common-centroid mirror_id:mos:interdigitated mirror_bias:mos:common-centroid \
-	mirror_bias_24x3:mos:common-centroid bank:mim:common-centroid core:mos:common-centroid:pfet_24x3
+	mirror_bias_24x3:mos:common-centroid bank:mim:common-centroid
+BLOCK_MATCHED := core:mos:common-centroid:pfet_24x3
 RINGED := $(RES_CELLS) route_mos buffer
 
-check-layout: $(MIRROR_CELLS:%=$(GDS)/%.gds) $(GDS)/bank.gds $(GDS)/core.gds $(RINGED:%=$(GDS)/%.gds)
-	@status=0; for entry in $(MATCHED); do \
+check-layout: check-matched $(GDS)/core.gds $(RINGED:%=$(GDS)/%.gds)
+	@status=0; for entry in $(BLOCK_MATCHED); do \
 		set -- $$(echo $$entry | tr : ' '); \
 		$(RUN) -m isoplate.check $(GDS)/$$1.gds --units $$2 --pattern $$3 $${4:+--select $$4} \
 			--report build/check/$$1.txt || status=1; \
 	done; \
 	for cell in $(RINGED); do \
 		$(RUN) -m isoplate.check $(GDS)/$$cell.gds --rings-only --report build/check/$$cell.txt || status=1; \
+	done; exit $$status
+
+check-matched: $(MIRROR_CELLS:%=$(GDS)/%.gds) $(GDS)/bank.gds
+	@status=0; for entry in $(MATCHED); do \
+		set -- $$(echo $$entry | tr : ' '); \
+		$(RUN) -m isoplate.check $(GDS)/$$1.gds --units $$2 --pattern $$3 $${4:+--select $$4} \
+			--report build/check/$$1.txt || status=1; \
 	done; exit $$status
 
 # SIGN-OFF
