@@ -8,7 +8,7 @@ import klayout.db as db
 
 from isoplate import tech
 from isoplate.measure import MeasureError, run
-from isoplate.measure.wiring import IGNORED_NODES, cards, device, net_of, number
+from isoplate.measure.wiring import IGNORED_NODES, device, inside_cards, net_of, number
 
 # A node takes the layer of its own net's shapes in the GDS at the place Magic gives it in its .res.ext, metal
 # first, so a node at a contact counts as metal. A device terminal takes the layer of its terminal instead,
@@ -38,28 +38,12 @@ Netlist = namedtuple("Netlist", "cell devices resistors nodes left_out")
 def parse(text):
     """Devices, resistors and nodes of a flat rc netlist with one .subckt. Resistors to untied_substrate or
     ground are signoff's substrate ties and not wiring, and they are kept apart."""
-    cell = None
     devices, resistors, left_out, nodes = [], [], [], set()
-    state = "before"
-    for line_number, words in cards(text):
+    header, inside = inside_cards(text)
+    cell = header[1]
+    nodes.update(header[2:])
+    for line_number, words in inside:
         card = words[0].lower()
-        if card == ".subckt":
-            if state != "before" or len(words) < 2:
-                raise MeasureError(f"line {line_number}: a second or unnamed .subckt, and one is expected")
-            cell = words[1]
-            nodes.update(words[2:])
-            state = "inside"
-            continue
-        if card == ".ends":
-            if state != "inside":
-                raise MeasureError(f"line {line_number}: .ends with no .subckt open")
-            state = "after"
-            continue
-        if card.startswith("."):
-            continue
-        if state != "inside":
-            raise MeasureError(f"line {line_number}: {words[0]} is outside the .subckt")
-
         if card.startswith("x"):
             part = device(line_number, words)
             devices.append(part)
@@ -83,10 +67,6 @@ def parse(text):
         else:
             raise MeasureError(f"line {line_number}: {words[0]} is not a device, resistor or capacitor")
 
-    if state == "before":
-        raise MeasureError("no .subckt in the netlist")
-    if state == "inside":
-        raise MeasureError("the .subckt has no .ends")
     return Netlist(cell, devices, resistors, nodes - IGNORED_NODES, left_out)
 
 

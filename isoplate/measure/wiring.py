@@ -74,9 +74,9 @@ def resistor(line_number, words):
     return Resistor(words[1], words[2], ohm)
 
 
-def parse(text):
-    """Devices and wiring resistors of a flat netlist with one .subckt, as Magic writes it with parasitics."""
-    devices, resistors = [], []
+def inside_cards(text):
+    """(line number, words) of every card inside the one .subckt of a flat netlist, and the .subckt line's words."""
+    header, inside = None, []
     state = "before"
     for line_number, words in cards(text):
         card = words[0].lower()
@@ -85,18 +85,29 @@ def parse(text):
                 raise MeasureError(f"line {line_number}: a second .subckt, and a flat netlist is expected")
             if len(words) < 2:
                 raise MeasureError(f"line {line_number}: .subckt has no name")
-            state = "inside"
-            continue
-        if card == ".ends":
+            header, state = words, "inside"
+        elif card == ".ends":
             if state != "inside":
                 raise MeasureError(f"line {line_number}: .ends with no .subckt open")
             state = "after"
+        elif card.startswith("."):
             continue
-        if card.startswith("."):
-            continue
-        if state != "inside":
+        elif state != "inside":
             raise MeasureError(f"line {line_number}: {words[0]} is outside the .subckt")
+        else:
+            inside.append((line_number, words))
+    if state == "before":
+        raise MeasureError("no .subckt in the netlist")
+    if state == "inside":
+        raise MeasureError("the .subckt has no .ends")
+    return header, inside
 
+
+def parse(text):
+    """Devices and wiring resistors of a flat netlist with one .subckt, as Magic writes it with parasitics."""
+    devices, resistors = [], []
+    for line_number, words in inside_cards(text)[1]:
+        card = words[0].lower()
         if card.startswith("x"):
             devices.append(device(line_number, words))
         elif card.startswith("r"):
@@ -105,11 +116,6 @@ def parse(text):
                 resistors.append(wire)
         elif not card.startswith("c"):
             raise MeasureError(f"line {line_number}: {words[0]} is not a device, resistor or capacitor")
-
-    if state == "before":
-        raise MeasureError("no .subckt in the netlist")
-    if state == "inside":
-        raise MeasureError("the .subckt has no .ends")
     return devices, resistors
 
 
