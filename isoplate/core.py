@@ -148,7 +148,7 @@ def mos_group(devices):
     group.merge(ring)
     guard.check_taps(group, rule_name)
     pins.append(Pin(body, "met1", ring.pins[body].box))
-    return group, pins
+    return group, pins, {}
 
 
 def res_group(devices):
@@ -174,7 +174,7 @@ def res_group(devices):
     ring = guard.ptap_ring(guard.outline(chain), clearance=RES_CLEARANCE, net=body)
     pins = [Pin(first.nets[0], "met1", chain.pins["P"].box), Pin(devices[-1][0].nets[1], "met1", chain.pins["N"].box),
             Pin(body, "met1", ring.pins[body].box)]
-    return chain.merge(ring), pins
+    return chain.merge(ring), pins, {}
 
 
 def mim_group(devices):
@@ -201,7 +201,7 @@ def mim_group(devices):
     tab = unit.add("met3", middle - half, bar.bottom - tech.dbu(TAB), middle + half, bar.bottom)
     seen = kdb.Box(tab.left, tab.bottom, tab.right, bar.bottom - tech.dbu(TAB_GAP))
     pins = [Pin(top, "met4", unit.pins["TOP"].box), Pin(bottom, "met3", seen)]
-    return unit, pins, [(("met3", tab), ("met3", seen))]
+    return unit, pins, {("met3", tab): seen}
 
 
 def mirror_group(devices):
@@ -235,7 +235,7 @@ def mirror_group(devices):
         # the source strap's met1 joins the ring's left side, whose inner edge the ring's pin starts at
         edge = cell.pins["B"].box.left
         cell.add("met1", edge - tech.dbu(TIE), strap.bottom, strap.left + tech.dbu(TIE), strap.top)
-    return cell, pins
+    return cell, pins, {}
 
 
 DRAW = {"mos": mos_group, "res": res_group, "mim": mim_group, "mirror": mirror_group}
@@ -274,15 +274,14 @@ def draw(text, plan):
             drawn.append(DRAW[group.kind]([instances[name] for name in group.names]))
         x = 0
         height = 0
-        for part, part_pins, *veils in drawn:
+        for part, part_pins, shown in drawn:
             box = part.bbox()
             # Offsets in whole routing pitches keep a group's own routes on the tracks of the cell's router, so
             # that a landing of the cell's router never comes closer than a pitch to a cut already drawn.
             dx, dy = on_tracks(x - box.left), on_tracks(y - box.bottom)
             cell.shapes.extend(part.moved(dx, dy).shapes)
             pins += [Pin(pin.net, pin.layer, pin.box.moved(dx, dy)) for pin in part_pins]
-            for (layer, real), (_, shown) in (veils[0] if veils else []):
-                seen_as[(layer, real.moved(dx, dy))] = shown.moved(dx, dy)
+            seen_as.update({(layer, real.moved(dx, dy)): box.moved(dx, dy) for (layer, real), box in shown.items()})
             x += box.width() + gap
             height = max(height, box.height())
         y += height + gap

@@ -29,29 +29,16 @@ def test_every_device_of_core_and_buffer_is_drawn():
         assert drawn == set(instances)
 
 
-def test_a_size_off_the_grid_names_its_line():
-    text = SCHEMATIC.replace("XMB VB VB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1",
-                             "XMB VB VB VSS VSS sky130_fd_pr__nfet_01v8 w=8.001 l=1 nf=1")
-    with pytest.raises(core.LayoutError, match="XMB VB VB VSS VSS .* w=8.001"):
-        core.draw(text, core.CORE)
-
-
-def test_a_broken_resistor_chain_names_its_line():
-    text = SCHEMATIC.replace("XRB3 rb2 rb3 VSS", "XRB3 rb9 rb3 VSS")
-    with pytest.raises(core.LayoutError, match="XRB3 rb9 rb3 VSS"):
-        core.draw(text, core.CORE)
-
-
-def test_a_device_that_no_group_draws_names_its_line():
-    text = SCHEMATIC.replace("XSW PG SU VSS VSS", "XSW PG SU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1\nXEX PG SU VSS VSS")
-    with pytest.raises(core.LayoutError, match="XEX PG SU VSS VSS"):
-        core.draw(text, core.CORE)
-
-
-def test_a_mixed_body_names_its_line():
-    text = SCHEMATIC.replace("XP3 VB PG VDDA VDDA", "XP3 VB PG VDDA P2D")
-    with pytest.raises(core.LayoutError, match="mixes bodies"):
-        core.draw(text, core.CORE)
+@pytest.mark.parametrize("old, new, message", [
+    ("XMB VB VB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1", "XMB VB VB VSS VSS sky130_fd_pr__nfet_01v8 w=8.001 l=1 nf=1",
+     "XMB VB VB VSS VSS .* w=8.001"),
+    ("XRB3 rb2 rb3 VSS", "XRB3 rb9 rb3 VSS", "XRB3 rb9 rb3 VSS"),
+    ("XSW PG SU VSS VSS", "XSW PG SU VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1\nXEX PG SU VSS VSS", "XEX PG SU VSS VSS"),
+    ("XP3 VB PG VDDA VDDA", "XP3 VB PG VDDA P2D", "mixes bodies"),
+])
+def test_a_line_that_cannot_be_drawn_is_named(old, new, message):
+    with pytest.raises(core.LayoutError, match=message):
+        core.draw(SCHEMATIC.replace(old, new), core.CORE)
 
 
 # RINGS
