@@ -19,7 +19,7 @@ PICTURES := $(MIRROR_CELLS:%=build/doc/%.png) build/doc/bank.png $(CORE_CELLS:%=
 
 SOURCES := isoplate/*.py isoplate/model_limits.csv Makefile $(VENV)/done
 
-.PHONY: all signoff test check-layout check-matched bank-schematic bank-wiring net-stats bench route-bench loop-cost mc crossings crossings-transient record-study core-op buffer model-limits mim-study mim-sizes mirror-study pelgrom gmid pictures clean
+.PHONY: all signoff test check-layout check-matched bank-schematic bank-wiring net-stats early-extracted bench route-bench loop-cost mc crossings crossings-transient record-study core-op buffer model-limits mim-study mim-sizes mirror-study pelgrom gmid pictures clean
 
 all: $(LAYOUTS) $(PICTURES)
 
@@ -112,6 +112,13 @@ NET_CONFIG ?= signoff/matched.toml
 net-stats: $(VENV)/done $(filter $(LAYOUTS),$(NET_CELLS:%=$(GDS)/%.gds))
 	signoff extract $(NET_CONFIG) $(NET_CELLS)
 	@for cell in $(NET_CELLS); do $(RUN) -m isoplate.measure.netstats build/extracted/$$cell.spice || exit 1; done
+
+# Rneg at ss and the duty deck's CPU time per simulated us on the extracted core, buffer and bank, outside CI,
+# then the net table of each of their rc netlists, on the newest of Magic's rc files of each cell
+EARLY_CELLS := core buffer bank
+early-extracted: $(VENV)/done $(EARLY_CELLS:%=$(GDS)/%.gds)
+	$(RUN) -m isoplate.early
+	@for cell in $(EARLY_CELLS); do $(RUN) -m isoplate.measure.netstats build/early/rc/$$cell.spice || exit 1; done
 
 # rewrite the committed schematic of the bank from its description
 bank-schematic: $(VENV)/done

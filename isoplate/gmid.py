@@ -51,9 +51,9 @@ def relative(path):
 
 
 # SIGN-OFF SET-UP
-def run_signoff(arguments, out):
+def run_signoff(arguments, out, config=CONFIG):
     need("signoff")
-    command = ["signoff", "sim", CONFIG, *arguments, "--schematic", "--out", relative(out)]
+    command = ["signoff", "sim", str(config), *arguments, "--schematic", "--out", relative(out)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     # signoff sim exits with 1 when a row misses its limit too, which is a result here, so only a run in
     # which every row was measured and one missed passes with that code
@@ -344,30 +344,57 @@ def cards(text):
     return [words[:1] if words[0].lower() == ".ends" else words for words in found]
 
 
-def check_runs(core, out, corner="ss"):
-    """Every rneg run at a corner must have simulated the core schematic given, whose cards its cells.spice
-    holds in order. signoff drops the comments and names each .ends."""
+def blocks(words):
+    """Cards split into each .subckt to its .ends, and each card outside them alone."""
+    found, current = [], None
+    for card in words:
+        if current is None and card[0].lower() == ".subckt":
+            current = [card]
+        elif current is not None:
+            current.append(card)
+            if card[0].lower() == ".ends":
+                found.append(current)
+                current = None
+        else:
+            found.append([card])
+    if current is not None:
+        raise GmidError(f"subcircuit {' '.join(current[0][:2])} has no .ends")
+    return found
+
+
+def holds(held, block):
+    return any(held[index:index + len(block)] == block for index, words in enumerate(held) if words == block[0])
+
+
+def check_runs(core, out, corner="ss", bench="rneg"):
+    """Every run of a bench at a corner must have simulated the schematic given, each of whose subcircuits and other
+    cards its cells.spice holds whole. signoff drops the comments, names each .ends and orders the subcircuits
+    by its list of cells."""
     try:
         wanted = cards(Path(core).read_text())
     except OSError as error:
         raise GmidError(f"{core} not read: {error.strerror}") from error
     if not wanted:
         raise GmidError(f"{core} holds no cards")
-    runs = sorted((Path(out) / "spec" / "rneg").glob(f"{corner}_iref_*"))
+    parts = blocks(wanted)
+    runs = sorted(path for path in (Path(out) / "spec" / bench).glob(f"{corner}*")
+                  if path.name == corner or path.name.startswith(f"{corner}_"))
     if not runs:
-        raise GmidError(f"no rneg runs at {corner} in {out}")
+        raise GmidError(f"no {bench} runs at {corner} in {out}")
     for run in runs:
         netlist = run / "cells.spice"
         held = cards(netlist.read_text()) if netlist.is_file() else []
-        starts = [index for index, words in enumerate(held) if words == wanted[0]]
-        if not any(held[index:index + len(wanted)] == wanted for index in starts):
+        if not all(holds(held, part) for part in parts):
             raise GmidError(f"{netlist} does not hold the schematic {core}")
 
 
-def rneg_run(core, out, corner="ss"):
-    """{IREF: Rneg} of the rneg bench at a corner on a core schematic, checked to have run on that schematic."""
-    run_signoff(["rneg", "--corner", corner, "-D", f"core={relative(core)}"], out)
-    check_runs(core, out, corner)
+def rneg_run(core, out, corner="ss", config=CONFIG, bank=None):
+    """{IREF: Rneg} of the rneg bench at a corner on a core schematic, and on a bank netlist where given, checked
+    to have run on them."""
+    defines = ["-D", f"core={relative(core)}"] + (["-D", f"bank={relative(bank)}"] if bank else [])
+    run_signoff(["rneg", "--corner", corner, *defines], out, config)
+    for netlist in [core] + ([bank] if bank else []):
+        check_runs(netlist, out, corner)
     path = Path(out) / "spec" / "values.csv"
     return rneg_values(read_values(path), path, corner)
 

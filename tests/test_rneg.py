@@ -224,9 +224,9 @@ def test_bad_values_fail(tmp_path, rows, message):
         gmid.rneg_values(gmid.read_values(path), path)
 
 
-def runs(tmp_path, netlists):
+def runs(tmp_path, netlists, bench="rneg"):
     for name, text in netlists.items():
-        folder = tmp_path / "spec" / "rneg" / name
+        folder = tmp_path / "spec" / bench / name
         folder.mkdir(parents=True)
         if text is not None:
             (folder / "cells.spice").write_text(text)
@@ -255,3 +255,29 @@ def test_runs_not_on_the_variant_fail(tmp_path, netlists, message):
     path.write_text(variant)
     with pytest.raises(GmidError, match=message):
         gmid.check_runs(path, runs(tmp_path, {name: texts[text] for name, text in netlists.items()}))
+
+
+def test_runs_with_subcircuits_in_another_order_pass(tmp_path):
+    core = tmp_path / "two.spice"
+    core.write_text(".subckt buffer A Y\nR1 A Y 1\n.ends\n\n.subckt core A B\nR1 A B 2\n.ends\n")
+    held = ".subckt core A B\nR1 A B 2\n.ends core\n.subckt bank A\n.ends bank\n.subckt buffer A Y\nR1 A Y 1\n" \
+        ".ends buffer\n"
+    gmid.check_runs(core, runs(tmp_path / "runs", {"tt": held}, "rate"), "tt", "rate")
+
+
+@pytest.mark.parametrize("held", [
+    ".subckt core A B\nR1 A B 2\n.ends core\n",
+    ".subckt core A B\nR1 A B 2\n.ends core\n.subckt buffer A Y\nR1 A Y 3\n.ends buffer\n",
+])
+def test_runs_without_one_subcircuit_fail(tmp_path, held):
+    core = tmp_path / "two.spice"
+    core.write_text(".subckt buffer A Y\nR1 A Y 1\n.ends\n\n.subckt core A B\nR1 A B 2\n.ends\n")
+    with pytest.raises(GmidError, match="does not hold the schematic"):
+        gmid.check_runs(core, runs(tmp_path / "runs", {"tt": held}, "rate"), "tt", "rate")
+
+
+def test_schematic_with_open_subcircuit_fails(tmp_path):
+    core = tmp_path / "open.spice"
+    core.write_text(".subckt core A B\nR1 A B 2\n")
+    with pytest.raises(GmidError, match="core has no .ends"):
+        gmid.check_runs(core, runs(tmp_path / "runs", {"ss_iref_9.5u": ""}))

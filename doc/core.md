@@ -204,6 +204,61 @@ Shortening the duty record from 30 us to 13.5 us cut a duty run on the schematic
 
 `make crossings-transient` ran on the same 8 cores at the same time. The duty runs took 318 s here, against 135 to 141 s with six runs on 8 cores in the comparison above.
 
+## Layout
+
+The core and the buffer are drawn as cells of their own by `cells/core_cell.py` (`isoplate/core.py`), from their subcircuits in `cells/xosc.spice`. Every device line is drawn by the library: `mos()` for each MOS device, `resistor()` for each poly chain, one MIM unit for each of XCC, XCD and XCB, and P1 with its 22 P2 copies in the common-centroid pattern of `mirror_bias_24x3`. Each MOS group and each resistor chain sits in its own ring of its tap kind, and the cascode XPK in its own n-well ring on P2D. The groups are placed in rows on whole routing pitches and the nets are routed over the whole cell with `route.py`. `make` draws `build/doc/core.png` and `build/doc/buffer.png`.
+
+| Cell | Area | drc, lvs, pex |
+|---|---|---|
+| core | 32,855 um² | clean |
+| buffer | 1,936 um² | clean |
+
+The figures are from `signoff run signoff/xosc.toml` on 2026-12-24, with both cells extracted with "rc".
+
+### Early extracted run
+
+`make early-extracted` runs outside CI. It extracts the core, the buffer and the bank with `signoff extract`, on Magic's "rc" and on its "c" netlists, and simulates the block with the extracted cells in place of their subcircuits. The run of 2026-12-24, on the core whose XI and XO pads still sat 27 um apart on its right side, gave Rneg at ss and code 31:
+
+| IREF | Schematic | Core, buffer and bank extracted with "rc" | Change |
+|---|---|---|---|
+| 9.5 uA | 414.87 Ohm | 364.73 Ohm | -12.1% |
+| 10.5 uA | 452.90 Ohm | 396.10 Ohm | -12.5% |
+
+Both stay above the limit of 300 Ohm. XI and XO run on single tracks inside the core, and the Pierce gate is fed from one end of its strap, which we take to be most of the loss.
+
+The same run timed the duty deck's circuit at tt and code 0 for 2 us, with ngspice's total analysis time (operating point and transient, one thread, KLU) and three nodes saved. The seven runs shared 8 cores.
+
+| Extracted | Netlists | CPU s per simulated us |
+|---|---|---|
+| none | schematic | 6.4 |
+| core and buffer | "rc" | 41.7 |
+| bank | "rc" | 40.7 |
+| core, buffer and bank | "rc" | 73.0 |
+| core and buffer | "c" | 7.7 |
+| bank | "c" | 7.1 |
+| core, buffer and bank | "c" | 9.7 |
+
+At 73 s per us, one duty run of two 13.5 us records would take 33 min. The "c" netlists of all three cells run at 1.5 times the schematic's time.
+
+The target ends with `isoplate.measure.netstats` on each rc netlist. The nets of the supplies, the wells and the crystal nodes were, in that run:
+
+| Cell | Net | Resistors | Metal | Well or substrate | Diffusion or poly | Nodes |
+|---|---|---|---|---|---|---|
+| core | VDDA (P1, P2 and pfet wells) | 11,323 | 6,020 | 685 | 4,618 | 252 |
+| core | VSS (substrate) | 2,857 | 844 | 1,401 | 612 | 146 |
+| core | P2D (the cascode's well) | 1,573 | 497 | 669 | 407 | 136 |
+| core | XI | 121 | 17 | 0 | 104 | 30 |
+| core | XO | 122 | 17 | 0 | 105 | 68 |
+| buffer | VSS (substrate) | 432 | 103 | 307 | 22 | 45 |
+| buffer | VDD (pfet well) | 120 | 49 | 43 | 28 | 19 |
+| buffer | XI | 1 | 1 | 0 | 0 | 2 |
+| bank | VSS (substrate) | 8,763 | 5,573 | 1,180 | 2,010 | 410 |
+| bank | VDDA (pfet well) | 363 | 110 | 228 | 25 | 55 |
+| bank | XI | 132 | 132 | 0 | 0 | 54 |
+| bank | XO | 132 | 132 | 0 | 0 | 54 |
+
+Of the core's 149 devices, 26 are shorted dummy pfets on VDDA (the mirror's), and of the bank's 236, 48 are shorted dummy MIM units. The buffer has none. Most of the core's cost is the mirror's VDDA mesh, where 9,201 of the 11,323 resistors are above 10 kOhm.
+
 ## Amplitude loop at rest
 
 `make loop-cost` runs the rneg bench at ss on the block and on a variant whose AMPLITUDE LOOP section (XMD, XMR, XMR2, their cascodes, XPD, XPC, XPC2, XCF, XCC, XCD and XRD) is removed. In the run of 2026-12-24, after the core repair, the loop cost 0.75% of Rneg at 9.5 uA (414.87 against 418.00 Ohm) and 0.73% at 10.5 uA (452.90 against 456.24 Ohm), against the budget of 2%. Before the repair it cost 0.64% (run of 2026-12-23). The larger detector gate (4/2 um in place of 4/1 um) loads the divider onto it a little more.
