@@ -311,11 +311,7 @@ def draw(text, plan):
     lone = sorted(name for name, net_pins in nets.items() if len(net_pins) < 2)
     if lone:
         raise LayoutError(f"net {lone[0]} reaches only one terminal")
-    # A via3 on a capm plate lies over the bottom plate's met3 in plan, and the router would take it to join
-    # both plates, so the router is shown the cell without those cuts.
-    plates = kdb.Region([box for layer, box in cell.shapes if layer == "capm"])
-    seen = Drawn([(layer, seen_as.get((layer, box), box)) for layer, box in cell.shapes
-                  if layer != "via3" or plates.interacting(kdb.Region(box)).is_empty()])
+    seen = Drawn([(layer, seen_as.get((layer, box), box)) for layer, box in cell.shapes])
     routed = route.route(seen, [route.Net(name, net_pins) for name, net_pins in sorted(nets.items())], area=outer)
     cell.shapes.extend(routed.drawn.shapes)
     return cell, ports

@@ -240,8 +240,11 @@ class Grid:
                 if not pins.is_empty():
                     self.owned[layer][net.name] = metals[layer].interacting(pins)
 
-        # A net also owns the metal that cuts join to its pins' metal, such as the rest of a via stack.
+        # A net also owns the metal that cuts join to its pins' metal, such as the rest of a via stack. A via3 on
+        # capm joins met4 to the top plate alone, and the met3 under it is the other plate.
+        capm = kdb.Region([box for name, box in drawn.shapes if name == "capm"])
         cuts = [kdb.Region([box for name, box in drawn.shapes if name == cut]) for cut in CUT_ABOVE]
+        cuts[-1] = cuts[-1].not_interacting(capm)
         for _ in range(len(LAYERS)):
             for lower in range(len(CUT_ABOVE)):
                 for here, there in ((lower, lower + 1), (lower + 1, lower)):

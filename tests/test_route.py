@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from isoplate import route, tech
+from isoplate import mim, route, tech
 from isoplate.layout import Drawn, Pin, write_gds
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -72,15 +72,25 @@ def write(path, case, routed):
 
 # CONNECTIVITY CHECK
 def trace(path):
-    """Port names on each net traced in a GDS, with met1 to met4 joined through their vias."""
+    """Port names on each net traced in a GDS, with met1 to met4 joined through their vias.
+
+    A via3 on capm joins met4 to the capacitor's top plate and not to the met3 of its bottom plate.
+    """
     layout = kdb.Layout()
     layout.read(str(path))
     extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, layout.top_cell(), []))
     layers = {name: extractor.make_layer(layout.layer(*tech.LAYERS[name]), name) for name in STACK}
-    for name in STACK:
-        extractor.connect(layers[name])
+    capm = extractor.make_layer(layout.layer(*tech.LAYERS["capm"]), "capm")
+    plate_cuts = layers["via3"].interacting(capm)
+    extractor.register(plate_cuts, "via3_on_capm")
+    layers["via3"] = layers["via3"] - plate_cuts
+    extractor.register(layers["via3"], "via3_off_capm")
+    for region in list(layers.values()) + [capm, plate_cuts]:
+        extractor.connect(region)
     for lower, upper in zip(STACK, STACK[1:]):
         extractor.connect(layers[lower], layers[upper])
+    extractor.connect(plate_cuts, capm)
+    extractor.connect(plate_cuts, layers["met4"])
     for metal in METALS:
         labels = extractor.make_text_layer(layout.layer(*tech.LABELS[metal]), f"{metal}_label")
         extractor.connect(layers[metal], labels)
@@ -315,6 +325,24 @@ def capm_case():
     nets = [route.Net("A", [pin(drawn, "A", "met3", kdb.Box(1000, low, 2000, high)),
                             pin(drawn, "A", "met3", kdb.Box(13000, low, 14000, high))])]
     return Case(drawn, nets, area=area), capm
+
+
+def mim_case(bottom_pin, walls=()):
+    """A 10 x 10 um MIM unit of mim.py, its top plate on net T and its bottom plate on net B, with obstacles walls.
+
+    T runs from the met4 bus over the top plate to a met4 pin up right, and B from the met3 bar under the bottom
+    plate to bottom_pin, a (layer, Box).
+    """
+    drawn = Drawn()
+    unit = mim.mim_array(100, 1, 10, dummies=None).moved(5000, 6000)
+    drawn.shapes.extend(unit.shapes)
+    for layer, box in walls:
+        block(drawn, layer, box)
+    nets = [route.Net("T", [pin(drawn, "T", "met4", unit.pins["TOP"].box),
+                            pin(drawn, "T", "met4", kdb.Box(18000, 20000, 18300, 21000))]),
+            route.Net("B", [pin(drawn, "B", "met3", unit.pins["BOT"].box), pin(drawn, "B", *bottom_pin)])]
+    capm = next(box for layer, box in drawn.shapes if layer == "capm")
+    return Case(drawn, nets, area=kdb.Box(0, 0, 22000, 24000)), capm
 
 
 CASES = {
@@ -611,6 +639,13 @@ def test_plate_net_may_come_close_on_met3():
                                      pin(case.drawn, "B", "met3", kdb.Box(6000, low, 7000, high))]))
     metal = layer_shapes(case.route().shapes["B"], "met3")
     assert too_close(metal, kdb.Region(capm), tech.dbu(tech.rule("capm.11")))
+
+
+def test_top_plate_cuts_leave_plates_apart(tmp_path):
+    case, _ = mim_case(("met3", kdb.Box(18000, 2000, 19000, 2300)))
+    routed = case.route()
+    assert connection_errors(write(tmp_path / "mim.gds", case, routed), case.drawn) == []
+    assert spacing_errors(case, routed) == []
 
 
 # TEAR-UPS
