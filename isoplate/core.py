@@ -1,7 +1,5 @@
 from dataclasses import dataclass
 
-import klayout.db as kdb
-
 from isoplate import guard, mim, mirror, place, res, route, spice, tech
 from isoplate.layout import Drawn, Pin
 from isoplate.mos import mos
@@ -14,9 +12,6 @@ GROUP_GAP = 6.0  # um between rings, a routing channel of about nine tracks
 MARGIN = 4.0  # um from the outermost ring to the cell edge, where the port pads sit
 RES_CLEARANCE = 1.0  # um, keeps the ring's tap clear of the resistor's urpm
 PAD = 1.0  # um, side of a port pad on met3
-TAB = 3.0  # um of met3 below a MIM's bottom-plate bar
-TAB_WIDTH = 1.0
-TAB_GAP = 0.3  # um between the plate and the tab as the router sees them, the met3 spacing
 TIE = 0.1  # um that a strap to a ring overlaps the ring's metal and the rail
 STUB = 1.0  # um that a gate pad is carried up past the drain rail, where a route can reach it
 
@@ -148,7 +143,7 @@ def mos_group(devices):
     group.merge(ring)
     guard.check_taps(group, rule_name)
     pins.append(Pin(body, "met1", ring.pins[body].box))
-    return group, pins, {}
+    return group, pins
 
 
 def res_group(devices):
@@ -174,7 +169,7 @@ def res_group(devices):
     ring = guard.ptap_ring(guard.outline(chain), clearance=RES_CLEARANCE, net=body)
     pins = [Pin(first.nets[0], "met1", chain.pins["P"].box), Pin(devices[-1][0].nets[1], "met1", chain.pins["N"].box),
             Pin(body, "met1", ring.pins[body].box)]
-    return chain.merge(ring), pins, {}
+    return chain.merge(ring), pins
 
 
 def mim_group(devices):
@@ -192,16 +187,8 @@ def mim_group(devices):
     drawn_l = tech.um(mim.length_of(w * l, 1, w))
     if abs(drawn_l - l) > 1e-6:
         raise LayoutError(f"the unit is drawn {drawn_l} um long, not {l}: {line}")
-    # The bottom plate is reached through a met3 tab below its bar. The router is shown the tab cut off from
-    # the plate, so the plate stays an obstacle to every net and no via3 of the bottom net lands on the capm.
     top, bottom = instance.nets
-    bar = unit.pins["BOT"].box
-    middle = tech.snap(bar.center().x)
-    half = tech.dbu(TAB_WIDTH) // 2
-    tab = unit.add("met3", middle - half, bar.bottom - tech.dbu(TAB), middle + half, bar.bottom)
-    seen = kdb.Box(tab.left, tab.bottom, tab.right, bar.bottom - tech.dbu(TAB_GAP))
-    pins = [Pin(top, "met4", unit.pins["TOP"].box), Pin(bottom, "met3", seen)]
-    return unit, pins, {("met3", tab): seen}
+    return unit, [Pin(top, "met4", unit.pins["TOP"].box), Pin(bottom, "met3", unit.pins["BOT"].box)]
 
 
 def mirror_group(devices):
@@ -235,7 +222,7 @@ def mirror_group(devices):
         # the source strap's met1 joins the ring's left side, whose inner edge the ring's pin starts at
         edge = cell.pins["B"].box.left
         cell.add("met1", edge - tech.dbu(TIE), strap.bottom, strap.left + tech.dbu(TIE), strap.top)
-    return cell, pins, {}
+    return cell, pins
 
 
 DRAW = {"mos": mos_group, "res": res_group, "mim": mim_group, "mirror": mirror_group}
@@ -263,7 +250,6 @@ def draw(text, plan):
     # PLACEMENT
     cell = Drawn()
     pins = []
-    seen_as = {}  # (layer, box) drawn -> box that the router is shown instead
     gap = tech.dbu(GROUP_GAP)
     y = 0
     for row in plan.rows:
@@ -274,14 +260,13 @@ def draw(text, plan):
             drawn.append(DRAW[group.kind]([instances[name] for name in group.names]))
         x = 0
         height = 0
-        for part, part_pins, shown in drawn:
+        for part, part_pins in drawn:
             box = part.bbox()
             # Offsets in whole routing pitches keep a group's own routes on the tracks of the cell's router, so
             # that a landing of the cell's router never comes closer than a pitch to a cut already drawn.
             dx, dy = on_tracks(x - box.left), on_tracks(y - box.bottom)
             cell.shapes.extend(part.moved(dx, dy).shapes)
             pins += [Pin(pin.net, pin.layer, pin.box.moved(dx, dy)) for pin in part_pins]
-            seen_as.update({(layer, real.moved(dx, dy)): box.moved(dx, dy) for (layer, real), box in shown.items()})
             x += box.width() + gap
             height = max(height, box.height())
         y += height + gap
@@ -311,8 +296,7 @@ def draw(text, plan):
     lone = sorted(name for name, net_pins in nets.items() if len(net_pins) < 2)
     if lone:
         raise LayoutError(f"net {lone[0]} reaches only one terminal")
-    seen = Drawn([(layer, seen_as.get((layer, box), box)) for layer, box in cell.shapes])
-    routed = route.route(seen, [route.Net(name, net_pins) for name, net_pins in sorted(nets.items())], area=outer)
+    routed = route.route(cell, [route.Net(name, net_pins) for name, net_pins in sorted(nets.items())], area=outer)
     cell.shapes.extend(routed.drawn.shapes)
     return cell, ports
 

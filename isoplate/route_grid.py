@@ -30,6 +30,10 @@ def shifted(rect, dx, dy):
     return (rect[0] + dx, rect[1] + dy, rect[2] + dx, rect[3] + dy)
 
 
+def cut_space(cut):
+    return tech.dbu(tech.rule(tech.CUT_RULES[cut][1]))
+
+
 def least_pitch():
     """Least track pitch in database units: a landing on one track and a landing on the next keep their spacing."""
     least = 0
@@ -62,13 +66,17 @@ class Geometry:
             self.pads[(lower, cut)] = self.centred(*below)
             self.pads[(lower + 1, cut)] = self.centred(*above)
         self.core = [self.centred(w, w) for w in self.width]
+        sizes = [tech.dbu(tech.rule(tech.CUT_RULES[cut][0])) for cut in CUT_ABOVE]
+        self.cut = [self.centred(size, size) for size in sizes]  # the cut of a via from each layer up
         half = step // 2
         self.arms = []  # the four half wires to the neighbouring crossings, in DIRECTIONS order
         self.edges = []  # the wire to the crossing east and the one north
+        self.runs = []  # those wires with the cores at both ends
         for w in self.width:
             self.arms.append([(0, -w // 2, half, w // 2), (-half, -w // 2, 0, w // 2),
                               (-w // 2, 0, w // 2, half), (-w // 2, -half, w // 2, 0)])
             self.edges.append([(0, -w // 2, step, w // 2), (-w // 2, 0, w // 2, step)])
+            self.runs.append([(-w // 2, -w // 2, step + w // 2, w // 2), (-w // 2, -w // 2, w // 2, step + w // 2)])
         self.through = [self.through_area(layer) >= self.area[layer] for layer in range(len(LAYERS))]
         self.pad_blocks = {key: self.blockset(key[0], [box], self.space[key[0]]) for key, box in self.pads.items()}
 
@@ -125,6 +133,7 @@ class Obstacle:
     owner: str  # None for metal of no routed net
     space: int  # database units this obstacle asks of other nets' metal; 0 for the layer's own rule
     wide: bool = False
+    plate: kdb.Region = None  # a capm's bottom plate, whose net may come close only as it merges with it
 
 
 class Index:
@@ -155,6 +164,13 @@ class Index:
                 if id(obstacle) not in seen:
                     seen.add(id(obstacle))
                     yield obstacle
+
+
+@dataclass
+class KeepOut:
+    box: tuple
+    space: int  # database units that a new cut keeps from box
+    reusable: bool  # a drawn cut, which a new cut may sit exactly on
 
 
 # HOLDINGS
@@ -229,6 +245,7 @@ class Grid:
         self.index_of = [Index() for _ in LAYERS]
         self.routed_of = [Index() for _ in LAYERS]  # metal of routed nets that other nets must keep clear of
         self.static_ok = {}
+        self.facing = {}  # (box, capm) -> faces_capm's answer
         self.owned = [dict() for _ in LAYERS]  # net -> Region of its pins' metal
         self.blocked = {}  # (kind, node) -> set of owners whose metal is too close
         space_capm = tech.dbu(tech.rule("capm.11"))
@@ -272,17 +289,97 @@ class Grid:
         for name, box in drawn.shapes:
             if name != "capm":
                 continue
-            # Routing keeps clear of capm below met4, and only the net of the plate may bring met3 close.
+            # Routing keeps clear of capm below met4, and only the net of the plate may bring met3 close, where it
+            # leaves no edge of its own facing the capm.
             plate = plates.interacting(kdb.Region(box))
             owner = next((net for net, own in sorted(self.owned[met3].items())
                           if not own.interacting(plate).is_empty()), None)
-            for layer in range(met3 + 1):
-                self.add_obstacle(layer, Obstacle(self.box_of(box), owner if layer == met3 else None, space_capm))
+            for layer in range(met3):
+                self.add_obstacle(layer, Obstacle(self.box_of(box), None, space_capm))
+            self.add_obstacle(met3, Obstacle(self.box_of(box), owner, space_capm, plate=plate))
+
+        # CUT KEEP-OUTS
+        # No net's via3 may land on capm, where it would join the top plate. A new cut also keeps the cut spacing
+        # from cuts already drawn, because the pin metal of its own net does not keep it away from them.
+        self.cut_index = {cut: Index() for cut in CUT_ABOVE}
+        for name, box in drawn.shapes:
+            if name == "capm":
+                self.keep_cut_off(KeepOut(self.box_of(box), tech.dbu(tech.rule("capm.5")), reusable=False), "via3")
+            elif name in CUT_ABOVE:
+                self.keep_cut_off(KeepOut(self.box_of(box), cut_space(name), reusable=True), name)
+
+    def keep_cut_off(self, keep_out, cut):
+        """Forbid a via of cut at every crossing where its cut would come too close to keep_out.
+
+        A cut drawn exactly where a via's cut would be is that cut again, so a reusable keep-out leaves it free.
+        """
+        lower = CUT_ABOVE.index(cut)
+        self.cut_index[cut].add(keep_out)
+        cut_box = self.geometry.cut[lower]
+        left, bottom, right, top = keep_out.box
+        reach = keep_out.space + cut_box[2]
+        i0 = max(0, math.ceil((left - reach - self.ox) / self.pitch))
+        i1 = min(self.nx - 1, (right + reach - self.ox) // self.pitch)
+        j0 = max(0, math.ceil((bottom - reach - self.oy) / self.pitch))
+        j1 = min(self.ny - 1, (top + reach - self.oy) // self.pitch)
+        for i in range(i0, i1 + 1):
+            for j in range(j0, j1 + 1):
+                x, y = self.centre(i, j)
+                box = shifted(cut_box, x, y)
+                if (keep_out.reusable and box == keep_out.box) or not too_close(box, keep_out.box, keep_out.space):
+                    continue
+                for layer in (lower, lower + 1):
+                    self.blocked.setdefault((cut, self.index(layer, i, j)), set()).add(None)
+
+    def cuts_clear(self, cut, box):
+        """True when cuts anywhere in box (absolute) keep clear of every cut keep-out of their kind."""
+        reach = max([cut_space(name) for name in CUT_ABOVE] + [tech.dbu(tech.rule("capm.5"))])
+        return not any(too_close(box, keep_out.box, keep_out.space)
+                       for keep_out in self.cut_index[cut].near(box, reach))
 
     @staticmethod
     def box_of(shape):
         box = shape.bbox()
         return (box.left, box.bottom, box.right, box.top)
+
+    def keeps_off(self, boxes, obstacle, net):
+        """True when metal of net in boxes, one piece, must keep the obstacle's spacing."""
+        if obstacle.owner != net:
+            return True
+        return obstacle.plate is not None and self.faces_capm(boxes, obstacle)
+
+    def faces_capm(self, boxes, obstacle, run=None):
+        """True when an edge of the metal in boxes, off the plate, comes closer than the keep-out to the capm.
+
+        The check area of an edge runs out from it, and on past its ends except where they meet the plate, so metal
+        that only widens the plate is left free, as Magic's capm.11 leaves it. For a wire one track long (run is
+        "east" or "north") only its sides count, because its ends lie in cores that the wires or landings beside them
+        cover.
+        """
+        key = (tuple(boxes), obstacle.box, run)
+        if key in self.facing:
+            return self.facing[key]
+        plate = obstacle.plate
+        capm = kdb.Region(kdb.Box(*obstacle.box))
+        metal = kdb.Region([kdb.Box(*box) for box in boxes]).merged()
+        found = False
+        for edge in ((metal - plate).edges() - plate.edges()).each():
+            if run is not None:
+                if (edge.dy() == 0) != (run == "east"):
+                    continue
+                ends = [0, 0]
+            else:
+                ends = [0 if self.touches(plate, point) else obstacle.space for point in (edge.p1, edge.p2)]
+            if not (kdb.Edges([edge]).extended(ends[0], ends[1], obstacle.space, 0, False) & capm).is_empty():
+                found = True
+                break
+        self.facing[key] = found
+        return found
+
+    @staticmethod
+    def touches(region, point):
+        spot = kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1)
+        return not region.interacting(kdb.Region(spot)).is_empty()
 
     def spacing(self, layer, obstacle, wide):
         if obstacle.space:
@@ -314,8 +411,16 @@ class Grid:
                 x, y = self.centre(i, j)
                 node = self.index(layer, i, j)
                 for kind, shapes in kinds:
-                    if any(too_close(shifted(box, x, y), obstacle.box, space) for box in shapes):
-                        self.blocked.setdefault((kind, node), set()).add(obstacle.owner)
+                    if not any(too_close(shifted(box, x, y), obstacle.box, space) for box in shapes):
+                        continue
+                    owner = obstacle.owner
+                    # A core is judged with the wire or the landing it always belongs to.
+                    if obstacle.plate is not None and kind != "core":
+                        run = kind if kind in ("east", "north") else None
+                        faces = [g.runs[layer][kind == "north"]] if run else shapes
+                        if self.faces_capm([shifted(box, x, y) for box in faces], obstacle, run):
+                            owner = None
+                    self.blocked.setdefault((kind, node), set()).add(owner)
 
     def conflicts(self, layer, boxes, net, wide=False):
         """Routed nets whose metal comes too close to boxes (absolute), or None where other metal does."""
@@ -323,7 +428,8 @@ class Grid:
         key = (layer, tuple(boxes), net, wide)
         if key not in self.static_ok:
             self.static_ok[key] = not any(
-                obstacle.owner != net and too_close(box, obstacle.box, self.spacing(layer, obstacle, wide))
+                too_close(box, obstacle.box, self.spacing(layer, obstacle, wide))
+                and self.keeps_off(boxes, obstacle, net)
                 for box in boxes for obstacle in self.index_of[layer].near(box, reach))
         if not self.static_ok[key]:
             return None

@@ -193,8 +193,11 @@ class Search:
         cut = CUT_ABOVE[min(layer, other)]
         node, next_node = grid.index(layer, i, j), grid.index(other, i, j)
         if work.wide:
-            found = self.wide_ok(work, other, i, j, "core")
-            return found
+            x, y = grid.centre(i, j)
+            half = work.wide // 2
+            if not grid.cuts_clear(cut, (x - half, y - half, x + half, y + half)):
+                return None
+            return self.wide_ok(work, other, i, j, "core")
         found = grid.others(next_node, name)
         for index, place in ((layer, node), (other, next_node)):
             if not grid.kind_ok(cut, place, name):

@@ -10,6 +10,7 @@ import pytest
 
 from isoplate import mim, route, tech
 from isoplate.layout import Drawn, Pin, write_gds
+from isoplate.via import single_via
 
 ROOT = Path(__file__).resolve().parents[1]
 METALS = ["met1", "met2", "met3", "met4"]
@@ -156,6 +157,30 @@ def spacing_errors(case, routed):
             if too_close(wide_part(region), others, wide_space):
                 errors.append(f"wide {name} on {layer} closer than {tech.um(wide_space):.2f} um to other metal")
     return errors
+
+
+# CUT CHECK
+def cut_errors(case, routed):
+    """Cuts of one kind, drawn or routed, closer than their spacing, or overlapping without coinciding."""
+    errors = []
+    shapes = case.drawn.shapes + routed.drawn.shapes
+    for cut in route.CUT_ABOVE:
+        size_rule, space_rule, _, _ = tech.CUT_RULES[cut]
+        size = tech.dbu(tech.rule(size_rule))
+        merged = layer_shapes(shapes, cut).merged()
+        if merged.space_check(tech.dbu(tech.rule(space_rule)), metrics=kdb.Metrics.Euclidian).count():
+            errors.append(f"{cut} closer than {tech.rule(space_rule):.2f} um")
+        if any(polygon.bbox().width() != size or polygon.bbox().height() != size or not polygon.is_box()
+               for polygon in merged.each()):
+            errors.append(f"{cut} overlapping another")
+    return errors
+
+
+def capm_edge_errors(case, routed):
+    """Edges of met3 that face a capm from closer than capm.11, which is how Magic's deck reads the rule."""
+    shapes = case.drawn.shapes + routed.drawn.shapes
+    facing = layer_shapes(shapes, "met3").merged().edges().extended(0, 0, tech.dbu(tech.rule("capm.11")), 0, False)
+    return (facing & layer_shapes(shapes, "capm")).count()
 
 
 # CASES
@@ -334,7 +359,7 @@ def mim_case(bottom_pin, walls=()):
     plate to bottom_pin, a (layer, Box).
     """
     drawn = Drawn()
-    unit = mim.mim_array(100, 1, 10, dummies=None).moved(5000, 6000)
+    unit = mim.mim_array(100, 1, 10, dummies=None).moved(5000, 6300)
     drawn.shapes.extend(unit.shapes)
     for layer, box in walls:
         block(drawn, layer, box)
@@ -646,6 +671,39 @@ def test_top_plate_cuts_leave_plates_apart(tmp_path):
     routed = case.route()
     assert connection_errors(write(tmp_path / "mim.gds", case, routed), case.drawn) == []
     assert spacing_errors(case, routed) == []
+
+
+def test_no_via3_on_capm(tmp_path):
+    # B's met4 pin lies over the top plate and a met4 sheet covers the bar, so B's nearest via3 is on the capm.
+    case, capm = mim_case(("met4", kdb.Box(6500, 12000, 6800, 13000)), [("met4", kdb.Box(0, 0, 22000, 5500))])
+    routed = case.route()
+    cuts = layer_shapes(routed.drawn.shapes, "via3")
+    assert not cuts.is_empty()
+    assert not too_close(cuts, kdb.Region(capm), tech.dbu(tech.rule("capm.5")))
+    assert connection_errors(write(tmp_path / "mim.gds", case, routed), case.drawn) == []
+
+
+def test_plate_net_leaves_no_edge_facing_capm():
+    # The nearest via3 beside the plate would sit on the first track over the capm, its met3 landing a notch
+    # away from the plate's edge.
+    case, _ = mim_case(("met4", kdb.Box(15500, 7300, 15800, 8300)))
+    routed = case.route()
+    assert capm_edge_errors(case, routed) == 0
+    assert spacing_errors(case, routed) == []
+
+
+def test_via_keeps_clear_of_drawn_cut():
+    # A via already joins A's met1 pin to met2 midway between two tracks, where a new via on either would be
+    # 0.165 um from it.
+    drawn = Drawn()
+    low, high = track(2, 70)
+    nets = [route.Net("A", [pin(drawn, "A", "met1", kdb.Box(1000, low, 3000, high)),
+                            pin(drawn, "A", "met2", kdb.Box(1190, 6000, 1330, 7000))])]
+    drawn.shapes.extend(single_via("via", 1575, 2 * PITCH, True, False).shapes)
+    case = Case(drawn, nets, area=kdb.Box(0, 0, 8000, 8000))
+    routed = case.route()
+    assert routed.vias == 1
+    assert cut_errors(case, routed) == []
 
 
 # TEAR-UPS
