@@ -14,12 +14,14 @@ RES_CELLS := res_0p51 res_250k res_2meg
 PRIMITIVES := $(MOS_CELLS) via_li1_met4 ptap_ring nwell_ring $(MIM_CELLS) $(ROUTE_CELLS) $(RES_CELLS)
 MIRROR_CELLS := mirror_cc mirror_id mirror_bias mirror_bias_24x3
 CORE_CELLS := core buffer
-LAYOUTS := $(PRIMITIVES:%=$(GDS)/%.gds) $(MIRROR_CELLS:%=$(GDS)/%.gds) $(GDS)/bank.gds $(CORE_CELLS:%=$(GDS)/%.gds)
-PICTURES := $(MIRROR_CELLS:%=build/doc/%.png) build/doc/bank.png $(CORE_CELLS:%=build/doc/%.png) build/doc/rneg_ss.png
+LAYOUTS := $(PRIMITIVES:%=$(GDS)/%.gds) $(MIRROR_CELLS:%=$(GDS)/%.gds) $(GDS)/bank.gds $(CORE_CELLS:%=$(GDS)/%.gds) \
+	$(GDS)/xosc.gds $(GDS)/xosc_tr.gds
+PICTURES := $(MIRROR_CELLS:%=build/doc/%.png) build/doc/bank.png $(CORE_CELLS:%=build/doc/%.png) build/doc/xosc.png \
+	build/doc/rneg_ss.png
 
 SOURCES := isoplate/*.py isoplate/model_limits.csv Makefile $(VENV)/done
 
-.PHONY: all signoff test check-layout check-matched bank-schematic bank-wiring net-stats early-extracted bench route-bench loop-cost mc crossings crossings-transient record-study core-op buffer model-limits mim-study mim-sizes mirror-study pelgrom gmid pictures clean
+.PHONY: all signoff test check-layout check-matched bank-schematic bank-wiring net-stats early-extracted twin-check bench route-bench loop-cost mc crossings crossings-transient record-study core-op buffer model-limits mim-study mim-sizes mirror-study pelgrom gmid pictures clean
 
 all: $(LAYOUTS) $(PICTURES)
 
@@ -99,6 +101,13 @@ $(CORE_CELLS:%=$(GDS)/%.gds): $(GDS)/%.gds: cells/core_cell.py cells/xosc.spice 
 	@mkdir -p $(GDS)
 	$(RUN) cells/core_cell.py $* $@
 
+# The block's twin xosc_tr is the same drawing under another top-cell name, extracted with "c" for the transients.
+$(GDS)/xosc.gds: cells/block_cell.py cells/xosc.spice $(SOURCES)
+	@mkdir -p $(GDS)
+	$(RUN) cells/block_cell.py --twin $(GDS)/xosc_tr.gds $@
+
+$(GDS)/xosc_tr.gds: $(GDS)/xosc.gds
+
 # wiring resistance of the bank from its rc extraction, against the budget of 3 Ohm
 bank-wiring: $(GDS)/bank.gds
 	signoff extract signoff/matched.toml bank
@@ -119,6 +128,10 @@ EARLY_CELLS := core buffer bank
 early-extracted: $(VENV)/done $(EARLY_CELLS:%=$(GDS)/%.gds)
 	$(RUN) -m isoplate.early
 	@for cell in $(EARLY_CELLS); do $(RUN) -m isoplate.measure.netstats build/early/rc/$$cell.spice || exit 1; done
+
+# the duty bench at tt on the block's rc netlist against its "c" twin xosc_tr, outside CI (about an hour)
+twin-check: $(VENV)/done $(GDS)/xosc.gds
+	$(RUN) -m isoplate.twin
 
 # rewrite the committed schematic of the bank from its description
 bank-schematic: $(VENV)/done

@@ -2,7 +2,7 @@
 * Both supplies rise over the ramp time, and the IREF sink stops sinking as its pin reaches 0 V, as the chip's
 * bias generator does, so the bias can stay in its state with no current. No crystal is connected, so the
 * block does not oscillate and the step may grow to 1 us.
-Xdut vdda 0 xi xo iref 0 0 0 0 0 vdd clkout xosc
+Xdut vdda 0 xi xo iref 0 0 0 0 0 vdd clkout xosc_tr
 Vdda vdda 0 pwl(0 0 {ramp} {vdd})
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 Biref iref 0 i = {iref} * tanh(max(v(iref), 0) / 0.05)

@@ -1,7 +1,7 @@
 * Oscillator block on the low-Q crystal at trim code 31: start-up from a 20 ns current pulse into XI
 * The post script takes the time to 90% of the settled XI amplitude from the table startup.txt, which
 * holds the whole record.
-Xdut vdda 0 xi xo iref trim0 trim1 trim2 trim3 trim4 vdd clkout xosc
+Xdut vdda 0 xi xo iref trim0 trim1 trim2 trim3 trim4 vdd clkout xosc_tr
 Vdda vdda 0 {vdd}
 Vdd vdd 0 {vdd}
 Iref iref 0 10u

@@ -143,3 +143,9 @@ Xcore VDDA VSS XI XO IREF core
 Xbank XI XO TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDDA VSS bank
 Xbuf VDD VSS XI CLKOUT buffer
 .ends
+
+* TWIN
+* The transient benches run on the block's "c" extraction under this name.
+.subckt xosc_tr VDDA VSS XI XO IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD CLKOUT
+Xblock VDDA VSS XI XO IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD CLKOUT xosc
+.ends

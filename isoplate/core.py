@@ -14,6 +14,7 @@ RES_CLEARANCE = 1.0  # um, keeps the ring's tap clear of the resistor's urpm
 PAD = 1.0  # um, side of a port pad on met3
 TIE = 0.1  # um that a strap to a ring overlaps the ring's metal and the rail
 STUB = 1.0  # um that a gate pad is carried up past the drain rail, where a route can reach it
+PAIR_OFFSET = 3.0  # um from the Pierce nfet's centre line to the middle of the XI and XO port pads
 
 
 class LayoutError(ValueError):
@@ -30,7 +31,7 @@ class Group:
 class Floorplan:
     cell: str
     rows: tuple  # rows of groups, bottom row first, each drawn left to right
-    ports: dict  # port -> (side, position from 0 to 1 along that side)
+    ports: dict  # port -> (side, position from 0 to 1 along that side, or (instance, um from its group's centre))
 
 
 # FLOORPLANS
@@ -44,8 +45,9 @@ CORE = Floorplan(
          Group("mos", ("XMN",))),
         (Group("mirror", ("XP1",) + tuple(f"XP2_{k}" for k in range(1, 23))), Group("mos", ("XPK",))),
     ),
-    ports={"XI": ("right", 0.45), "XO": ("right", 0.35), "IREF": ("left", 0.5), "VDDA": ("top", 0.5),
-           "VSS": ("bottom", 0.5)},
+    # XI and XO are mirror images about the Pierce nfet's centre line, which the block puts on the bank's axis
+    ports={"XI": ("right", ("XMN", PAIR_OFFSET)), "XO": ("right", ("XMN", -PAIR_OFFSET)), "IREF": ("left", 0.5),
+           "VDDA": ("top", 0.5), "VSS": ("bottom", 0.5)},
 )
 
 BUFFER = Floorplan(
@@ -251,6 +253,7 @@ def draw(text, plan):
     cell = Drawn()
     pins = []
     gap = tech.dbu(GROUP_GAP)
+    centres = {}  # instance -> y of its group's centre line
     y = 0
     for row in plan.rows:
         drawn = []
@@ -260,13 +263,14 @@ def draw(text, plan):
             drawn.append(DRAW[group.kind]([instances[name] for name in group.names]))
         x = 0
         height = 0
-        for part, part_pins in drawn:
+        for group, (part, part_pins) in zip(row, drawn):
             box = part.bbox()
             # Offsets in whole routing pitches keep a group's own routes on the tracks of the cell's router, so
             # that a landing of the cell's router never comes closer than a pitch to a cut already drawn.
             dx, dy = on_tracks(x - box.left), on_tracks(y - box.bottom)
             cell.shapes.extend(part.moved(dx, dy).shapes)
             pins += [Pin(pin.net, pin.layer, pin.box.moved(dx, dy)) for pin in part_pins]
+            centres.update({name: box.moved(dx, dy).center().y for name in group.names})
             x += box.width() + gap
             height = max(height, box.height())
         y += height + gap
@@ -281,7 +285,11 @@ def draw(text, plan):
         side, along = plan.ports[port]
         if side in ("left", "right"):
             x = inner.left - reach - pad if side == "left" else inner.right + reach
-            y = tech.snap(outer.bottom + along * outer.height())
+            if isinstance(along, tuple):
+                name, offset = along
+                y = tech.snap(centres[name]) + tech.dbu(offset) - pad // 2
+            else:
+                y = tech.snap(outer.bottom + along * outer.height())
         else:
             x = tech.snap(outer.left + along * outer.width())
             y = inner.bottom - reach - pad if side == "bottom" else inner.top + reach

@@ -25,12 +25,20 @@ class EarlyError(Exception):
 
 # CONFIGURATION
 def config_text(text, parasitics, deck):
-    """The block's configuration with every extracted cell on one kind of parasitics and a rate bench."""
-    changed, count = re.subn(r'^parasitics = "rc"$', f'parasitics = "{parasitics}"', text, flags=re.M)
-    if count != len(CELLS):
-        raise EarlyError(f"the configuration has {count} cells with parasitics \"rc\", not the {len(CELLS)} of "
-                         f"{', '.join(CELLS)}")
-    return changed + f'\n[[bench]]\nname = "rate"\ndeck = "{deck}"\n'
+    """The block's configuration with the three cells on one kind of parasitics, and a rate bench."""
+    parts = re.split(r"(?m)^(?=\[)", text)
+    found = set()
+    for number, part in enumerate(parts):
+        name = re.search(r'(?m)^name = "(\w+)"$', part)
+        if part.startswith("[[cell]]") and name and name.group(1) in CELLS:
+            parts[number], count = re.subn(r'(?m)^parasitics = "\w+"$', f'parasitics = "{parasitics}"', part)
+            if count != 1:
+                raise EarlyError(f"cell {name.group(1)} has {count} parasitics lines, not one")
+            found.add(name.group(1))
+    missing = [cell for cell in CELLS if cell not in found]
+    if missing:
+        raise EarlyError(f"the configuration has no [[cell]] {missing[0]}")
+    return "".join(parts) + f'\n[[bench]]\nname = "rate"\ndeck = "{deck}"\n'
 
 
 def rate_deck(text):
@@ -75,9 +83,10 @@ def subcircuit(text, name, where):
 
 
 def core_side(core, buffer, schematic, where):
-    """Extracted core and buffer with the block's own subcircuit from the schematic."""
+    """Extracted core and buffer with the block's own subcircuit and its twin's from the schematic."""
     return "\n".join(subcircuit(core, "core", where["core"]) + [""] + subcircuit(buffer, "buffer", where["buffer"])
-                     + [""] + subcircuit(schematic, "xosc", where["xosc"])) + "\n"
+                     + [""] + subcircuit(schematic, "xosc", where["xosc"])
+                     + [""] + subcircuit(schematic, "xosc_tr", where["xosc"])) + "\n"
 
 
 # FIGURES

@@ -51,9 +51,10 @@ def relative(path):
 
 
 # SIGN-OFF SET-UP
-def run_signoff(arguments, out, config=CONFIG):
+def run_signoff(arguments, out, config=CONFIG, schematic=True):
     need("signoff")
-    command = ["signoff", "sim", str(config), *arguments, "--schematic", "--out", relative(out)]
+    command = ["signoff", "sim", str(config), *arguments, *(["--schematic"] if schematic else []), "--out",
+               relative(out)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     # signoff sim exits with 1 when a row misses its limit too, which is a result here, so only a run in
     # which every row was measured and one missed passes with that code

@@ -20,17 +20,30 @@ WHERE = {"core": "core.spice", "buffer": "buffer.spice", "xosc": "xosc.spice"}
 
 # CONFIGURATION
 @pytest.mark.parametrize("parasitics", ["rc", "c"])
-def test_config_sets_every_extracted_cell(parasitics):
+def test_config_sets_the_three_cells(parasitics):
     text = early.config_text(CONFIG.read_text(), parasitics, "build/early/rate.sp")
-    assert text.count(f'parasitics = "{parasitics}"') == 3
-    assert text.count("parasitics =") == 3
+    for cell in early.CELLS:
+        part = text[text.index(f'[[cell]]\nname = "{cell}"'):]
+        part = part[:part.index("\n[", 1)]
+        assert f'parasitics = "{parasitics}"' in part
     assert text.endswith('[[bench]]\nname = "rate"\ndeck = "build/early/rate.sp"\n')
 
 
-@pytest.mark.parametrize("count", [2, 4])
-def test_config_with_other_cells_fails(count):
-    text = "\n".join(f'[[cell]]\nname = "x{index}"\nparasitics = "rc"' for index in range(count))
-    with pytest.raises(EarlyError, match=f"has {count} cells"):
+def test_config_leaves_other_cells():
+    text = '[[cell]]\nname = "xosc"\nparasitics = "rc"\n' + "".join(
+        f'[[cell]]\nname = "{cell}"\nparasitics = "rc"\n' for cell in early.CELLS)
+    changed = early.config_text(text, "c", "rate.sp")
+    assert changed.startswith('[[cell]]\nname = "xosc"\nparasitics = "rc"\n')
+    assert changed.count('parasitics = "c"') == 3
+
+
+@pytest.mark.parametrize("text, message", [
+    ('[[cell]]\nname = "core"\nparasitics = "rc"\n[[cell]]\nname = "buffer"\nparasitics = "rc"\n', "no \\[\\[cell\\]\\] bank"),
+    ('[[cell]]\nname = "core"\n[[cell]]\nname = "buffer"\nparasitics = "rc"\n[[cell]]\nname = "bank"\n'
+     'parasitics = "rc"\n', "core has 0 parasitics lines"),
+])
+def test_config_without_a_cell_fails(text, message):
+    with pytest.raises(EarlyError, match=message):
         early.config_text(text, "c", "rate.sp")
 
 
@@ -57,7 +70,7 @@ def test_core_side_joins_the_three_subcircuits():
     schematic = gmid.CORE.read_text()
     text = early.core_side(CORE, BUFFER, schematic, WHERE)
     headers = [line.split()[1] for line in text.splitlines() if line.startswith(".subckt")]
-    assert headers == ["core", "buffer", "xosc"]
+    assert headers == ["core", "buffer", "xosc", "xosc_tr"]
     assert "R0 XI XI__1 1.5" in text
     assert "* core, extracted by Magic" not in text
 
