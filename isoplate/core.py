@@ -12,7 +12,6 @@ GROUP_GAP = 6.0  # um between rings, a routing channel of about nine tracks
 MARGIN = 4.0  # um from the outermost ring to the cell edge, where the port pads sit
 RES_CLEARANCE = 1.0  # um, keeps the ring's tap clear of the resistor's urpm
 PAD = 1.0  # um, side of a port pad on met3
-TIE = 0.1  # um that a strap to a ring overlaps the ring's metal and the rail
 STUB = 1.0  # um that a gate pad is carried up past the drain rail, where a route can reach it
 PAIR_OFFSET = 3.0  # um from the Pierce nfet's centre line to the middle of the XI and XO port pads
 
@@ -127,21 +126,10 @@ def mos_group(devices):
         ring, rule_name = guard.nwell_ring(guard.outline(group), net=body), "LU.3"
     else:
         ring, rule_name = guard.ptap_ring(guard.outline(group), net=body), "LU.2"
-
-    # A drain or source on the ring's net is strapped to the ring on met1 and not left to the router, which
-    # could take the ring beside it for the terminal and leave the terminal open.
-    inner = ring.marks["inner"]
     for instance, device in placed:
         drain, gate, source, _ = instance.nets
-        pins.append(Pin(gate, "met1", device.pins["G"].box))
-        for terminal, net in (("D", drain), ("S", source)):
-            rail = device.pins[terminal].box
-            if net != body:
-                pins.append(Pin(net, "met1", rail))
-            elif terminal == "S":
-                group.add("met1", rail.left, inner.bottom - tech.dbu(TIE), rail.right, rail.bottom + tech.dbu(TIE))
-            else:
-                group.add("met1", rail.left, rail.top - tech.dbu(TIE), rail.right, inner.top + tech.dbu(TIE))
+        for terminal, net in (("G", gate), ("D", drain), ("S", source)):
+            pins.append(Pin(net, "met1", device.pins[terminal].box))
     group.merge(ring)
     guard.check_taps(group, rule_name)
     pins.append(Pin(body, "met1", ring.pins[body].box))
@@ -217,25 +205,13 @@ def mirror_group(devices):
         raise LayoutError(f"{error}: {line}") from None
     pins = [Pin(drain, "met1", cell.pins["IN"].box), Pin(outputs.pop(), "met1", cell.pins["OUT"].box),
             Pin(gate, "met1", cell.pins["G"].box), Pin(body, "met1", cell.pins["B"].box)]
-    strap = cell.pins["S"].box
-    if source != body:
-        pins.append(Pin(source, "met3", strap))
-    else:
-        # the source strap's met1 joins the ring's left side, whose inner edge the ring's pin starts at
-        edge = cell.pins["B"].box.left
-        cell.add("met1", edge - tech.dbu(TIE), strap.bottom, strap.left + tech.dbu(TIE), strap.top)
-    return cell, pins
+    return cell, pins + [Pin(source, "met3", cell.pins["S"].box)]
 
 
 DRAW = {"mos": mos_group, "res": res_group, "mim": mim_group, "mirror": mirror_group}
 
 
 # CELL
-def on_tracks(length):
-    pitch = route.least_pitch()
-    return -(-length // pitch) * pitch
-
-
 def draw(text, plan):
     """The cell of a floorplan drawn from its subcircuit: (drawing, ports)."""
     ports, instances = read(text, plan.cell)
@@ -265,9 +241,7 @@ def draw(text, plan):
         height = 0
         for group, (part, part_pins) in zip(row, drawn):
             box = part.bbox()
-            # Offsets in whole routing pitches keep a group's own routes on the tracks of the cell's router, so
-            # that a landing of the cell's router never comes closer than a pitch to a cut already drawn.
-            dx, dy = on_tracks(x - box.left), on_tracks(y - box.bottom)
+            dx, dy = x - box.left, y - box.bottom
             cell.shapes.extend(part.moved(dx, dy).shapes)
             pins += [Pin(pin.net, pin.layer, pin.box.moved(dx, dy)) for pin in part_pins]
             centres.update({name: box.moved(dx, dy).center().y for name in group.names})

@@ -73,15 +73,10 @@ def mirror(kind, w, l, nf, pattern, column_gap=1.0, channel=2.0, bus=1.0, strap=
     bus_bottom = source.top - bus_height
     row_bottom = min(bus_bottom, outline.bottom - strip_room)
     # Pitches and origin on the routing grid, so that every unit meets the tracks alike.
-    track = route.least_pitch()
-
-    def on_tracks(length):
-        return -(-length // track) * track
-
-    pitch_x = on_tracks(outline.width() + gap)
-    pitch_y = on_tracks(outline.top - row_bottom + lane)
-    origin_x = on_tracks(strap_width + 2 * space - outline.left)
-    origin_y = on_tracks(-row_bottom)
+    pitch_x = route.on_tracks(outline.width() + gap)
+    pitch_y = route.on_tracks(outline.top - row_bottom + lane)
+    origin_x = route.on_tracks(strap_width + 2 * space - outline.left)
+    origin_y = route.on_tracks(-row_bottom)
 
     cell = Drawn()
     units = []

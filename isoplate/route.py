@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from isoplate import tech
 from isoplate.route_access import Access
 from isoplate.route_draw import Drawing, Routed
-from isoplate.route_grid import CUT_ABOVE, HORIZONTAL, LAYERS, Grid, Work, least_pitch
+from isoplate.route_grid import CUT_ABOVE, HORIZONTAL, LAYERS, Grid, Work, least_pitch, on_tracks
 from isoplate.route_pairs import Mirror, shared_axis
 from isoplate.route_search import Search
 
@@ -14,7 +14,8 @@ from isoplate.route_search import Search
 #   route_pairs   mirror images about the pairs' axis and the copy of a pair's second net
 #   route_draw    a found path committed into the grid, and the shapes of every net
 # This module holds the nets, the order they are routed in and the tear-ups.
-__all__ = ["CUT_ABOVE", "HORIZONTAL", "LAYERS", "Net", "Pair", "RouteError", "Routed", "Router", "least_pitch", "route"]
+__all__ = ["CUT_ABOVE", "HORIZONTAL", "LAYERS", "Net", "Pair", "RouteError", "Routed", "Router", "least_pitch",
+           "on_tracks", "route"]
 
 
 # NETS
@@ -125,7 +126,7 @@ class Router:
                                       f"track grid")
             remaining = list(range(1, len(net.pins)))
             tree = dict(reach[0])
-            chosen = {}
+            chosen = []  # (crossing, sweep) of each pin, for two pins may land on one crossing
             first = True
             while remaining:
                 number = remaining.pop(0)
@@ -142,17 +143,16 @@ class Router:
                 if path is None:
                     raise LookupError("no path")
                 if first:
-                    chosen[path[0]] = reach[0][path[0]]
+                    chosen.append((path[0], reach[0][path[0]]))
                     first = False
-                chosen[path[-1]] = targets[path[-1]]
+                chosen.append((path[-1], targets[path[-1]]))
                 if soft:
                     in_the_way |= self.search.path_conflicts(work, path, twin)
-                    for end in (path[0], path[-1]):
-                        if end in chosen:
-                            in_the_way |= chosen[end][2]
+                    for _, sweep in chosen:
+                        in_the_way |= sweep[2]
                 self.drawing.commit_path(work, path, soft)
             if not soft:
-                for node, (boxes, offsets, _, _) in sorted(chosen.items()):
+                for node, (boxes, offsets, _, _) in sorted(chosen, key=lambda item: item[0]):
                     self.access.commit_stub(work, node, boxes, offsets)
         except LookupError as error:
             grid.release(net.name)

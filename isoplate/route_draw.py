@@ -116,11 +116,14 @@ class Drawing:
             for layer, region in enumerate(metal):
                 if region.is_empty():
                     continue
-                # Same-net metal closer than the spacing, such as a landing beside a wire of its own net, is filled.
+                # Same-net metal closer than the spacing, such as a landing beside a wire of its own net, is filled,
+                # and so is a hole too small for the kit that a stub leaves between a wire and the pins' metal.
                 space = g.wide_space[layer] if work.keeps_wide_space else g.space[layer]
                 close = tech.snap_up(-(-space // 2))
                 pins = grid.owned[layer].get(net.name, kdb.Region())
-                filled = (region + pins).merged().sized(close).sized(-close) - pins
+                joined = (region + pins).merged().sized(close).sized(-close)
+                joined += joined.holes().with_area(0, g.hole[layer], False)
+                filled = joined.merged() - pins
                 for piece in filled.decompose_trapezoids_to_region().each():
                     box = piece.bbox()
                     own.add(LAYERS[layer], box.left, box.bottom, box.right, box.top)

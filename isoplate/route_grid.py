@@ -30,6 +30,12 @@ def shifted(rect, dx, dy):
     return (rect[0] + dx, rect[1] + dy, rect[2] + dx, rect[3] + dy)
 
 
+def on_tracks(length):
+    """A length in database units rounded up to whole least pitches, for cells placed on the router's tracks."""
+    pitch = least_pitch()
+    return -(-length // pitch) * pitch
+
+
 def cut_space(cut):
     return tech.dbu(tech.rule(tech.CUT_RULES[cut][1]))
 
@@ -60,6 +66,7 @@ class Geometry:
         self.space = [tech.dbu(tech.rule(tech.SPACE_RULE[metal])) for metal in LAYERS]
         self.wide_space = [tech.dbu(tech.rule(tech.WIDE_SPACE_RULE[metal])) for metal in LAYERS]
         self.area = [tech.rule(tech.AREA_RULE[metal]) / tech.DBU ** 2 for metal in LAYERS]
+        self.hole = [round(tech.rule(tech.HOLE_RULE[metal]) / tech.DBU ** 2) for metal in LAYERS]
         self.pads = {}  # (layer, cut) -> landing box
         for lower, cut in enumerate(CUT_ABOVE):
             below, above = landings(cut, HORIZONTAL[lower], HORIZONTAL[lower + 1])

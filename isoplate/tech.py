@@ -81,6 +81,7 @@ RULES = {
     "m1.4": 0.03,  # met1 enclosure of mcon
     "m1.5": 0.06,  # met1 enclosure of mcon, one direction
     "m1.6": 0.083,  # met1 area, um2
+    "m1.7": 0.14,  # met1 hole area, um2
     "m1.3ab": 0.28,  # met1 spacing beside met1 wider than 3 um
     "via.1a": 0.15,  # via size
     "via.2": 0.17,  # via spacing
@@ -91,6 +92,7 @@ RULES = {
     "m2.4": 0.055,  # met2 enclosure of via
     "m2.5": 0.085,  # met2 enclosure of via, one direction
     "m2.6": 0.0676,  # met2 area, um2
+    "m2.7": 0.14,  # met2 hole area, um2
     "m2.3ab": 0.28,  # met2 spacing beside met2 wider than 3 um
     "via2.1a": 0.2,  # via2 size
     "via2.2": 0.2,  # via2 spacing
@@ -100,6 +102,7 @@ RULES = {
     "m3.2": 0.3,  # met3 spacing
     "m3.4": 0.065,  # met3 enclosure of via2
     "m3.6": 0.24,  # met3 area, um2
+    "m3.7": 0.2,  # met3 hole area, um2
     "m3.3ab": 0.4,  # met3 spacing beside met3 wider than 3 um
     "via3.1": 0.2,  # via3 size
     "via3.2": 0.2,  # via3 spacing
@@ -109,6 +112,7 @@ RULES = {
     "m4.2": 0.3,  # met4 spacing
     "m4.3": 0.065,  # met4 enclosure of via3
     "m4.4a": 0.24,  # met4 area, um2
+    "m4.7": 0.2,  # met4 hole area, um2
     "m4.5ab": 0.4,  # met4 spacing beside met4 wider than 3 um
     "capm.1": 1.0,  # capm width
     "capm.2a": 0.84,  # capm spacing
@@ -139,6 +143,7 @@ SPACE_RULE = {"li1": "li.3", "met1": "m1.2", "met2": "m2.2", "met3": "m3.2", "me
 WIDE_SPACE_RULE = {"met1": "m1.3ab", "met2": "m2.3ab", "met3": "m3.3ab", "met4": "m4.5ab"}
 WIDE = 3.0  # um, metal wider than this keeps the wide spacing
 AREA_RULE = {"li1": "li.6", "met1": "m1.6", "met2": "m2.6", "met3": "m3.6", "met4": "m4.4a"}
+HOLE_RULE = {"met1": "m1.7", "met2": "m2.7", "met3": "m3.7", "met4": "m4.7"}
 
 DEVICES = ["nfet_01v8", "pfet_01v8"]
 

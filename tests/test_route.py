@@ -176,6 +176,17 @@ def cut_errors(case, routed):
     return errors
 
 
+def hole_errors(case, routed):
+    """Holes in metal, drawn and routed together, below the kit's least hole area."""
+    shapes = case.drawn.shapes + routed.drawn.shapes
+    errors = []
+    for layer in METALS:
+        least = round(tech.rule(tech.HOLE_RULE[layer]) / tech.DBU ** 2)
+        holes = layer_shapes(shapes, layer).merged().holes().with_area(0, least, False)
+        errors += [f"hole of {tech.um(tech.um(hole.area())):.3f} um2 in {layer}" for hole in holes.each()]
+    return errors
+
+
 def capm_edge_errors(case, routed):
     """Edges of met3 that face a capm from closer than capm.11, which is how Magic's deck reads the rule."""
     shapes = case.drawn.shapes + routed.drawn.shapes
@@ -523,6 +534,12 @@ def test_spacing_between_nets(result):
     assert spacing_errors(case, routed) == []
 
 
+def test_cuts_apart_and_no_small_holes(result):
+    case, routed, _ = result
+    assert cut_errors(case, routed) == []
+    assert hole_errors(case, routed) == []
+
+
 @pytest.mark.parametrize("name", [name for name in sorted(CASES) if name.startswith("random")])
 def test_random_pins_legal_alone(name):
     for terminal in CASES[name]().drawn.pins.values():
@@ -690,6 +707,33 @@ def test_plate_net_leaves_no_edge_facing_capm():
     routed = case.route()
     assert capm_edge_errors(case, routed) == 0
     assert spacing_errors(case, routed) == []
+
+
+def test_pins_sharing_a_landing_both_joined(tmp_path):
+    # The upper pin's only landing lies on it and within reach of the rail 0.2 um below, so both pins land on one
+    # crossing.
+    drawn = Drawn()
+    nets = [route.Net("A", [pin(drawn, "A", "met1", kdb.Box(1000, 1440, 3000, 1580)),
+                            pin(drawn, "A", "met1", kdb.Box(1000, 1780, 3000, 2200))])]
+    case = Case(drawn, nets, area=kdb.Box(0, 0, 4000, 4000))
+    routed = case.route()
+    assert connection_errors(write(tmp_path / "rail.gds", case, routed), case.drawn) == []
+    assert spacing_errors(case, routed) == []
+
+
+def test_stub_to_ring_leaves_no_small_hole(tmp_path):
+    # A holds a ring's inside corner and a rail above the ring's bottom side. The wire from the far pin passes
+    # between them and drops a stub onto the ring, which would close a hole of 0.07 um2 against the corner.
+    drawn = Drawn()
+    block(drawn, "met1", kdb.Box(6135, 1365, 6425, 4020))
+    block(drawn, "met1", kdb.Box(6135, 1365, 11330, 1655))
+    nets = [route.Net("A", [pin(drawn, "A", "met1", kdb.Box(2330, 1820, 2830, 1960)),
+                            pin(drawn, "A", "met1", kdb.Box(6915, 2115, 10330, 2345)),
+                            pin(drawn, "A", "met1", kdb.Box(6485, 1365, 11330, 1655))])]
+    case = Case(drawn, nets, area=kdb.Box(0, 0, 12600, 5040))
+    routed = case.route()
+    assert hole_errors(case, routed) == []
+    assert connection_errors(write(tmp_path / "ring.gds", case, routed), case.drawn) == []
 
 
 def test_via_keeps_clear_of_drawn_cut():

@@ -134,9 +134,9 @@ Each bench deck writes a table into its run folder, and its post script in `isop
 
 ## Router
 
-`route.route()` draws nets over existing metal on a grid with one pitch on every layer. met1 and met3 run horizontally, met2 and met4 vertically. The pitch is 0.63 um, the least at which a via landing on one track and a landing on the next keep their spacing (0.33 um landings on met3 and met4 against 0.3 um). A via2 or via3 landing on met3 is 0.38 um long along its track, so the crossings on either side of it along that track are kept clear of other nets. The keep-outs come from `tech.py`: the spacing of each metal, 0.4 um on met3 and met4 (0.28 um on met1 and met2) beside metal wider than 3 um, and 1.34 um from capm on met1 to met3 (Magic's capm.11), except for met3 of the net that owns the plate.
+`route.route()` draws nets over existing metal on a grid with one pitch on every layer. met1 and met3 run horizontally, met2 and met4 vertically. The pitch is 0.63 um, the least at which a via landing on one track and a landing on the next keep their spacing (0.33 um landings on met3 and met4 against 0.3 um). A via2 or via3 landing on met3 is 0.38 um long along its track, so the crossings on either side of it along that track are kept clear of other nets. The keep-outs come from `tech.py`: the spacing of each metal, 0.4 um on met3 and met4 (0.28 um on met1 and met2) beside metal wider than 3 um, and 1.34 um from capm on met1 to met3 (Magic's capm.11). The net that owns the bottom plate may bring met3 closer, but only where none of its own met3 edges faces the capm, which is how Magic's deck reads the rule. No via3 lands on capm, and a new cut keeps the cut spacing from cuts already drawn or sits exactly on one.
 
-Each net is routed in turn by A*, at a cost of one per track in the preferred direction, three per track the wrong way and four per via. A net reaches each pin from a nearby crossing with a wire swept straight or in an L onto the pin, so pins need not lie on the grid. Existing metal is an obstacle, except metal that touches a net's own pins or is joined to them by cuts. A via in and a via out of one met3 crossing with no met3 wire is refused, because the two landings fall below the met3 area rule. Metal of one net closer than its spacing, such as a landing beside its own wire, is filled. A net that cannot be routed tears up the nets in its way and goes first. After the given number of tear-ups (8 by default) `RouteError` names the net, and nothing is returned. A wide net joins two pins at its full width, with via stacks from `via.py`. A mirrored pair is routed once on one side of a vertical axis and drawn again as its mirror image, so both nets see the same geometry.
+Each net is routed in turn by A*, at a cost of one per track in the preferred direction, three per track the wrong way and four per via. A net reaches each pin from a nearby crossing with a wire swept straight or in an L onto the pin, so pins need not lie on the grid. Existing metal is an obstacle, except metal that touches a net's own pins or is joined to them by cuts. A via3 on capm joins met4 to the top plate only, so the two plates of a MIM count as two nets. When two pins of a net land on one crossing, each keeps its own stub. A via in and a via out of one met3 crossing with no met3 wire is refused, because the two landings fall below the met3 area rule. Metal of one net closer than its spacing, such as a landing beside its own wire, is filled, and so is a hole below the kit's least hole area (0.14 um² on met1 and met2, 0.2 um² on met3 and met4). A net that cannot be routed tears up the nets in its way and goes first. After the given number of tear-ups (8 by default) `RouteError` names the net, and nothing is returned. A wide net joins two pins at its full width, with via stacks from `via.py`. A mirrored pair is routed once on one side of a vertical axis and drawn again as its mirror image, so both nets see the same geometry.
 
 The three routed cells pass DRC, LVS and extraction in the primitives configuration. The pair bench drives each net of `route_mirror` in turn with the other nets at 0 V and takes C at 16 MHz. In `make signoff` on 2026-12-23 both nets gave 209.574 fF at tt (206.05 fF of them is the device) and their difference was 0 at every corner, against the stretch row of 0.1%.
 
