@@ -21,7 +21,7 @@ PICTURES := $(MIRROR_CELLS:%=build/doc/%.png) build/doc/bank.png $(CORE_CELLS:%=
 
 SOURCES := isoplate/*.py isoplate/model_limits.csv Makefile $(VENV)/done
 
-.PHONY: all signoff test check-layout check-matched bank-schematic bank-wiring net-stats early-extracted twin-check bench route-bench loop-cost mc crossings crossings-transient record-study core-op buffer model-limits mim-study mim-sizes mirror-study pelgrom gmid pictures clean
+.PHONY: all signoff test check-layout check-matched bank-schematic bank-wiring block-wiring net-stats early-extracted twin-check bench route-bench loop-cost mc crossings crossings-transient record-study core-op buffer model-limits mim-study mim-sizes mirror-study pelgrom gmid pictures clean
 
 all: $(LAYOUTS) $(PICTURES)
 
@@ -113,6 +113,14 @@ bank-wiring: $(GDS)/bank.gds
 	signoff extract signoff/matched.toml bank
 	$(RUN) -m isoplate.measure.wiring build/extracted/bank.spice --budget 3 --path xi:XI:cap_mim:0 \
 		--path xo:XO:cap_mim:0 --path return:VSS:nfet:0+2:1=^TRIM
+
+# wiring of the block from its rc extraction: XI and XO to the bank's plates and the Pierce nfet, the bank's
+# returns from the Pierce nfet's source, and the XI and XO routes across the channel between core (x <= -16 um)
+# and bank (x >= -8 um), against 3 Ohm a path and 2% between the routes
+block-wiring: $(GDS)/xosc.gds
+	signoff extract signoff/xosc.toml xosc
+	$(RUN) -m isoplate.measure.blockwiring build/extracted/xosc.spice --budget 3 --match 2 \
+		--channel=-16,-113.4,-8,113.4
 
 # resistors and nodes of each net of the rc netlists by layer, and the shorted dummy devices; NET_CELLS and
 # NET_CONFIG name other cells, such as core and buffer in signoff/xosc.toml

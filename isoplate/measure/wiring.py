@@ -257,6 +257,41 @@ def effective(resistors, port, sinks):
     return resistance, worst
 
 
+def between(resistors, sources, sinks):
+    """effective() with the port spread over several nodes: 1 A leaves through the sources and enters through
+    the sinks, each shared by weight. The worst is one sink alone against the same sources."""
+    for group, kind in ((sources, "source"), (sinks, "sink")):
+        if not group:
+            raise MeasureError(f"no {kind}s")
+        for node, share in group.items():
+            if not 0 < share < math.inf:
+                raise MeasureError(f"{kind} {node} has weight {share}")
+    ground = min(sources)
+    steps = eliminate(resistors, ground)
+    if steps is None:
+        raise MeasureError(f"source {ground} is on no resistor")
+    connected = {node for node, _, _ in steps} | {ground}
+    for node in [*sources, *sinks]:
+        if node not in connected:
+            raise MeasureError(f"{node} is not connected to {ground} through the resistor network")
+
+    drawn = sum(sources.values())
+    out = {node: -share / drawn for node, share in sources.items() if node != ground}
+
+    def power(injected):
+        currents = dict(out)
+        for node, amps in injected.items():
+            if node != ground:
+                currents[node] = currents.get(node, 0.0) + amps
+        volts = solve(steps, currents)
+        return sum(amps * volts[node] for node, amps in currents.items())
+
+    total = sum(sinks.values())
+    resistance = power({node: share / total for node, share in sinks.items()})
+    worst = max(power({node: 1.0}) for node in sinks)
+    return resistance, worst
+
+
 # COMMAND LINE
 def path_argument(text):
     """(label, port, model, positions, where) from LABEL:PORT:MODEL:POSITION[+POSITION][:POS=REGEX]...
