@@ -154,7 +154,7 @@ bank-schematic: $(VENV)/done
 MATCHED := mirror_cc:mos:common-centroid mirror_id:mos:interdigitated mirror_bias:mos:common-centroid \
 	mirror_bias_24x3:mos:common-centroid bank:mim:common-centroid
 BLOCK_MATCHED := core:mos:common-centroid:pfet_24x3
-RINGED := $(RES_CELLS) route_mos buffer
+RINGED := $(RES_CELLS) route_mos buffer xosc
 
 check-layout: check-matched $(GDS)/core.gds $(RINGED:%=$(GDS)/%.gds)
 	@status=0; for entry in $(BLOCK_MATCHED); do \

@@ -30,30 +30,30 @@ let clkout = v(clkout)
 let xi = v(xi)
 let xo = v(xo)
 let vrm = v(xq.m2) - v(xo)
-let floor_bi4_tl1 = v(xdut.xblock.xbank.bi4_tl1)
-let floor_bi4_tl2 = v(xdut.xblock.xbank.bi4_tl2)
-let floor_bi3_tl3 = v(xdut.xblock.xbank.bi3_tl3)
-let floor_bi1_tl6 = v(xdut.xblock.xbank.bi1_tl6)
-let floor_bi0_tl6 = v(xdut.xblock.xbank.bi0_tl6)
-let floor_bi2_tl6 = v(xdut.xblock.xbank.bi2_tl6)
-let floor_bo1_tr7 = v(xdut.xblock.xbank.bo1_tr7)
-let floor_bo0_tr7 = v(xdut.xblock.xbank.bo0_tr7)
-let floor_bo2_tr7 = v(xdut.xblock.xbank.bo2_tr7)
-let floor_bo3_tr10 = v(xdut.xblock.xbank.bo3_tr10)
-let floor_bo4_tr11 = v(xdut.xblock.xbank.bo4_tr11)
-let floor_bo4_tr12 = v(xdut.xblock.xbank.bo4_tr12)
-let floor_bo4_bl1 = v(xdut.xblock.xbank.bo4_bl1)
-let floor_bo4_bl2 = v(xdut.xblock.xbank.bo4_bl2)
-let floor_bo3_bl3 = v(xdut.xblock.xbank.bo3_bl3)
-let floor_bo1_bl6 = v(xdut.xblock.xbank.bo1_bl6)
-let floor_bo0_bl6 = v(xdut.xblock.xbank.bo0_bl6)
-let floor_bo2_bl6 = v(xdut.xblock.xbank.bo2_bl6)
-let floor_bi1_br7 = v(xdut.xblock.xbank.bi1_br7)
-let floor_bi0_br7 = v(xdut.xblock.xbank.bi0_br7)
-let floor_bi2_br7 = v(xdut.xblock.xbank.bi2_br7)
-let floor_bi3_br10 = v(xdut.xblock.xbank.bi3_br10)
-let floor_bi4_br11 = v(xdut.xblock.xbank.bi4_br11)
-let floor_bi4_br12 = v(xdut.xblock.xbank.bi4_br12)
+let floor_bi4_tl1 = v(xdut.xbank.bi4_tl1)
+let floor_bi4_tl2 = v(xdut.xbank.bi4_tl2)
+let floor_bi3_tl3 = v(xdut.xbank.bi3_tl3)
+let floor_bi1_tl6 = v(xdut.xbank.bi1_tl6)
+let floor_bi0_tl6 = v(xdut.xbank.bi0_tl6)
+let floor_bi2_tl6 = v(xdut.xbank.bi2_tl6)
+let floor_bo1_tr7 = v(xdut.xbank.bo1_tr7)
+let floor_bo0_tr7 = v(xdut.xbank.bo0_tr7)
+let floor_bo2_tr7 = v(xdut.xbank.bo2_tr7)
+let floor_bo3_tr10 = v(xdut.xbank.bo3_tr10)
+let floor_bo4_tr11 = v(xdut.xbank.bo4_tr11)
+let floor_bo4_tr12 = v(xdut.xbank.bo4_tr12)
+let floor_bo4_bl1 = v(xdut.xbank.bo4_bl1)
+let floor_bo4_bl2 = v(xdut.xbank.bo4_bl2)
+let floor_bo3_bl3 = v(xdut.xbank.bo3_bl3)
+let floor_bo1_bl6 = v(xdut.xbank.bo1_bl6)
+let floor_bo0_bl6 = v(xdut.xbank.bo0_bl6)
+let floor_bo2_bl6 = v(xdut.xbank.bo2_bl6)
+let floor_bi1_br7 = v(xdut.xbank.bi1_br7)
+let floor_bi0_br7 = v(xdut.xbank.bi0_br7)
+let floor_bi2_br7 = v(xdut.xbank.bi2_br7)
+let floor_bi3_br10 = v(xdut.xbank.bi3_br10)
+let floor_bi4_br11 = v(xdut.xbank.bi4_br11)
+let floor_bi4_br12 = v(xdut.xbank.bi4_br12)
 wrdata duty_code0.txt clkout xi xo vrm floor_bi4_tl1 floor_bi4_tl2 floor_bi3_tl3 floor_bi1_tl6 floor_bi0_tl6 floor_bi2_tl6 floor_bo1_tr7 floor_bo0_tr7 floor_bo2_tr7 floor_bo3_tr10 floor_bo4_tr11 floor_bo4_tr12 floor_bo4_bl1 floor_bo4_bl2 floor_bo3_bl3 floor_bo1_bl6 floor_bo0_bl6 floor_bo2_bl6 floor_bi1_br7 floor_bi0_br7 floor_bi2_br7 floor_bi3_br10 floor_bi4_br11 floor_bi4_br12
 
 * CODE 31

@@ -9,7 +9,7 @@ parser.add_argument("--twin", help="also write the same drawing under the top ce
 parser.add_argument("gds")
 args = parser.parse_args()
 
-drawn, ports = block.draw(Path(args.schematic).read_text())
-layout.write_gds(args.gds, "xosc", drawn, ports)
+drawn, ports, labels = block.draw(Path(args.schematic).read_text())
+layout.write_gds(args.gds, "xosc", drawn, ports, labels)
 if args.twin:
-    layout.write_gds(args.twin, "xosc_tr", drawn, ports)
+    layout.write_gds(args.twin, "xosc_tr", drawn, ports, labels)

@@ -145,7 +145,10 @@ Xbuf VDD VSS XI CLKOUT buffer
 .ends
 
 * TWIN
-* The transient benches run on the block's "c" extraction under this name.
+* The transient benches run on the block's "c" extraction under this name. It holds the block's own instances,
+* so that a net inside it has the same name in both.
 .subckt xosc_tr VDDA VSS XI XO IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD CLKOUT
-Xblock VDDA VSS XI XO IREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD CLKOUT xosc
+Xcore VDDA VSS XI XO IREF core
+Xbank XI XO TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDDA VSS bank
+Xbuf VDD VSS XI CLKOUT buffer
 .ends

@@ -558,6 +558,7 @@ def region(tracks, grid, trims):
     # ROUTES
     nets = []
     for index, (track, device, pad) in enumerate(switches):
+        drawn.marks[f"drain {track.net}"] = pad
         bias = next(moved for kind, t, moved in placed if t is track)
         narrow = kdb.Box(pad.left, i.bottom - tech.dbu(0.3), pad.right, pad.top)
         nets.append(route.Net(f"N{index}", [Pin(track.net, "met2", narrow), bias.pins["D"]]))
@@ -630,6 +631,9 @@ def bank(text=ARRAY):
         names = {f"N{index}": t.net for index, t in enumerate(local)}
         placed = part.transformed(placing(grid, edges, quadrant))
         drawn.shapes.extend(placed.shapes)
+        for mark, box in placed.marks.items():
+            if mark.startswith("drain "):
+                drawn.marks[f"drain {names[mark.split()[1]]}"] = box
         if quadrant == "TL":
             for name in SIDE_WIRES:
                 drawn.pin(name, placed.pins[name].layer, placed.pins[name].box)

@@ -110,7 +110,12 @@ def draw(schematic):
         block.pin(name, pin.layer, pin.box)
     block.pin("XI", bank_xi.layer, bank_xi.box)
     block.pin("XO", bank_xo.layer, bank_xo.box)
-    return block, PORTS
+
+    # The bank's switch drains are labelled with their names in the schematic, so that the extraction names
+    # them. Their units are symmetric, and LVS alone leaves them unnamed.
+    labels = {f"xbank/{mark.split()[1]}": ("met1", box) for mark, box in bank_drawn.marks.items()
+              if mark.startswith("drain ")}
+    return block, PORTS, labels
 
 
 def header():

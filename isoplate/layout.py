@@ -78,8 +78,9 @@ class Drawn:
         return self
 
 
-def write_gds(path, name, drawn, ports):
-    """Write one flat top cell with each port labelled on its metal."""
+def write_gds(path, name, drawn, ports, labels=None):
+    """Write one flat top cell with each port labelled on its metal, and inner nets named by {text: (layer, box)}
+    labelled without a pin."""
     layout = kdb.Layout()
     layout.dbu = tech.DBU
     top = layout.create_cell(name)
@@ -103,6 +104,12 @@ def write_gds(path, name, drawn, ports):
         point = kdb.Point(box.left + tech.snap(box.width() // 2), box.bottom + tech.snap(box.height() // 2))
         text = kdb.Text(port, kdb.Trans(point))
         top.shapes(layout.layer(*tech.LABELS[pin.layer])).insert(text)
+
+    for text_value, (layer_name, box) in sorted((labels or {}).items()):
+        if layer_name not in tech.LABELS:
+            raise ValueError(f"{name}: label {text_value} is on {layer_name}, not on a metal")
+        point = kdb.Point(box.left + tech.snap(box.width() // 2), box.bottom + tech.snap(box.height() // 2))
+        top.shapes(layout.layer(*tech.LABELS[layer_name])).insert(kdb.Text(text_value, kdb.Trans(point)))
 
     options = kdb.SaveLayoutOptions()
     options.format = "GDS2"

@@ -31,7 +31,7 @@ def rc_deck(text):
     if len(top) != 1 or lines[top[0]].split()[-1] != "xosc_tr":
         raise TwinError("the duty deck has no one Xdut line on xosc_tr")
     lines[top[0]] = " ".join(lines[top[0]].split()[:-1] + ["xosc"])
-    return "\n".join(line.replace("xdut.xblock.", "xdut.") for line in lines) + "\n"
+    return "\n".join(lines) + "\n"
 
 
 def config_text(text, deck):

@@ -22,7 +22,7 @@ def figures(**changed):
 def test_rc_deck_runs_the_block():
     deck = twin.rc_deck(twin.DUTY.read_text())
     assert "\nXdut vdda 0 xi xo iref trim0 trim1 trim2 trim3 trim4 vdd clkout xosc\n" in deck
-    assert "xosc_tr" not in deck and "xblock" not in deck
+    assert "xosc_tr" not in deck
     assert "v(xdut.xbank.bi4_tl1)" in deck
 
 
