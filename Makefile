@@ -21,7 +21,7 @@ PICTURES := $(MIRROR_CELLS:%=build/doc/%.png) build/doc/bank.png $(CORE_CELLS:%=
 
 SOURCES := isoplate/*.py isoplate/model_limits.csv Makefile $(VENV)/done
 
-.PHONY: all signoff test check-layout check-matched bank-schematic bank-wiring block-wiring net-stats early-extracted twin-check bench route-bench loop-cost mc crossings crossings-transient record-study core-op buffer model-limits mim-study mim-sizes mirror-study pelgrom gmid pictures clean
+.PHONY: all signoff test check-layout check-matched bank-schematic bank-wiring block-wiring net-stats early-extracted twin-check bench route-bench loop-cost mc crossings crossings-extracted crossings-transient record-study core-op buffer model-limits mim-study mim-sizes mirror-study pelgrom gmid pictures clean
 
 all: $(LAYOUTS) $(PICTURES)
 
@@ -227,6 +227,15 @@ crossings: $(VENV)/done
 
 # the buffer alone and the duty transients at every process against both passive corners, at the same
 # temperatures and supplies; about 40 minutes on 8 cores
+# the same crossings on the block's extractions, and the start-up bench at its slowest crossing
+crossings-extracted: $(VENV)/done $(GDS)/xosc.gds
+	signoff sim signoff/studies.toml rneg supply powerup --corner $(CROSSINGS) \
+		--at temp=-40,125 --at vdd=1.62,1.98 --out build/crossings_extracted
+	@cat build/crossings_extracted/spec/table.md
+	signoff sim signoff/studies.toml startup --corner ss_passives_high --at temp=-40 --at vdd=1.62 \
+		--out build/crossings_startup
+	@cat build/crossings_startup/spec/table.md
+
 CROSSINGS_TRANSIENT := tt,tt_passives_low,tt_passives_high,ss,ss_passives_low,ff,ff_passives_high,sf_passives_low
 CROSSINGS_TRANSIENT := $(CROSSINGS_TRANSIENT),sf_passives_high,fs_passives_low,fs_passives_high
 crossings-transient: $(VENV)/done

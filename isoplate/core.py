@@ -55,7 +55,8 @@ BUFFER = Floorplan(
         (Group("res", tuple(f"XRS{k}" for k in range(1, 21))), Group("mim", ("XCB",))),
         (Group("mos", ("XN1", "XN2", "XN3", "XN4")), Group("mos", ("XP1", "XP2", "XP3", "XP4"))),
     ),
-    ports={"XI": ("right", 0.5), "CLKOUT": ("left", 0.5), "VDD": ("top", 0.5), "VSS": ("bottom", 0.5)},
+    # CLKOUT leaves on the side away from XI, because 4 fF between them made the buffer oscillate on its own
+    ports={"XI": ("bottom", 0.75), "CLKOUT": ("top", 0.75), "VDD": ("top", 0.25), "VSS": ("bottom", 0.25)},
 )
 
 FLOORPLANS = {plan.cell: plan for plan in (CORE, BUFFER)}

@@ -59,9 +59,9 @@ def run_signoff(arguments, out, config=CONFIG, schematic=True):
     # signoff sim exits with 1 when a row misses its limit too, which is a result here, so only a run in
     # which every row was measured and one missed passes with that code
     verdicts = [line for line in result.stdout.splitlines() if line.startswith("row ")]
-    measured = all(re.match(r"row \w+, (met|missed) on the schematic: ", line) and "gave no value" not in line
+    measured = all(re.match(r"row \w+, (met|missed)( on the schematic)?: ", line) and "gave no value" not in line
                    for line in verdicts)
-    missed = any(", missed on the schematic: " in line for line in verdicts)
+    missed = any(re.match(r"row \w+, missed( on the schematic)?: ", line) for line in verdicts)
     if not (result.returncode == 0 or (result.returncode == 1 and measured and missed)):
         raise GmidError(f"{' '.join(command)} exited with {result.returncode}:\n{result.stdout}{result.stderr}")
     return result.stdout
