@@ -14,12 +14,15 @@ isoplate is a Python library of SKY130 layout generators written on klayout.db. 
 | `isoplate/route.py` | `route(drawn, nets, area, pairs)`, a grid router on met1 to met4 with wide nets and mirrored pairs: the nets, their order and the tear-ups here, the track grid with its obstacles, keep-outs and holdings in `route_grid.py`, A* in `route_search.py`, the stubs onto pins in `route_access.py`, mirrored pairs in `route_pairs.py` and the committed paths and drawn shapes in `route_draw.py`; `scripts/routed_digests.py` writes the GDS digests of every routed layout that `tests/test_routed_gds.py` compares |
 | `isoplate/place.py` | `common_centroid(a, b)` and `interdigitated(a, b)`, unit patterns of two devices closed by a ring of dummies |
 | `isoplate/mirror.py` | `mirror(kind, w, l, nf, pattern)`, a current mirror of unit devices on a pattern, in one guard ring, with IN and OUT routed |
+| `isoplate/core.py` | the core and buffer cells drawn from their subcircuits of `cells/xosc.spice` on a floorplan of rows of device groups, each group in its own ring |
+| `isoplate/block.py` | the block: bank, core and buffer placed, XI and XO routed as a mirrored pair, the other nets routed, a ring and port pads |
+| `isoplate/early.py`, `isoplate/twin.py` | `make early-extracted` and `make twin-check`, simulations of the extracted cells and of the block's rc netlist against its twin, outside CI |
 | `isoplate/bank.py` | the load bank's description (array of labelled units, TRIM bit of each group, sizes) and `bank()`, which draws the layout and writes the schematic from it |
 | `isoplate/crystal.py` | reader of the crystal cases in `tests/cases/crystal/`, with series resonance and Q |
 | `isoplate/loopcost.py` | `make loop-cost`: Rneg at ss of the core against a variant without its amplitude loop, run and read through the rneg functions of `isoplate/gmid.py` |
 | `isoplate/record.py` | `make record-study`: the shortest duty record whose table passes the settling test of the duty post script |
 | `isoplate/check.py` | the geometric check of a matched structure in a GDS (group centroids, dummies on all four sides, one orientation), also of one structure picked by unit size in a cell of several groups, and the own closed ring of every MOS device and resistor body |
-| `isoplate/measure/` | the post scripts of the mim, segments, pair, res, load and rneg benches, `wiring.py`, the wiring resistance from a port to device terminals in an rc extraction, and `netstats.py`, the resistors and nodes of each net of an rc extraction in metal, well or substrate and diffusion or poly, and the shorted dummy devices (`make net-stats`) |
+| `isoplate/measure/` | the post scripts of the mim, segments, pair, res, load and rneg benches, `wiring.py`, the wiring resistance from a port to device terminals in an rc extraction, `blockwiring.py`, the same on the block's rc netlist with the routes between bank and core (`make block-wiring`), and `netstats.py`, the resistors and nodes of each net of an rc extraction in metal, well or substrate and diffusion or poly, and the shorted dummy devices (`make net-stats`) |
 | `isoplate/structures.py` | the test structures of `cells/`: a MOS device in its ring, a via stack on a drain, a lone ring, a resistor chain in its ring, the three routed cells and the mirrors |
 | `isoplate/layout.py` | the shape container, with mirror and pin renaming, and the GDS writer with port labels |
 | `isoplate/spice.py` | reader for the SPICE subset of our schematics |
@@ -90,30 +93,30 @@ The mirror bench feeds each mirror 10 uA and prints the output current's error f
 
 The load bank holds C1 (XI) and C2 (XO) in one array of 14.3 um MIM units, 14 fixed units and binary groups of 1 to 16 units a side, with the LSB as two half units. `isoplate/bank.py` describes the array as labels, and `cells/bank_cell.py` draws `build/gds/bank.gds` and writes the schematic `cells/bank.spice` from that one description. `make` stops when the committed schematic differs from the generated one, and `make bank-schematic` rewrites it. XI takes two opposite quadrants and XO the other two, so every group of both sides is centred on the array, and a ring of dummies closes the array. Each column-half's units of one group share a met2 track to their own nfet switch, one 2.7/0.15 um finger a unit. A pfet on the same TRIM bit biases each off bottom plate from a divider node near mid-supply, and draws no current when its switch conducts.
 
-The bank is a cell of `signoff/matched.toml` and of `signoff/xosc.toml`, extracted with wiring resistance. The load bench of `signoff/xosc.toml` steps all 32 codes at 16 MHz on each side and meets the five load rows at tt, ss, ff, sf and fs, and a row of the project's own holds the off-plate bias current to 2 uA. `make bank-wiring` prints the wiring resistance from XI and XO to their units and from VSS to the switch sources, against the budget of 3 Ohm. The design, the figures and the margins against the goals are in the note "Load bank". The oscillator block has no layout or schematic yet, so the other rows of `signoff/xosc.toml` stay pending.
+The bank is a cell of `signoff/matched.toml` and of `signoff/xosc.toml`, extracted with wiring resistance. The load bench of `signoff/xosc.toml` steps all 32 codes at 16 MHz on each side and meets the five load rows at tt, ss, ff, sf and fs, and a row of the project's own holds the off-plate bias current to 2 uA. `make bank-wiring` prints the wiring resistance from XI and XO to their units and from VSS to the switch sources, against the budget of 3 Ohm. The design, the figures and the margins against the goals are in the note "Load bank".
 
 ## Oscillator core
 
-`cells/xosc.spice` is the schematic of the block, written by hand: the Pierce nfet with its 250 kOhm bias resistor, the 1:22 bias mirror with P1 of 24/3 um and a cascode on P2, a source follower that lifts the IREF pin one VGS above the mirror gates, a start-up path that pulls the mirror gates down while the IREF pin is dead, an amplitude loop in the manner of Vittoz, the bank, and a squaring buffer from XI to CLKOUT on its own supply VDD. The block is not laid out yet, so `signoff/xosc.toml` runs its benches on that schematic:
+`cells/xosc.spice` is the schematic of the block, written by hand: the Pierce nfet with its 250 kOhm bias resistor, the 1:22 bias mirror with P1 of 24/3 um and a cascode on P2, a source follower that lifts the IREF pin one VGS above the mirror gates, a start-up path that pulls the mirror gates down while the IREF pin is dead, an amplitude loop in the manner of Vittoz, the bank, and a squaring buffer from XI to CLKOUT on its own supply VDD. `isoplate/core.py` draws the subcircuits `core` and `buffer` as cells of their own (`cells/core_cell.py`), and `isoplate/block.py` places them beside the bank, routes XI and XO as a mirrored pair and every other net, and closes the block `xosc` in a p-tap ring (`cells/block_cell.py`). The same drawing is written again as `xosc_tr`. `signoff/xosc.toml` extracts `xosc` with wiring resistance and `xosc_tr` with capacitance only, and runs its benches on these extractions:
 
 | Bench | Figures | Rows |
 |---|---|---|
 | rneg | `rneg_min_ohm`, the least -Re(Z) between XI and XO at 16 MHz over the 32 codes, with C0 of 3 pF | rneg |
 | supply | `core_ua`, `iref_pin_v` | core_current, iref_headroom, iref_headroom_cold |
-| powerup | `core_ua`, the VDDA current 100 us after VDDA and VDD ramp from 0 V, with an IREF sink that stops at 0 V | bias_start |
+| powerup | `core_ua`, the VDDA current 100 us after VDDA and VDD ramp from 0 V, with an IREF sink that stops at 0 V, on `xosc_tr` | bias_start |
 | mirror | `ratio_error_pct`, P2's output through the XI and XO ports over 22 times IREF, with XI held at 0 V | mirror_3sigma |
-| duty | `duty_pct`, `vdg_peak_v`, `v_floor_v`, `drive_uw` at codes 0 and 31, from 13.5 us on the low-Q crystal started near its settled state | duty, swing_dg, node_floor, drive_level |
-| startup | `t_start_us`, the time to 90% of the settled XI amplitude at code 31 | startup (stretch) |
+| duty | `duty_pct`, `vdg_peak_v`, `v_floor_v`, `drive_uw` at codes 0 and 31, from 13.5 us on the low-Q crystal started near its settled state, on `xosc_tr` | duty, swing_dg, node_floor, drive_level |
+| startup | `t_start_us`, the time to 90% of the settled XI amplitude at code 31, on `xosc_tr` | startup (stretch) |
 
-The transients run with ngspice's KLU solver, which `[spice]` of `signoff/xosc.toml` selects. The post scripts `isoplate/measure/duty.py` and `isoplate/measure/startup.py` take the figures from the tables that the decks write, and fail on a table that is short, garbled or not settled.
+The transients run with ngspice's KLU solver, which `[spice]` of `signoff/xosc.toml` selects together with 1 TOhm from every node to ground. The post scripts `isoplate/measure/duty.py` and `isoplate/measure/startup.py` take the figures from the tables that the decks write, and fail on a table that is short, garbled or not settled.
 
-Outside CI, `make loop-cost` compares Rneg at ss with a variant without the loop, `make mc` runs the mirror bench with 300 samples at tt, ss and ff, and `make gmid` sizes the Pierce nfet from gm/ID tables and the rneg bench. `make crossings` runs rneg, supply, mirror and powerup at every process against every passive corner, temperature and supply, `make core-op` prints the operating point, `make buffer` runs the buffer alone on a sine of 0.2 to 0.8 V, and `make record-study` finds the shortest duty record that settles. These run `signoff/studies.toml`, which adds the crossing corners, the op, buffer and record benches and the buffer's own row to the block's configuration. `make pictures` also draws XI, XO and CLKOUT at ss from the duty transient. The planted fault pierce_w_third cuts the Pierce nfet to a third of its width. The row rneg does not catch it at the chosen size, and it stays listed in `signoff/pending`. The note "Oscillator core" gives the circuit, the operating point and the figures of each run.
+Outside CI, `make early-extracted` runs the rneg bench at ss and times the duty deck on the extracted cells in place of their subcircuits, `make twin-check` holds the twin's duty figures to those of the rc netlist, `make block-wiring` measures the wiring of XI, XO and the bank's returns on the block's rc netlist, and `make crossings-extracted` runs the rneg, supply and powerup benches at the crossings on the extractions. `make loop-cost` compares Rneg at ss with a variant without the loop, `make mc` runs the mirror bench with 300 samples at tt, ss and ff, and `make gmid` sizes the Pierce nfet from gm/ID tables and the rneg bench. `make crossings` runs rneg, supply, mirror and powerup at every process against every passive corner, temperature and supply, `make core-op` prints the operating point, `make buffer` runs the buffer alone on a sine of 0.2 to 0.8 V, and `make record-study` finds the shortest duty record that settles. These run `signoff/studies.toml`, which adds the crossing corners, the op, buffer and record benches and the buffer's own row to the block's configuration. `make pictures` also draws XI, XO and CLKOUT at ss from the duty transient. The planted fault pierce_w_third cuts the Pierce nfet to a third of its width. At the chosen size the cut leaves Rneg above its limit at ss, and signoff counts the fault as caught only through one run at tt whose operating point fell into another state, as the note "Oscillator core" describes. The note "Oscillator core" gives the circuit, the operating point and the figures of each run.
 
 ## Geometric check and planted faults
 
-`make check-layout` runs `isoplate/check.py` on the four mirrors and the bank and writes a report of each to `build/check/`. The check reads only the GDS. It traces the nets with KLayout's netlist extraction, groups the MOS units and MIM units by the nets they connect to, and prints each group's centroid, the distance and gradient residual of every pair, the neighbours of every active unit, the orientation of every unit and each guard ring. It fails on common-centroid groups more than one grid step apart, an interdigitated pattern that is not its own mirror image, an active unit without a unit or dummy on one side, a unit turned against the others, and a device outside a closed ring of its tap. The note "Matched current mirrors" gives the rules and the figures of each cell.
+`make check-layout` runs `isoplate/check.py` on the four mirrors and the bank, on the core's P1 and P2, and on the rings of the resistor cells, the buffer and the block, and writes a report of each to `build/check/`. The check reads only the GDS. It traces the nets with KLayout's netlist extraction, groups the MOS units and MIM units by the nets they connect to, and prints each group's centroid, the distance and gradient residual of every pair, the neighbours of every active unit, the orientation of every unit and each guard ring. It fails on common-centroid groups more than one grid step apart, an interdigitated pattern that is not its own mirror image, an active unit without a unit or dummy on one side, a unit turned against the others, and a device outside a closed ring of its tap. The note "Matched current mirrors" gives the rules and the figures of each cell.
 
-Four planted faults of the layouts are patches under `tests/faults/`, listed as `[[fault]]` entries. A deleted guard ring is a fault of `signoff/matched.toml` (the mirrors) and of `signoff/xosc.toml` (the bank), caught by `make check-layout`. One unit removed from one side of the bank and the MSB switches wired to the bit-3 units are faults of `signoff/xosc.toml`, caught by the rows c1c2_match and load_dnl. Every make rule runs Python with the tree's own folder on its path, so that the copy in which signoff plants a fault builds from its own patched sources.
+Four planted faults of the layouts are patches under `tests/faults/`, listed as `[[fault]]` entries. A deleted guard ring is a fault of `signoff/matched.toml` (the mirrors) and of `signoff/xosc.toml` (the bank, which the block also draws), caught by `make check-layout` on the bank alone. On the block, with the bank's ring deleted inside the block's ring, the check alone does not catch it (a listed miss in `tests/test_check.py`). One unit removed from one side of the bank and the MSB switches wired to the bit-3 units are faults of `signoff/xosc.toml`, caught by the rows c1c2_match and load_dnl. Every make rule runs Python with the tree's own folder on its path, so that the copy in which signoff plants a fault builds from its own patched sources.
 
 ## MIM arrays
 

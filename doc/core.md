@@ -1,6 +1,6 @@
 # Oscillator core
 
-The core is a Pierce amplifier on one nfet_01v8 with its gate on XI and its drain on XO, fed by a 1:22 pfet mirror from the IREF pin and loaded on both nodes by the trimmed bank. A squaring buffer on its own supply VDD taps XI and drives CLKOUT. `cells/xosc.spice` is the schematic of the block, written by hand. The block has no layout yet, so `signoff run signoff/xosc.toml` holds its rows to that schematic.
+The core is a Pierce amplifier on one nfet_01v8 with its gate on XI and its drain on XO, fed by a 1:22 pfet mirror from the IREF pin and loaded on both nodes by the trimmed bank. A squaring buffer on its own supply VDD taps XI and drives CLKOUT. `cells/xosc.spice` is the schematic of the block, written by hand. The block is laid out by `cells/block_cell.py`, and `signoff run signoff/xosc.toml` holds its rows to Magic's extractions of that layout (section Layout).
 
 ## Circuit
 
@@ -49,9 +49,48 @@ From `make core-op` on 2026-12-24, after the core repair, which runs `benches/co
 
 XMN carries 22 times IREF within 0.1%, as a hand calculation of the ratio expects. Before the repair it carried 220.5 to 221.5 uA, because P1 carried the 0.05 uA that the loop's sinks left over (section Rest current of the loop). The gm/ID of 17.4 at ss agrees with the lookup table of `make gmid` (17.22 at 209 uA). Without the cascode, P2's drain sat at XO, 0.4 to 0.7 V below the pin, and XMN carried 0.5 to 1.1% more than 22 times IREF.
 
+## Rows on the extracted block
+
+In `signoff run signoff/xosc.toml` on 2026-12-24, on the block as now drawn, drc, lvs and pex were clean on `bank`, `core`, `buffer`, `xosc` and `xosc_tr`, and every row of the block was met on its extraction. The rneg, supply and mirror benches ran on Magic's rc netlist of `xosc`, and the powerup, duty and startup benches on the "c" netlist of `xosc_tr`.
+
+| Row | Limit | Worst extracted | Where | Worst on the schematic |
+|---|---|---|---|---|
+| rneg | at least 300 Ohm | 355.63 Ohm | ss, 9.5 uA | 390.93 Ohm (ff, 10.5 uA), 414.87 Ohm at ss |
+| core_current | at most 250 uA | 244.85 uA | fs, 10.5 uA | 245.29 uA |
+| iref_headroom | at least 0.45 V | 0.940 V | ss, 10.5 uA | 1.019 V |
+| iref_headroom_cold | at least 0.45 V | 0.833 V | tt, -40 C, 1.62 V, 10.5 uA | 0.913 V |
+| bias_start | at least 200 uA | 221.45 uA | ss, 9.5 uA, 1 ms ramp | 221.44 uA |
+| mirror_3sigma | within 3% | -2.23 to 1.63% | tt, 40 samples | -1.55 to 1.62% |
+| duty | 45 to 55% | 47.86 and 51.56% | ss and ff | 48.04 and 52.16% |
+| swing_dg | at most 1.8 V | 1.362 V | ss | 1.387 V |
+| node_floor | at least -0.3 V | -0.224 V | ss | -0.224 V |
+| drive_level | at most 100 uW | 41.57 uW | ss | 41.50 uW |
+| startup (stretch) | at most 10 us | 13.32 us, missed | ss | 12.95 us |
+| area (stretch) | at most 45,000 um² | 130,505 um², missed | | |
+
+The load rows were met as before. Rneg at ss lost 14.3% to the layout, against the -12.1% of the early run with the cells extracted apart. The wiring into the core misses its budget (section Wiring), and it is the first thing to mend when Rneg needs margin back. The bias_start figures ran from 221.45 to 248.52 uA. At tt with 10.5 uA the twin drew 248.52 uA after the 10 us ramp and 244.69 uA after the 1 ms ramp. The buffer toggles CLKOUT when XI carries no signal (section Block), and the figure is one sample of the current.
+
+The planted fault pierce_w_third, the Pierce nfet cut to a third of its width, is now drawn and extracted (its entry rebuilds the block). In the same run the faulted block gave 343.98 Ohm at ss and 9.5 uA, still above the limit. signoff counted the fault as caught, because the run at tt and 9.5 uA gave -188.39 Ohm. That figure does not come from the cut: the rneg bench's operating point fell into a state with negative Rneg at some codes, as it did at two crossings of the unfaulted block (section Crossings on the extracted block). The pending row of the fault had to leave, since nothing failed under it, and the weakness of the bench stands in pending row unbuilt:study:crossings.
+
+### Crossings on the extracted block
+
+`make crossings-extracted` runs the rneg and supply benches on `xosc` at the 52 crossings of `make crossings`, both IREF values, and the start-up bench on the twin at ss with high passives, -40 C and 1.62 V. The rneg and supply benches ran on 2026-12-24 (208 runs, 9 min 48 s on 8 cores), and the powerup bench was not run at the crossings on the twin.
+
+| Row | Worst | Where |
+|---|---|---|
+| rneg | 355.62 Ohm at every crossing but two | ff with high passives, 125 C, 1.62 V, 9.5 uA |
+| rneg | -215.03 Ohm | sf with high passives, -40 C, 1.62 V, 9.5 uA |
+| rneg | -185.13 Ohm | tt with low passives, -40 C, 1.62 V, 9.5 uA |
+| core_current | 246.12 uA | fs with high passives, 125 C, 1.98 V, 10.5 uA |
+| iref_headroom | 0.757 V | sf with high passives, -40 C, 1.62 V, 10.5 uA |
+| startup (stretch) | 9.57 us, met | ss with high passives, -40 C, 1.62 V |
+
+In the two failing rneg runs, 10 of the 32 codes (sf) and one (tt) gave negative Rneg, and the other codes gave 502.55 and 554.56 Ohm at the least. The bench finds the operating point again after it sets each code, and at these crossings it found a state in which the Pierce nfet gives no gain. The schematic held at the same crossings. The cause is not found yet, and the miss stands in pending row unbuilt:study:crossings.
+
+
 ## Rows on the schematic
 
-In `signoff run signoff/xosc.toml` on 2026-12-24, after the core repair, every row that a schematic can answer was met on it, and only the stretch goal of start-up was missed. The rows stay open in `signoff/pending` until the block is laid out and extracted.
+In `signoff run signoff/xosc.toml` on 2026-12-24, after the core repair and before the block was laid out, every row that a schematic can answer was met on it, and only the stretch goal of start-up was missed.
 
 | Row | Limit | Worst on the schematic | Where |
 |---|---|---|---|
@@ -98,7 +137,7 @@ The buffer alone missed its 45 to 55% in 3 of the 176 cases, all at sf, -40 C an
 
 ## Start-up from power-up
 
-The powerup bench (`benches/powerup.sp`) ramps VDDA and VDD together from 0 V over the row's ramp time, 10 us or 1 ms, and takes the current from VDDA 100 us after the ramp. The IREF sink is a behavioural source of IREF times tanh(V / 50 mV) on its pin. It stops sinking as the pin reaches 0 V, as the chip's bias generator does. No crystal is connected, the block does not oscillate, and the step may grow to 1 us. With trapezoidal integration and that step, one crossing (ss with low passives, -40 C, 1.62 V, 10.5 uA, 10 us ramp) ran away numerically, with XI rising to 12 kV, and it started cleanly with steps of 0.1 us. The deck therefore integrates with Gear's method, which took 230 time points for that case.
+The powerup bench (`benches/powerup.sp`) ramps VDDA and VDD together from 0 V over the row's ramp time, 10 us or 1 ms, and takes the current from VDDA 100 us after the ramp. The IREF sink is a behavioural source of IREF times tanh(V / 50 mV) on its pin. It stops sinking as the pin reaches 0 V, as the chip's bias generator does. No crystal is connected, so the core does not oscillate. The step was first allowed to grow to 1 us. With trapezoidal integration and that step, one crossing of the schematic (ss with low passives, -40 C, 1.62 V, 10.5 uA, 10 us ramp) ran away numerically, with XI rising to 12 kV. Gear's method held it, but on the block's twin it ran away too, with XI at -201 V at tt, 9.5 uA, as the 1 ms ramp ended. With steps of 0.1 us, gear still ran away on the buffer's input (39 kV at ff, 10.5 uA, 10 us ramp) while the buffer toggled CLKOUT with no signal on XI. The deck now integrates trapezoidally with steps of 0.1 us at most and a truncation tolerance of 1 (ngspice's trtol, 7 by default), which gave 245.03 uA for that case, as the schematic did (245.04 uA).
 
 On the first schematic the bench reproduced the review's dead state. At tt the core drew 0.011 uA after both ramps and both IREF values, with the pin at 0 V (signoff sim on 2026-12-24). PG follows VDDA up through the 14 pF of P1 and P2 gate, so P1, P2 and XP3 stay off, XMS copies XP3 and is off too, and XMF can only pull PG up.
 
@@ -112,7 +151,7 @@ A first inverter of 0.42/2 and 2/0.5 um tripped at 0.52 to 0.66 V. The pfet was 
 
 At the operating point the pin holds SU at VSS. `tests/test_core.py` runs the block at 125 C and 10.5 uA, at ss with 1.62 V and at ff with 1.98 V, and requires the block to run and both XSW and the inverter to carry under 10 nA, 0.1% of IREF. XSW carried 0.007 and 0.016 nA and the inverter 0.39 and 0.41 nA in the run of 2026-12-24.
 
-In `signoff run signoff/xosc.toml` on 2026-12-24 the row bias_start was met at tt, ss and ff, both IREF values and both ramps, with 221.44 to 245.01 uA, the same currents as the supply bench at each corner within 0.01 uA. At the crossings of `make crossings` the least was 220.27 uA (sf, -40 C, 1.62 V, 9.5 uA, 10 us ramp) over 208 cases.
+In `signoff run signoff/xosc.toml` on 2026-12-24, on the schematic, the row bias_start was met at tt, ss and ff, both IREF values and both ramps, with 221.44 to 245.01 uA, the same currents as the supply bench at each corner within 0.01 uA. On the twin it was met with 221.45 to 248.52 uA (section Rows on the extracted block). At the crossings of `make crossings` the least was 220.27 uA (sf, -40 C, 1.62 V, 9.5 uA, 10 us ramp) over 208 cases.
 
 ## Negative resistance
 
@@ -189,31 +228,79 @@ Without the loop, code 0 breaks swing_dg and node_floor at every corner. The loo
 
 ## Simulation time
 
-Each transient runs with ngspice's KLU solver, selected in `[spice]` of `signoff/xosc.toml`. With the default solver, the first microsecond of the duty bench on the rc-extracted bank of release 2 under the schematic core of that day took 161 s, and 33 s with KLU. On that rc netlist at tt and code 0, 12 us took 342 s of CPU time, 28.5 s per simulated us. At that rate one duty run of two 13.5 us records would take about 13 min and one start-up run of 30 us about 14 min, within the budget of 20 min for both together only if each has a core of its own, and with no margin. The block's transient rows therefore wait for the "c" twin of the layout (design review, finding 30). This stands in the reason of pending row xosc:spec:duty*.
+Each transient runs with ngspice's KLU solver, selected in `[spice]` of `signoff/xosc.toml`. With the default solver, the first microsecond of the duty bench on the rc-extracted bank of release 2 under the schematic core of that day took 161 s, and 33 s with KLU. Magic's rc netlist of the whole block is too slow for the transients (57.6 s per simulated us in `make twin-check`), so they run on the twin `xosc_tr`, extracted with "c" (section Twin and second simulation). In the sign-off of 2026-12-24 on the block each bench of `signoff/xosc.toml` took, as one run a corner and on 8 cores shared by all runs:
 
-Shortening the duty record from 30 us to 13.5 us cut a duty run on the schematic from 327 to 353 s to 135 to 141 s, with both decks run together at tt, ss and ff, six runs on 8 cores (signoff sim on 2026-12-24). In the sign-off of the same day each bench of `signoff/xosc.toml` took, as one run a corner and on 8 cores shared by all runs:
+| Bench | Netlist | Runs | Longest run | All runs | Budget |
+|---|---|---|---|---|---|
+| rneg | `xosc`, "rc" | 6 | 68 s | 68 s | 1 min a configuration |
+| supply | `xosc`, "rc" | 14 | 5 s | 25 s | 1 min a configuration |
+| mirror | `xosc`, "rc" | 40 | 6 s | 44 s | 4 min |
+| load | `bank`, "rc" | 5 | 39 s | 57 s | |
+| powerup | `xosc_tr`, "c" | 12 | 501 s | 830 s | 5 min |
+| duty | `xosc_tr`, "c" | 3, two codes each | 251 s | 251 s | 20 min with start-up |
+| startup | `xosc_tr`, "c" | 3 | 266 s | 489 s | see duty |
 
-| Bench | Runs | Longest run | Budget |
-|---|---|---|---|
-| rneg | 6 | 14 s | 1 min a configuration |
-| supply | 14 | 5 s | 1 min a configuration |
-| powerup | 12 | 10 s (94 s for all twelve) | 5 min |
-| mirror | 40 | 2 s | 4 min |
-| duty | 3, two codes each | 318 s | 20 min with start-up |
-| startup | 3 | 311 s | see duty |
-
-`make crossings-transient` ran on the same 8 cores at the same time. The duty runs took 318 s here, against 135 to 141 s with six runs on 8 cores in the comparison above.
+The spec checks took 1,029 s in all. Duty and start-up together stayed within 8.2 min of wall time. The powerup bench misses its budget of 5 min. Its step is held to 0.1 us with a truncation tolerance of 1, because at 1 us, and at 0.1 us with the default tolerance, the twin's solution ran away numerically on XI or on the buffer's input (section Start-up from power-up). The runs at ff took longest, while the buffer toggled CLKOUT with no signal on XI. The miss stands in pending row unbuilt:layout:xosc.
 
 ## Layout
 
-The core and the buffer are drawn as cells of their own by `cells/core_cell.py` (`isoplate/core.py`), from their subcircuits in `cells/xosc.spice`. Every device line is drawn by the library: `mos()` for each MOS device, `resistor()` for each poly chain, one MIM unit for each of XCC, XCD and XCB, and P1 with its 22 P2 copies in the common-centroid pattern of `mirror_bias_24x3`. Each MOS group and each resistor chain sits in its own ring of its tap kind, and the cascode XPK in its own n-well ring on P2D. The groups are placed in rows on whole routing pitches and the nets are routed over the whole cell with `route.py`. `make` draws `build/doc/core.png` and `build/doc/buffer.png`.
+The core and the buffer are drawn as cells of their own by `cells/core_cell.py` (`isoplate/core.py`), from their subcircuits in `cells/xosc.spice`. Every device line is drawn by the library: `mos()` for each MOS device, `resistor()` for each poly chain, one MIM unit for each of XCC, XCD and XCB, and P1 with its 22 P2 copies in the common-centroid pattern of `mirror_bias_24x3`. Each MOS group and each resistor chain sits in its own ring of its tap kind, and the cascode XPK in its own n-well ring on P2D. The groups are placed in rows and the nets are routed over the whole cell with `route.py`. The core's XI and XO pads sit 3 um above and below the centre line of the Pierce nfet's group, and the buffer's XI and CLKOUT leave from opposite corners. `make` draws `build/doc/core.png` and `build/doc/buffer.png`.
 
-| Cell | Area | drc, lvs, pex |
+### Block
+
+`cells/block_cell.py` (`isoplate/block.py`) draws the block `xosc` from the bank's description and the subcircuits of `cells/xosc.spice`, and writes the same drawing again under the top cell `xosc_tr`. The bank keeps its own origin, so its channel lies on y = 0 with both line ends at its left edge. The core sits 8 um to its left, placed so that its XI and XO pads are mirror images about that line. The core draws these pads 3 um above and below the centre line of the Pierce nfet's group. The buffer sits above the bank's left end. XI and XO are routed from the bank's line ends to the core's pads as a mirrored pair. The router mirrors pairs about a vertical axis, so the pair is routed on the drawing turned by 90 degrees and its wires are turned back. Every other net is then routed over the whole block, a p-tap ring on VSS closes it, and the ports other than XI and XO get met3 pads inside the ring. XI and XO are labelled on the bank's line ends. `make` draws `build/doc/xosc.png`.
+
+The bank's 24 switch drains are labelled with their schematic names (`xbank/BI4_TL1` and so on) in the top cell. The units of each side are symmetric, so LVS alone leaves these nets unnamed in the extraction, and the duty bench takes the node floor on them.
+
+| Cell | Area | Extraction |
 |---|---|---|
-| core | 32,855 um² | clean |
-| buffer | 1,936 um² | clean |
+| xosc | 130,505 um² | "rc" |
+| xosc_tr (the same drawing) | 130,505 um² | "c" |
+| core | 32,876 um² | "rc" |
+| buffer | 1,709 um² | "rc" |
+| bank | 51,945 um² | "rc" |
 
-The figures are from `signoff run signoff/xosc.toml` on 2026-12-24, with both cells extracted with "rc".
+The block is far above the stretch goal of 45,000 um². The core's floorplan is a first one, with a mirror column 198 um tall, and the block leaves wide empty areas above the bank and beside the core.
+
+`xosc_tr`'s schematic holds the block's own three instances, so a net inside it has the same name in both extractions. The transient benches (duty, startup and powerup) instantiate `xosc_tr`, and every other bench instantiates `xosc`.
+
+The first block placed the buffer's XI and CLKOUT ports on facing sides, and the router ran CLKOUT beside XI for 37 um on met3. The twin's extraction held 3.98 fF between them. With no crystal, each CLKOUT edge moved XI by 1.2 mV, which the buffer's self-biased first stage amplified, so the buffer toggled CLKOUT on its own at about 6 MHz and dragged XO with it. The buffer's ports now leave from opposite corners, and the extraction holds no capacitance between CLKOUT and XI. CLKOUT still couples 0.07 fF into the buffer's own input BI, and with no crystal the buffer still toggles on its own, which the powerup bench meets (section Start-up from power-up). With the crystal, XI's swing drives the buffer.
+
+The areas, and drc, lvs and pex clean on all five cells, are from `signoff run signoff/xosc.toml` on 2026-12-24.
+
+### Wiring
+
+`make block-wiring` extracts the block with `signoff extract` and measures Magic's rc netlist with `isoplate/measure/blockwiring.py`, which reuses the nodal solver of `wiring.py`. The budget is 3 Ohm a path, and the XI and XO routes between the bank and the core must agree within 2% in R and in C. The effective figure shares 1 A among the end terminals in proportion to device size, and the worst figure is one terminal on its own. The returns are taken from the Pierce nfet's source, where the loop through the load closes. The run of 2026-12-24, on the block before the buffer's ports moved to opposite corners, gave:
+
+| Path | Effective | Worst terminal |
+|---|---|---|
+| XI to the bank's plates | 1.53 Ohm | 11.3 Ohm |
+| XO to the bank's plates | 1.50 Ohm | 11.2 Ohm |
+| XI to the Pierce gate | 272 Ohm | 2,568 Ohm |
+| XO to the Pierce drain | 43.4 Ohm | 53.8 Ohm |
+| Pierce source to the XI-side switches | 38.8 Ohm | 134 Ohm |
+| Pierce source to the XO-side switches | 38.8 Ohm | 134 Ohm |
+
+The bank meets the budget on both nets, and the paths into the core miss it. Magic puts every transistor terminal at the middle of its gate, so the paths to the Pierce nfet and the returns hold the nfet's own gate poly and diffusion as well as the wiring. The routes across the 8 um gap hold no node of Magic's inside the gap. On XI one resistor of 4.68 Ohm runs from the core's pad to the bank's line end, most of it the single via3 cut at the pad (3.41 Ohm in Magic's rules for sky130A). On XO the route is folded into one resistor of 16.29 Ohm that ends 53 um inside the core, and XI reaches a point at the same depth through 16.19 Ohm, within 0.6%. Route C cannot be separated from this extraction, so the 2% match in C is not decided. The target exits with an error on these misses, which stand in pending row unbuilt:layout:xosc. The core's XI and XO run on single tracks with single cuts, and the Pierce gate is fed from one end of its strap. That is where Rneg loses most of its margin (section Rows on the extracted block).
+
+`tests/test_blockwiring.py` holds the target against a hand calculation on a met4 strip of 10 by 3.2 um at 0.047 Ohm a square (0.146875 Ohm), with swapped ports, each limit just passed on both sides and missing or garbled inputs.
+
+### Twin and second simulation
+
+`make twin-check` runs the duty bench at tt on Magic's rc netlist of `xosc` (a copy of the deck that instantiates `xosc`, with `minutes = 150`) beside the bench on the twin, and holds the twin to it: duty within 0.2 points, and the drain-gate peak, the floor and the drive each on the safe side of the rc figure or within 1%, 10 mV and 2%. The run of 2026-12-24, on the block before the buffer's ports moved to opposite corners, passed:
+
+| Code | Figure | Twin ("c") | Block ("rc") |
+|---|---|---|---|
+| 0 | duty | 49.466% | 49.554% |
+| 0 | drain-gate peak | 1.2339 V | 1.22271 V |
+| 0 | floor | -0.15433 V | -0.13215 V |
+| 0 | drive | 21.8085 uW | 21.3547 uW |
+| 31 | duty | 50.364% | 50.331% |
+| 31 | drain-gate peak | 0.87007 V | 0.8715 V |
+| 31 | floor | -0.005 V | -0.00148 V |
+| 31 | drive | 39.4147 uW | 37.888 uW |
+
+The twin's duty lies 0.088 and 0.033 points from the rc figure. Its peak is 0.9% higher at code 0 and 0.16% lower at code 31, and its floor and drive are on the safe side at both codes. The rc run took 1,556 s for the 27 us of both codes (57.6 s per simulated us) and the twin 232 s (8.6 s per us), with other runs sharing the 8 cores. `tests/test_twin.py` holds the comparison at each allowance just passed on both sides.
 
 ### Early extracted run
 
@@ -362,7 +449,7 @@ The block uses 440/0.25 um, the largest Rneg at ss, drawn since the core repair 
 
 ## Planted fault
 
-`tests/faults/pierce_w_third.patch` cuts each of the 20 fingers of XMN to a third, 7.335 um on the 5 nm grid and 146.7 um in all. The row rneg does not catch it. In `signoff run signoff/xosc.toml` on 2026-12-24 the faulted block gave 399.50 Ohm at ss and 9.5 uA, above the 300 Ohm limit, against 414.87 Ohm of the design. Before the repair, with 88 fingers, it gave 392.05 against 411.11 Ohm. At this size the nfet is in moderate inversion (gm/ID of 17.4 at ss), and a third of the width loses little gm at the same current, as the plan expects of the cut. The nfet is not resized to catch the fault, so the fault stands in `signoff/pending` as xosc:faults:pierce_w_third with both figures. The first schematic's 80/0.15 um nfet in 16 fingers caught the same cut with 290.43 Ohm.
+`tests/faults/pierce_w_third.patch` cuts each of the 20 fingers of XMN to a third, 7.335 um on the 5 nm grid and 146.7 um in all, and the fault's entry rebuilds the block, so the cut is drawn and extracted. On the schematic the row rneg did not catch it. In `signoff run signoff/xosc.toml` on 2026-12-24, before the block was laid out, the faulted block gave 399.50 Ohm at ss and 9.5 uA against 414.87 Ohm of the design. On the extracted block it gave 343.98 Ohm at ss against 355.63 Ohm, again above the 300 Ohm limit, and signoff counted it as caught only through a run whose operating point fell into another state (section Rows on the extracted block). At this size the nfet is in moderate inversion (gm/ID of 17.4 at ss), and a third of the width loses little gm at the same current, as the plan expects of the cut. The nfet is not resized to catch the fault. The first schematic's 80/0.15 um nfet in 16 fingers caught the same cut with 290.43 Ohm.
 
 ## Crystal
 
