@@ -26,7 +26,7 @@ Findings
      - A Pierce nfet cut to a third of its width lowers Rneg too little to fail the row at most sizes (L 0.5 um, W 240 um goes from 388 to 326 Ohm, and L 0.15 um, W 80 um from 365 to 303 Ohm). It is caught at L 0.5 um, W 80 um (326 to 223 Ohm).
      - The planted fault is likely to escape.
      - The gm/ID script prints Rneg at ss for W and for W/3, and the nfet is sized for the largest Rneg at ss, never for the fault. If the right design lets it through, it is listed as a miss.
-     - Listed miss. make gmid on 2026-12-23 chose 440/0.25 um in 88 fingers (412.05 Ohm at ss), and tests/faults/pierce_w_third.patch cuts every finger to a third. In signoff run signoff/xosc.toml on the same day the faulted block gave 393.02 Ohm at ss, so the row rneg does not catch it, and it stands in pending row xosc:faults:pierce_w_third with both figures.
+     - Listed miss. make gmid on 2026-12-23 chose 440/0.25 um in 88 fingers (412.05 Ohm at ss), and tests/faults/pierce_w_third.patch cuts every finger to a third. In signoff run signoff/xosc.toml on the same day the faulted block gave 393.02 Ohm at ss on the schematic and, drawn and extracted, 343.78 Ohm at ss against 355.49 Ohm of the design, so the row rneg does not catch it, and it stands in pending row xosc:faults:pierce_w_third with the extracted figures.
    * - 3
      - A router pitch of 0.6 um on met3 and met4 breaks spacing at vias. A 0.33 um via pad beside a wire on the next track leaves 0.285 um (m4.2), two via2 pads leave 0.27 um (m3.2), and a 3.3 um wide net beside a track gets 0.3 um where 0.4 um is needed (m4.5ab).
      - Blocks DRC.
@@ -224,7 +224,7 @@ The design review, in its section Review of the block layout, read the plan's la
    * - 30
      - The duty deck on Magic's rc netlists of the bank and the mirror runs at 79 s per simulated us, so the duty bench would take 79 min and one start-up run 40 min.
      - The transient rows run on a "c" twin of the block, held to the rc netlist by a second simulation. Devices take the fewest fingers that the latch-up limit allows, and the duty record starts near its settled state.
-     - The twin xosc_tr runs the duty, startup and powerup benches on Magic's "c" netlist of the block. make twin-check on 2026-12-24 held it to the rc netlist at tt (duty within 0.088 points, peak 0.9% higher at code 0 and 0.16% lower at code 31, floor and drive on the safe side), at 8.6 against 57.6 s per simulated us (note "Oscillator core", Twin and second simulation). In signoff run signoff/xosc.toml on the same day duty and start-up took 8.2 min of wall time together. On the schematic, the five wide devices went from 402 fingers to 79, which moved Rneg at ss by +1.0% and the mirror's mean + 3 sigma at ff by 0.08 points, and the duty record went from 30 to 13.5 us a code (note "Oscillator core", sections Finger counts and Transients on the low-Q crystal).
+     - The twin xosc_tr runs the duty, startup and powerup benches on Magic's "c" netlist of the block. make twin-check on 2026-12-24, on the block as now drawn, held it to the rc netlist at tt (duty within 0.098 points, peak 0.91% higher at code 0 and 0.16% lower at code 31, floor and drive on the safe side), at 9.1 against 67.0 s per simulated us (note "Oscillator core", Twin and second simulation). In signoff run signoff/xosc.toml on the same day duty and start-up took 8.7 min of wall time together. On the schematic, the five wide devices went from 402 fingers to 79, which moved Rneg at ss by +1.0% and the mirror's mean + 3 sigma at ff by 0.08 points, and the duty record went from 30 to 13.5 us a code (note "Oscillator core", sections Finger counts and Transients on the low-Q crystal).
    * - 31
      - Element initial conditions need uic in ngspice 45, and with uic every other node starts at 0 V, the bias in its dead state and the off switch drains at -0.50 V.
      - No uic. A current source across the crystal's motional inductance holds a motional current at the operating point and falls to zero within 1 ns of t = 0.
@@ -250,7 +250,7 @@ The design review, in its section Review of the twin cell, read the revised plan
    * - 33
      - Twelve power-up transients at a 10 ns step over 110 us would take about 90 CPU-minutes on Magic's rc netlist, and the 1 ms ramp about 70 min, past signoff's 30 minutes a run.
      - The powerup bench limits its step and runs on the twin.
-     - On the schematic the bench's step limit was 1 us, and the twelve runs took 10 s each at the most and 94 s in all. On the twin 1 us steps ran away numerically, so the step is 0.1 us with a truncation tolerance of 1. In signoff run signoff/xosc.toml on 2026-12-24 the twelve runs on the twin took 501 s at the most and 830 s in all, past the budget of 5 min (pending row unbuilt:layout:xosc).
+     - On the schematic the bench's step limit was 1 us, and the twelve runs took 10 s each at the most and 94 s in all. On the twin 1 us steps ran away numerically, so the step is 0.1 us with a truncation tolerance of 1. In signoff run signoff/xosc.toml on 2026-12-24 the twelve runs on the twin took 501 s at the most and 830 s in all, and in a second run, with the deck's own shunt to ground and other runs sharing the cores, 562 s and 906 s, past the budget of 5 min (pending row unbuilt:layout:xosc).
    * - 34
      - A start-up pfet from PG to VSS gated by VB stops near 1.0 V on PG, so P1 stays far below IREF, and the core drew 0.33 uA at tt 100 us after a 10 us ramp.
      - The path senses the IREF pin, which runs at 0.83 V or more and sits at 0 V in the dead state, and lets go only when the inverter on the pin trips.

@@ -13,8 +13,8 @@ from isoplate import tech
 
 PATTERNS = ("common-centroid", "interdigitated")
 UNIT_KINDS = ("mos", "mim")
-SIZE = re.compile(r"(nfet|pfet)_([0-9]+(?:p[0-9]+)?)x([0-9]+(?:p[0-9]+)?)")
-MOS_NAMES = {"nfet": "NMOS", "pfet": "PMOS"}
+SIZE = re.compile(r"(nfet|pfet|mim)_([0-9]+(?:p[0-9]+)?)x([0-9]+(?:p[0-9]+)?)")
+KINDS = {"nfet": "NMOS", "pfet": "PMOS", "mim": "MIM"}
 NEEDS = {"NMOS": "p-tap", "PMOS": "n-tap", "MIM": "p-tap", "RES": "p-tap"}
 NAMES = {"NMOS": "NMOS gate", "PMOS": "PMOS gate", "MIM": "MIM unit", "RES": "resistor body"}
 TRANSFORMS = [kdb.Trans(rotation, mirror, 0, 0) for mirror in (False, True) for rotation in range(4)]
@@ -195,10 +195,14 @@ class Extraction:
         self.sd_layers = {l2n.layer_of(nsd), l2n.layer_of(psd)}
         l2n.register(nsd, "nsd")
         l2n.register(psd, "psd")
+        # The poly under the resistor marker is a resistor's body and joins nothing, so that the nets at its two
+        # heads stay apart.
+        wire = layer["poly"] - layer["polyres"]
+        l2n.register(wire, "poly_wire")
         l2n.extract_devices(kdb.DeviceExtractorMOS3Transistor("NMOS"),
-                            {"SD": nsd, "G": gate - layer["nwell"], "P": layer["poly"]})
+                            {"SD": nsd, "G": gate - layer["nwell"], "P": wire})
         l2n.extract_devices(kdb.DeviceExtractorMOS3Transistor("PMOS"),
-                            {"SD": psd, "G": gate & layer["nwell"], "P": layer["poly"]})
+                            {"SD": psd, "G": gate & layer["nwell"], "P": wire})
         l2n.extract_devices(kdb.DeviceExtractorCapacitor("MIM", 2e-15), {"P1": layer["capm"], "P2": layer["met3"]})
 
         # CONNECTIONS
@@ -207,12 +211,13 @@ class Extraction:
         metal_via = layer["via3"] - layer["capm"]
         l2n.register(plate_via, "plate_via")
         l2n.register(metal_via, "metal_via")
-        stack = [("poly", "licon"), ("licon", "li1"), ("li1", "mcon"), ("mcon", "met1"), ("met1", "via"),
+        stack = [("licon", "li1"), ("li1", "mcon"), ("mcon", "met1"), ("met1", "via"),
                  ("via", "met2"), ("met2", "via2"), ("via2", "met3")]
-        conductors = [layer[name] for name in ("poly", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3",
-                                              "met4", "capm", "tap")]
+        conductors = [wire] + [layer[name] for name in ("licon", "li1", "mcon", "met1", "via", "met2", "via2",
+                                                        "met3", "met4", "capm", "tap")]
         for region in conductors + [nsd, psd, plate_via, metal_via]:
             l2n.connect(region)
+        l2n.connect(wire, layer["licon"])
         for lower, upper in stack:
             l2n.connect(layer[lower], layer[upper])
         for region in (nsd, psd, layer["tap"]):
@@ -228,6 +233,9 @@ class Extraction:
         circuit = l2n.netlist().circuit_by_name(top.name)
         if circuit is None:
             raise CheckError(f"no netlist was extracted for {top.name}")
+        # A net that touches tap is a supply: the substrate's or a well's.
+        self.tied = {net.expanded_name() for net in circuit.each_net()
+                     if not l2n.shapes_of_net(net, layer["tap"], False).is_empty()}
         terminals = {}
         for net in circuit.each_net():
             for reference in net.each_terminal():
@@ -261,7 +269,7 @@ class Extraction:
         if kind == "MIM":
             region = self.terminal_region(references["A"], {self.l2n.layer_of(self.l2n.layer_by_name("capm"))})
         else:
-            region = self.terminal_region(references["G"], {self.l2n.layer_of(self.l2n.layer_by_name("poly"))})
+            region = self.terminal_region(references["G"], {self.l2n.layer_of(self.l2n.layer_by_name("poly_wire"))})
             region &= self.drawn["diff"]
         area, centre = region_moments(region)
         found = Device(kind, nets, area, centre, region)
@@ -275,19 +283,19 @@ class Extraction:
 
 # UNITS AND GROUPS
 def parse_size(text):
-    """(device kind, W, L) of a unit size written like the cell names, pfet_24x3 or nfet_0p42x0p15."""
+    """(device kind, W, L) of a unit size written like the cell names: pfet_24x3, nfet_0p42x0p15 or mim_14p3x14p3."""
     match = SIZE.fullmatch(text or "")
     if not match:
-        raise CheckError(f"unit size {text!r}: write it as nfet_WxL or pfet_WxL in um, with p for the point "
-                         "(pfet_24x3, nfet_0p42x0p15)")
+        raise CheckError(f"unit size {text!r}: write it as nfet_WxL, pfet_WxL or mim_WxL in um, with p for the "
+                         "point (pfet_24x3, nfet_0p42x0p15, mim_14p3x14p3)")
     width, length = (float(value.replace("p", ".")) for value in match.group(2, 3))
     if width <= 0 or length <= 0:
         raise CheckError(f"unit size {text!r}: W and L must be positive")
-    return MOS_NAMES[match.group(1)], width, length
+    return KINDS[match.group(1)], width, length
 
 
 def size_name(kind, width, length):
-    short = next(name for name, device in MOS_NAMES.items() if device == kind)
+    short = next(name for name, device in KINDS.items() if device == kind)
     return f"{short}_{width:g}x{length:g}".replace(".", "p")
 
 
@@ -307,10 +315,18 @@ def same_size(found, wanted):
             and abs(found[2] - wanted[2]) < step)
 
 
-def mos_units(extraction, size=None):
+def of_sizes(found, sizes):
+    return any(same_size(found, wanted) for wanted in sizes)
+
+
+def sizes_name(sizes):
+    return " or ".join(size_name(*size) for size in sizes)
+
+
+def mos_units(extraction, sizes=None):
     """Units as pieces of joined diffusion, each with the fingers that lie on it.
 
-    With a size (kind, W, L) only the units of that size are kept, so that a cell can hold other MOS groups
+    With sizes, each (kind, W, L), only the units of those sizes are kept, so that a cell can hold other MOS groups
     beside one matched structure.
     """
     devices = [device for device in extraction.devices if device.kind != "MIM"]
@@ -326,13 +342,13 @@ def mos_units(extraction, size=None):
         else:
             raise CheckError(f"{device.kind} gate at {point} lies on no diffusion")
     units = [unit for unit in units if unit.devices]
-    if size is not None:
-        sizes = Counter(unit_size(unit) for unit in units)
-        units = [unit for unit in units if same_size(unit_size(unit), size)]
+    if sizes is not None:
+        present = Counter(unit_size(unit) for unit in units)
+        units = [unit for unit in units if of_sizes(unit_size(unit), sizes)]
         if not units:
             present = ", ".join(f"{size_name(*found)} ({count})" if found else f"mixed ({count})"
-                                for found, count in sorted(sizes.items(), key=str))
-            raise CheckError(f"no MOS unit of {size_name(*size)} in the layout; its units are {present or 'none'}")
+                                for found, count in sorted(present.items(), key=str))
+            raise CheckError(f"no MOS unit of {sizes_name(sizes)} in the layout; its units are {present or 'none'}")
 
     # active units by the nets of their gates and diffusions; the source is the net that every one of them shares
     nets = []
@@ -353,19 +369,37 @@ def mos_units(extraction, size=None):
     return units, source
 
 
-def mim_units(extraction):
-    """Units as capm plates, grouped by the top-plate net and the gates of the switches on the bottom plate."""
+def plate_size(device):
+    """(MIM, W, L) of a MIM plate in um, from its capm outline."""
+    box = device.region.bbox()
+    return "MIM", round(tech.um(box.width()), 4), round(tech.um(box.height()), 4)
+
+
+def mim_units(extraction, sizes=None):
+    """Units as capm plates, grouped by the top-plate net and the gates of the switches on the bottom plate.
+
+    A bottom plate on a supply (a net that touches tap) or on a named net that no switch reaches is grouped by
+    that net. With sizes, each (MIM, W, L), only the plates of those sizes are kept, so that a cell can hold other
+    capacitors beside one array.
+    """
+    plates = [device for device in extraction.devices if device.kind == "MIM"]
+    if sizes is not None:
+        present = Counter(plate_size(device) for device in plates)
+        plates = [device for device in plates if of_sizes(plate_size(device), sizes)]
+        if not plates:
+            present = ", ".join(f"{size_name(*found)} ({count})" for found, count in sorted(present.items()))
+            raise CheckError(f"no MIM unit of {sizes_name(sizes)} in the layout; its units are {present or 'none'}")
     switches = {}
     for device in extraction.devices:
         if device.kind != "MIM":
             for net in (device.nets["S"], device.nets["D"]):
                 switches.setdefault(net, set()).add(device.nets["G"])
     units = []
-    for device in (device for device in extraction.devices if device.kind == "MIM"):
+    for device in plates:
         unit = Unit(device.region.bbox(), [device])
         top, bottom = device.nets["A"], device.nets["B"]
         if top != bottom:
-            if not bottom.startswith("$"):
+            if bottom in extraction.tied or (not bottom.startswith("$") and bottom not in switches):
                 kind = bottom
             elif bottom in switches:
                 kind = "switched by " + ",".join(sorted(switches[bottom]))
@@ -584,20 +618,47 @@ def innermost(openings):
     return min(openings, key=lambda opening: opening.area, default=None)
 
 
-def check_rings(extraction, kind, report):
-    """Every MOS device and resistor body in a ring of its own tap kind, and MIM plates in a closed p-tap ring.
+def strangers(extraction, opening, openings):
+    """What an opening around MIM plates holds that is not theirs: a line for each, first to last.
+
+    The plates' own circuit is every MOS device with a source or drain on a net of one of the plates that touches
+    no tap, so a supply shared with other circuits does not count. A ring inside the opening is the plates' when
+    any device that it holds belongs to that circuit; the rest of its devices, such as a bias divider beside the
+    bias pfets, go with it. A resistor body is never the plates'.
+    """
+    inside = [device for device in extraction.devices + extraction.resistors if enclosing(device, [opening])]
+    plates = {net for device in inside if device.kind == "MIM" for net in device.nets.values()} - extraction.tied
+    found = [f"a {NAMES[device.kind]} at {device.where()}" for device in inside if device.kind == "RES"]
+    rings = {}
+    for other in openings:
+        if other.ring is not opening.ring and (other.ring - opening.region).is_empty():
+            rings.setdefault(id(other.ring), []).append(other)
+    for members in rings.values():
+        held = [device for device in inside if device.kind in ("NMOS", "PMOS") and enclosing(device, members)]
+        if held and not any(set(device.sources) & plates for device in held):
+            found.append(f"the {members[0].kind} ring ({box_text(members[0].ring.bbox())}) um of {len(held)} "
+                         f"MOS device(s)")
+    return found
+
+
+def check_rings(extraction, kind, report, sizes=None):
+    """Every MOS device and resistor body in a ring of its own tap kind, and MIM plates in a ring of their own.
 
     A device's own ring is the innermost closed ring of its tap kind around it, and the opening that holds the
     device must hold no other tap. A ring whose opening also holds another ring, such as a block's ring around
     several groups, is therefore no device's own ring, and a group whose ring is deleted fails inside it. A
-    pfet's own ring must also sit in the n-well of its gate. MIM plates are checked when kind is mim; a plate
-    needs only a closed p-tap ring around it, because the ring of a unit-cap array also holds the rings of its
-    switches.
+    pfet's own ring must also sit in the n-well of its gate. MIM plates are checked when kind is mim. The ring of
+    a unit-cap array also holds the rings of its switches, so a plate's own ring is the innermost closed p-tap
+    ring around it that holds nothing but plates and the rings of their own circuit (see strangers). A block's
+    ring around the array and other circuits is therefore no plate's own ring. A second ring drawn around the
+    array alone holds the same things as the array's own, and it still stands in for it. With sizes, each
+    (MIM, W, L), only the plates of those sizes need a ring, so that a block's other capacitors are left out.
     """
     openings = find_openings(extraction.drawn, report)
-    guarded = [device for device in extraction.devices if device.kind != "MIM" or kind == "mim"]
+    guarded = [device for device in extraction.devices if device.kind != "MIM" or
+               (kind == "mim" and (sizes is None or of_sizes(plate_size(device), sizes)))]
     guarded += extraction.resistors
-    own = {}
+    own, foreign = {}, {}
     for device in guarded:
         needed = NEEDS[device.kind]
         around = enclosing(device, [opening for opening in openings if opening.kind == needed])
@@ -605,9 +666,15 @@ def check_rings(extraction, kind, report):
         if not around:
             report.fail(f"{what} is not inside a closed {needed} ring")
             continue
-        if device.kind == "MIM":
-            continue
         ring = innermost(around)
+        if device.kind == "MIM":
+            if id(ring) not in foreign:
+                foreign[id(ring)] = strangers(extraction, ring, openings)
+            if foreign[id(ring)]:
+                report.fail(f"{what} has no ring of its own: its innermost closed {needed} ring "
+                            f"({box_text(ring.ring.bbox())}) um also holds {len(foreign[id(ring)])} thing(s) off "
+                            f"its plates' circuit, the first {foreign[id(ring)][0]}")
+            continue
         if not ring.others.is_empty():
             other = next(ring.others.each_merged()).bbox()
             report.fail(f"{what} has no ring of its own: its innermost closed {needed} ring "
@@ -642,8 +709,8 @@ def check_rings(extraction, kind, report):
 def check(path, units="mos", pattern="common-centroid", gradient=1.0, select=None, rings_only=False):
     """The geometric check of one matched structure in a GDS, or of the rings alone: a Report, failed or passed.
 
-    select is a unit size such as pfet_24x3; the matched structure is then the MOS units of that size, and the
-    rest of the cell is checked for its rings only.
+    select is a unit size such as pfet_24x3, or several joined by commas (mim_14p3x14p3,mim_7p15x14p3); the
+    matched structure is then the units of those sizes, and the rest of the cell is checked for its rings only.
     """
     if units not in UNIT_KINDS:
         raise CheckError(f"unknown unit kind {units!r}: kinds are {', '.join(UNIT_KINDS)}")
@@ -651,13 +718,15 @@ def check(path, units="mos", pattern="common-centroid", gradient=1.0, select=Non
         raise CheckError(f"unknown pattern {pattern!r}: patterns are {', '.join(PATTERNS)}")
     if not gradient > 0:
         raise CheckError(f"gradient = {gradient} ppm/um: it must be positive")
-    size = None
+    sizes = None
     if select is not None:
         if rings_only:
             raise CheckError("a unit size picks a matched structure, and a check of the rings alone has none")
-        if units != "mos":
-            raise CheckError(f"a unit size selects MOS units, not {units} units")
-        size = parse_size(select)
+        sizes = [parse_size(text) for text in select.split(",")]
+        for text, size in zip(select.split(","), sizes):
+            if (size[0] == "MIM") != (units == "mim"):
+                raise CheckError(f"unit size {text} selects {'MIM' if size[0] == 'MIM' else 'MOS'} units, "
+                                 f"not {units} units")
     layout, top = read_layout(path)
     extraction = Extraction(layout, top)
 
@@ -669,12 +738,12 @@ def check(path, units="mos", pattern="common-centroid", gradient=1.0, select=Non
         return report
 
     report = Report(top.name, units, pattern)
-    chosen = f", units of {size_name(*size)} only" if size else ""
+    chosen = f", units of {sizes_name(sizes)} only" if sizes else ""
     report.lines.append(f"check of {top.name} ({path}): {units} units, {pattern}{chosen}")
     if units == "mos":
-        found, source = mos_units(extraction, size)
+        found, source = mos_units(extraction, sizes)
     else:
-        found, source = mim_units(extraction), None
+        found, source = mim_units(extraction, sizes), None
     if not found:
         raise CheckError(f"{path}: the layout holds no {units} unit")
     for unit in found:
@@ -698,7 +767,7 @@ def check(path, units="mos", pattern="common-centroid", gradient=1.0, select=Non
         check_centroids(groups, pattern, gradient, report)
         if pattern == "interdigitated":
             check_symmetry(found, groups, report)
-    check_rings(extraction, units, report)
+    check_rings(extraction, units, report, sizes)
     return report
 
 
@@ -710,8 +779,8 @@ def main(argv=None):
     parser.add_argument("--gradient", type=float, default=1.0, help="ppm/um for the gradient residual")
     scope = parser.add_mutually_exclusive_group()
     scope.add_argument("--select", metavar="SIZE",
-                       help="the matched units are the MOS units of this size (pfet_24x3); other groups are "
-                            "checked for their rings only")
+                       help="the matched units are the units of this size (pfet_24x3), or of these sizes "
+                            "joined by commas; other groups are checked for their rings only")
     scope.add_argument("--rings-only", action="store_true",
                        help="check every device's own ring and no matched structure")
     parser.add_argument("--report", help="also write the report here")

@@ -420,11 +420,80 @@ def test_bank_ring_deleted_fails(tmp_path, monkeypatch):
     assert report.failures[0].startswith("MIM unit at (")
 
 
-@pytest.mark.xfail(strict=False, reason="a MIM plate needs only a closed p-tap ring, because the bank's ring also "
-                                        "holds its switch rings, so an outer ring stands in for the bank's own")
+@pytest.mark.xfail(strict=False, reason="a ring around the bank alone holds the same plates and switch rings as the "
+                                        "bank's own, so it stands in for it; the check has no reach by distance")
 def test_bank_ring_deleted_inside_an_outer_ring_fails(tmp_path, monkeypatch):
     drawn, ports = bank_drawn(monkeypatch, "bank")
     assert not check.check(write(tmp_path, "bank", outer_ring(drawn, "ptap"), ports + ["OUTER"]), "mim").passed
+
+
+def bank_block(tmp_path, monkeypatch, spoil, other):
+    """The bank beside another ringed group inside one outer p-tap ring, as the bank sits in the block."""
+    drawn, _ = bank_drawn(monkeypatch, spoil)
+    return check.check(groups(tmp_path, [drawn, other], "ptap", "block"), "mim", rings_only=True)
+
+
+@pytest.mark.parametrize("other", ["nfet", "resistor"])
+def test_bank_beside_another_group_in_a_block_ring_passes(tmp_path, monkeypatch, other):
+    group = mos_group(NFET, "ptap", 0) if other == "nfet" else res_group("ptap", 0)
+    report = bank_block(tmp_path, monkeypatch, None, group)
+    assert report.passed, report.failures
+
+
+@pytest.mark.parametrize("other, first", [("nfet", "the p-tap ring ("), ("resistor", "a resistor body at (")])
+def test_bank_ring_deleted_beside_another_group_in_a_block_ring_fails(tmp_path, monkeypatch, other, first):
+    group = mos_group(NFET, "ptap", 0) if other == "nfet" else res_group("ptap", 0)
+    found = failures(bank_block(tmp_path, monkeypatch, "bank", group), "off its plates' circuit")
+    assert len(found) == 140 and all(line.startswith("MIM unit at (") for line in found)
+    assert f"the first {first}" in found[0]
+
+
+def fake_plates(plates, inner, tied, resistors=()):
+    """strangers() of one large opening that holds MIM plates and one inner ring with the given MOS devices."""
+    def device(kind, nets, box):
+        found = Device(kind, nets, box.area(), (box.center().x, box.center().y), kdb.Region(box))
+        found.sources = {net: [] for name, net in nets.items() if name in ("S", "D")}
+        return found
+
+    devices = [device("MIM", {"A": top, "B": bottom}, kdb.Box(0, 0, 1000, 1000)) for top, bottom in plates]
+    devices += [device("NMOS", {"S": source, "G": "G", "D": drain}, kdb.Box(2100, 100 + 200 * index, 2900,
+                                                                             200 + 200 * index))
+                for index, (source, drain) in enumerate(inner)]
+    bodies = [Device("RES", {}, 100, (5000, 500), kdb.Region(kdb.Box(4950, 450, 5050, 550))) for _ in resistors]
+    big = Opening("p-tap", tap_frame(kdb.Box(-500, -500, 6000, 2000), 300),
+                  kdb.Region(kdb.Box(-500, -500, 6000, 2000)), 6500 * 2500, kdb.Region())
+    ring = tap_frame(kdb.Box(2000, 0, 3000, 1500), 300)
+    small = Opening("p-tap", ring, kdb.Region(kdb.Box(2000, 0, 3000, 1500)), 1000 * 1500, kdb.Region())
+    extraction = SimpleNamespace(devices=devices, resistors=bodies, tied=set(tied))
+    return check.strangers(extraction, big, [big, small])
+
+
+def test_plates_own_switch_ring_is_no_stranger():
+    assert fake_plates([("XI", "BI")], [("VSS", "BI")], {"VSS"}) == []
+    # a divider beside a switch in the same ring goes with it, in either order
+    assert fake_plates([("XI", "BI")], [("VSS", "BI"), ("VDDA", "MID")], {"VSS", "VDDA"}) == []
+    assert fake_plates([("XI", "BI")], [("VDDA", "MID"), ("VSS", "BI")], {"VSS", "VDDA"}) == []
+
+
+def test_ring_on_a_supply_alone_is_a_stranger():
+    # a fixed unit's bottom plate is on VSS, and an nfet with its source on VSS is not the plates' for that
+    found = fake_plates([("XI", "VSS")], [("VSS", "OUT")], {"VSS"})
+    assert len(found) == 1 and found[0].startswith("the p-tap ring (") and found[0].endswith("of 1 MOS device(s)")
+    # the same ring counts as the plates' when VSS is not known as a supply, so the supply rule is what finds it
+    assert fake_plates([("XI", "VSS")], [("VSS", "OUT")], set()) == []
+
+
+def test_resistor_in_a_plates_ring_is_a_stranger():
+    found = fake_plates([("XI", "BI")], [("VSS", "BI")], {"VSS"}, resistors=[1])
+    assert found == ["a resistor body at (5.000, 0.500) um"]
+
+
+def test_resistor_heads_are_two_nets(tmp_path):
+    drawn = res.resistor(6.805, 2, name="0")
+    layout, top = check.read_layout(write(tmp_path, "chain", drawn, list(drawn.pins)))
+    extraction = check.Extraction(layout, top)
+    names = {net.expanded_name() for net in extraction.l2n.netlist().circuit_by_name(top.name).each_net()}
+    assert {"P", "N"} <= names, names
 
 
 # GROUPS IN RINGS OF THEIR OWN
@@ -653,7 +722,7 @@ def test_selection_one_grid_step_off_finds_no_unit(tmp_path, bias_mirror, size):
 
 
 @pytest.mark.parametrize("size", ["pfet24x3", "pfet_24", "pmos_24x3", "pfet_24x3x1", "pfet_0x3", "pfet_24.5x3",
-                                  ""])
+                                  "", "pfet_24x3,", "pfet_24x3;pfet_1x1"])
 def test_garbled_selection_fails(tmp_path, size):
     with pytest.raises(CheckError, match="unit size"):
         check.check(tmp_path / "none.gds", select=size)
@@ -663,7 +732,24 @@ def test_garbled_selection_fails(tmp_path, size):
 def test_selection_sizes_by_hand():
     assert check.parse_size("nfet_0p42x0p15") == ("NMOS", 0.42, 0.15)
     assert check.parse_size("pfet_24x3") == ("PMOS", 24.0, 3.0)
+    assert check.parse_size("mim_14p3x14p3") == ("MIM", 14.3, 14.3)
     assert check.size_name("NMOS", 0.42, 0.15) == "nfet_0p42x0p15"
+    assert check.size_name("MIM", 7.15, 14.3) == "mim_7p15x14p3"
+
+
+def test_mim_selection_keeps_the_units_of_each_size(tmp_path):
+    drawn, ports, _ = bank.bank()
+    path = write(tmp_path, "bank", drawn, ports)
+    both = check.check(path, "mim", select="mim_14p3x14p3,mim_7p15x14p3")
+    assert both.passed, both.failures
+    assert any(line.startswith("units: 140 (92 active, 48 dummies)") for line in both.lines)
+    # the whole units alone leave the half units' places empty, so their neighbours miss a side
+    whole = check.check(path, "mim", select="mim_14p3x14p3")
+    assert any(line.startswith("units: 136 ") for line in whole.lines)
+    assert failures(whole, "has no unit or dummy")
+    with pytest.raises(CheckError, match=r"no MIM unit of mim_14p305x14p3 in the layout; its units are "
+                                         r"mim_7p15x14p3 \(4\), mim_14p3x14p3 \(136\)"):
+        check.check(path, "mim", select="mim_14p305x14p3")
 
 
 def test_selection_needs_a_matched_mos_structure(tmp_path):
@@ -671,6 +757,8 @@ def test_selection_needs_a_matched_mos_structure(tmp_path):
         check.check(tmp_path / "none.gds", select="pfet_24x3", rings_only=True)
     with pytest.raises(CheckError, match="selects MOS units, not mim units"):
         check.check(tmp_path / "none.gds", "mim", select="pfet_24x3")
+    with pytest.raises(CheckError, match="unit size mim_14p3x14p3 selects MIM units, not mos units"):
+        check.check(tmp_path / "none.gds", "mos", select="pfet_24x3,mim_14p3x14p3")
     with pytest.raises(SystemExit):
         check.main([str(tmp_path / "none.gds"), "--select", "pfet_24x3", "--rings-only"])
 

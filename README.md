@@ -108,15 +108,15 @@ The bank is a cell of `signoff/matched.toml` and of `signoff/xosc.toml`, extract
 | duty | `duty_pct`, `vdg_peak_v`, `v_floor_v`, `drive_uw` at codes 0 and 31, from 13.5 us on the low-Q crystal started near its settled state, on `xosc_tr` | duty, swing_dg, node_floor, drive_level |
 | startup | `t_start_us`, the time to 90% of the settled XI amplitude at code 31, on `xosc_tr` | startup (stretch) |
 
-The transients run with ngspice's KLU solver, which `[spice]` of `signoff/xosc.toml` selects together with 1 TOhm from every node to ground. The post scripts `isoplate/measure/duty.py` and `isoplate/measure/startup.py` take the figures from the tables that the decks write, and fail on a table that is short, garbled or not settled.
+The benches run with ngspice's KLU solver, which `[spice]` of `signoff/xosc.toml` selects. It adds no shunt from every node to ground, because such a shunt gave the .op of the block's rc netlist a second, false solution (the comment there says which). The post scripts `isoplate/measure/duty.py` and `isoplate/measure/startup.py` take the figures from the tables that the decks write, and fail on a table that is short, garbled or not settled.
 
-Outside CI, `make early-extracted` runs the rneg bench at ss and times the duty deck on the extracted cells in place of their subcircuits, `make twin-check` holds the twin's duty figures to those of the rc netlist, `make block-wiring` measures the wiring of XI, XO and the bank's returns on the block's rc netlist, and `make crossings-extracted` runs the rneg, supply and powerup benches at the crossings on the extractions. `make loop-cost` compares Rneg at ss with a variant without the loop, `make mc` runs the mirror bench with 300 samples at tt, ss and ff, and `make gmid` sizes the Pierce nfet from gm/ID tables and the rneg bench. `make crossings` runs rneg, supply, mirror and powerup at every process against every passive corner, temperature and supply, `make core-op` prints the operating point, `make buffer` runs the buffer alone on a sine of 0.2 to 0.8 V, and `make record-study` finds the shortest duty record that settles. These run `signoff/studies.toml`, which adds the crossing corners, the op, buffer and record benches and the buffer's own row to the block's configuration. `make pictures` also draws XI, XO and CLKOUT at ss from the duty transient. The planted fault pierce_w_third cuts the Pierce nfet to a third of its width. At the chosen size the cut leaves Rneg above its limit at ss, and signoff counts the fault as caught only through one run at tt whose operating point fell into another state, as the note "Oscillator core" describes. The note "Oscillator core" gives the circuit, the operating point and the figures of each run.
+Outside CI, `make early-extracted` runs the rneg bench at ss and times the duty deck on the extracted cells in place of their subcircuits, `make twin-check` holds the twin's duty figures to those of the rc netlist, `make block-wiring` measures the wiring of XI, XO and the bank's returns on the block's rc netlist, and `make crossings-extracted` runs the rneg, supply and powerup benches at the crossings on the extractions. `make loop-cost` compares Rneg at ss with a variant without the loop, `make mc` runs the mirror bench with 300 samples at tt, ss and ff, and `make gmid` sizes the Pierce nfet from gm/ID tables and the rneg bench. `make crossings` runs rneg, supply, mirror and powerup at every process against every passive corner, temperature and supply, `make core-op` prints the operating point, `make buffer` runs the buffer alone on a sine of 0.2 to 0.8 V, and `make record-study` finds the shortest duty record that settles. These run `signoff/studies.toml`, which adds the crossing corners, the op, buffer and record benches and the buffer's own row to the block's configuration. `make pictures` also draws XI, XO and CLKOUT at ss from the duty transient. The planted fault pierce_w_third cuts the Pierce nfet to a third of its width. At the chosen size the cut leaves Rneg above its limit at ss, so no row catches it, and it stands in pending row xosc:faults:pierce_w_third, as the note "Oscillator core" describes. The note "Oscillator core" gives the circuit, the operating point and the figures of each run.
 
 ## Geometric check and planted faults
 
-`make check-layout` runs `isoplate/check.py` on the four mirrors and the bank, on the core's P1 and P2, and on the rings of the resistor cells, the buffer and the block, and writes a report of each to `build/check/`. The check reads only the GDS. It traces the nets with KLayout's netlist extraction, groups the MOS units and MIM units by the nets they connect to, and prints each group's centroid, the distance and gradient residual of every pair, the neighbours of every active unit, the orientation of every unit and each guard ring. It fails on common-centroid groups more than one grid step apart, an interdigitated pattern that is not its own mirror image, an active unit without a unit or dummy on one side, a unit turned against the others, and a device outside a closed ring of its tap. The note "Matched current mirrors" gives the rules and the figures of each cell.
+`make check-layout` runs `isoplate/check.py` on the four mirrors and the bank, on P1 and P2 in the core and in the block, on the bank's units in the block, and on the rings of the resistor cells, the buffer and the block, and writes a report of each to `build/check/`. The check reads only the GDS. It traces the nets with KLayout's netlist extraction, groups the MOS units and MIM units by the nets they connect to, and prints each group's centroid, the distance and gradient residual of every pair, the neighbours of every active unit, the orientation of every unit and each guard ring. It fails on common-centroid groups more than one grid step apart, an interdigitated pattern that is not its own mirror image, an active unit without a unit or dummy on one side, a unit turned against the others, and a device outside a closed ring of its tap. A MIM unit's own ring is the innermost closed p-tap ring around it that holds nothing but MIM units and the rings of MOS devices with a source or drain on a plate net that touches no tap, so a block's ring around the bank and other circuits does not stand in for the bank's ring. A second ring drawn around the bank alone still stands in for it; that case stays in `tests/test_check.py` as an expected failure. The check leaves the poly under the resistor marker out of the nets, so the two heads of a resistor are two nets. The note "Matched current mirrors" gives the rules and the figures of each cell.
 
-Four planted faults of the layouts are patches under `tests/faults/`, listed as `[[fault]]` entries. A deleted guard ring is a fault of `signoff/matched.toml` (the mirrors) and of `signoff/xosc.toml` (the bank, which the block also draws), caught by `make check-layout` on the bank alone. On the block, with the bank's ring deleted inside the block's ring, the check alone does not catch it (a listed miss in `tests/test_check.py`). One unit removed from one side of the bank and the MSB switches wired to the bit-3 units are faults of `signoff/xosc.toml`, caught by the rows c1c2_match and load_dnl. Every make rule runs Python with the tree's own folder on its path, so that the copy in which signoff plants a fault builds from its own patched sources.
+Four planted faults of the layouts are patches under `tests/faults/`, listed as `[[fault]]` entries. A deleted guard ring is a fault of `signoff/matched.toml` (the mirrors) and of `signoff/xosc.toml` (the bank, which the block also draws), caught by `make check-layout` on the bank alone and on the block, where the bank's units lie inside the block's ring but no ring of their own. A ring around the bank alone would still stand in for the bank's ring (an expected failure in `tests/test_check.py`). One unit removed from one side of the bank and the MSB switches wired to the bit-3 units are faults of `signoff/xosc.toml`, caught by the rows c1c2_match and load_dnl. Every make rule runs Python with the tree's own folder on its path, so that the copy in which signoff plants a fault builds from its own patched sources.
 
 ## MIM arrays
 

@@ -51,41 +51,45 @@ XMN carries 22 times IREF within 0.1%, as a hand calculation of the ratio expect
 
 ## Rows on the extracted block
 
-In `signoff run signoff/xosc.toml` on 2026-12-24, on the block as now drawn, drc, lvs and pex were clean on `bank`, `core`, `buffer`, `xosc` and `xosc_tr`, and every row of the block was met on its extraction. The rneg, supply and mirror benches ran on Magic's rc netlist of `xosc`, and the powerup, duty and startup benches on the "c" netlist of `xosc_tr`.
+In `signoff run signoff/xosc.toml` on 2026-12-24 (the run started at 20:14 UTC), on the block as now drawn, drc, lvs and pex were clean on `bank`, `core`, `buffer`, `xosc` and `xosc_tr`, and every row of the block but bias_start was met on its extraction. bias_start missed at one of its twelve runs through a numerical runaway of the transient, and the bench was mended and run again (below). The rneg, supply and mirror benches ran on Magic's rc netlist of `xosc`, and the powerup, duty and startup benches on the "c" netlist of `xosc_tr`. No shunt was added from every node to ground, for the reason under Shunt to ground.
 
 | Row | Limit | Worst extracted | Where | Worst on the schematic |
 |---|---|---|---|---|
-| rneg | at least 300 Ohm | 355.63 Ohm | ss, 9.5 uA | 390.93 Ohm (ff, 10.5 uA), 414.87 Ohm at ss |
-| core_current | at most 250 uA | 244.85 uA | fs, 10.5 uA | 245.29 uA |
+| rneg | at least 300 Ohm | 355.49 Ohm | ss, 9.5 uA | 390.93 Ohm (ff, 10.5 uA), 414.87 Ohm at ss |
+| core_current | at most 250 uA | 244.84 uA | fs, 10.5 uA | 245.29 uA |
 | iref_headroom | at least 0.45 V | 0.940 V | ss, 10.5 uA | 1.019 V |
 | iref_headroom_cold | at least 0.45 V | 0.833 V | tt, -40 C, 1.62 V, 10.5 uA | 0.913 V |
-| bias_start | at least 200 uA | 221.45 uA | ss, 9.5 uA, 1 ms ramp | 221.44 uA |
-| mirror_3sigma | within 3% | -2.23 to 1.63% | tt, 40 samples | -1.55 to 1.62% |
-| duty | 45 to 55% | 47.86 and 51.56% | ss and ff | 48.04 and 52.16% |
-| swing_dg | at most 1.8 V | 1.362 V | ss | 1.387 V |
+| bias_start | at least 200 uA | 221.45 uA, in a second run (below) | ss, 9.5 uA, 1 ms ramp | 221.44 uA |
+| mirror_3sigma | within 3% | -2.23 to 1.62% | tt, 40 samples | -1.55 to 1.62% |
+| duty | 45 to 55% | 47.86 and 51.52% | ss and ff | 48.04 and 52.16% |
+| swing_dg | at most 1.8 V | 1.361 V | ss | 1.387 V |
 | node_floor | at least -0.3 V | -0.224 V | ss | -0.224 V |
 | drive_level | at most 100 uW | 41.57 uW | ss | 41.50 uW |
 | startup (stretch) | at most 10 us | 13.32 us, missed | ss | 12.95 us |
 | area (stretch) | at most 45,000 um² | 130,505 um², missed | | |
 
-The load rows were met as before. Rneg at ss lost 14.3% to the layout, against the -12.1% of the early run with the cells extracted apart. The wiring into the core misses its budget (section Wiring), and it is the first thing to mend when Rneg needs margin back. The bias_start figures ran from 221.45 to 248.52 uA. At tt with 10.5 uA the twin drew 248.52 uA after the 10 us ramp and 244.69 uA after the 1 ms ramp. The buffer toggles CLKOUT when XI carries no signal (section Block), and the figure is one sample of the current.
+The load rows were met as before. Rneg at ss lost 14.3% to the layout, against the -12.1% of the early run with the cells extracted apart. The wiring into the core misses its budget (section Wiring), and it is the first thing to mend when Rneg needs margin back. Start-up on the twin took 9.37 us at tt and 7.02 us at ff.
 
-The planted fault pierce_w_third, the Pierce nfet cut to a third of its width, is now drawn and extracted (its entry rebuilds the block). In the same run the faulted block gave 343.98 Ohm at ss and 9.5 uA, still above the limit. signoff counted the fault as caught, because the run at tt and 9.5 uA gave -188.39 Ohm. That figure does not come from the cut: the rneg bench's operating point fell into a state with negative Rneg at some codes, as it did at two crossings of the unfaulted block (section Crossings on the extracted block). The pending row of the fault had to leave, since nothing failed under it, and the weakness of the bench stands in pending row unbuilt:study:crossings.
+In that run the powerup bench gave 218.18 to 245.09 uA at eleven of its twelve runs and 49.15 uA at ff, 9.5 uA and the 10 us ramp. There the core had settled at 221.8 uA by 15 us, and at 40.2 us XI jumped from 0.666 to -0.597 V in one step of 2.8 ns with nothing driving it and ran on to -202 V. The bias itself was on: the pin sat at 1.32 V at the end. With 1 TOhm from every node to ground in the powerup deck alone, the same run gave 221.85 uA (section Start-up from power-up). With the shunt in the deck, `signoff sim signoff/xosc.toml powerup` on 2026-12-24 met bias_start at all twelve runs with 221.45 to 248.52 uA, the least at ss, 9.5 uA and the 1 ms ramp. At tt with 10.5 uA the twin drew 248.52 uA after the 10 us ramp. The buffer toggles CLKOUT when XI carries no signal (section Block), and the figure is one sample of the current.
+
+The planted fault pierce_w_third, the Pierce nfet cut to a third of its width, is drawn and extracted (its entry rebuilds the block). In the same run the faulted block gave 343.78 Ohm at ss, 9.5 uA and code 31, above the limit of 300 Ohm, and no row caught it. It stands in pending row xosc:faults:pierce_w_third. In an earlier sign-off of the same day, with a shunt of 1 TOhm from every node to ground in the block's configuration, signoff counted the fault as caught through one rneg run at tt whose operating point fell into a false state; without the shunt that state is gone.
+
+### Shunt to ground
+
+The block's configuration first added 1 TOhm from every node to ground (`rshunt`), because one .op of the rneg bench at ff on an earlier layout hit a floating piece of a bank net. On the block as now drawn that shunt gave the .op a second, false solution. In CI on 2026-12-24 the supply bench at sf and 10.5 uA gave 937.25 uA of core current, and two of the 40 mirror samples gave ratio errors of -82.2% and +309.5%. In the supply run the detector's gate DG sat at -2.5e8 V and VB at 2.13 V, above VDDA. DG is biased only through the 2 MOhm chain of res_xhigh_po from VB, and the kit's model of that resistor grows a voltage coefficient that shrinks its body resistance at hundreds of volts, so with the shunt the chain and the shunt can balance far from any real state. The same decks without the shunt gave 243.70 uA and -1.84% and -1.35%, and the rneg decks at ff ran without a singular matrix. The configuration now adds no shunt, and the rows above ran without it.
 
 ### Crossings on the extracted block
 
-`make crossings-extracted` runs the rneg and supply benches on `xosc` at the 52 crossings of `make crossings`, both IREF values, and the start-up bench on the twin at ss with high passives, -40 C and 1.62 V. The rneg and supply benches ran on 2026-12-24 (208 runs, 9 min 48 s on 8 cores), and the powerup bench was not run at the crossings on the twin.
+`make crossings-extracted` runs the rneg and supply benches on `xosc` and the powerup bench on the twin at the 52 crossings of `make crossings`, both IREF values, and the start-up bench on the twin at ss with high passives, -40 C and 1.62 V. Its rneg and supply part ran again on 2026-12-24 without the shunt to ground (`signoff sim signoff/studies.toml rneg supply` at the same crossings, 208 runs, 9 min 23 s on 8 cores) and held at every crossing. The start-up figure is from the run of the same day with the shunt, and the powerup bench was not run at the crossings on the twin.
 
 | Row | Worst | Where |
 |---|---|---|
-| rneg | 355.62 Ohm at every crossing but two | ff with high passives, 125 C, 1.62 V, 9.5 uA |
-| rneg | -215.03 Ohm | sf with high passives, -40 C, 1.62 V, 9.5 uA |
-| rneg | -185.13 Ohm | tt with low passives, -40 C, 1.62 V, 9.5 uA |
-| core_current | 246.12 uA | fs with high passives, 125 C, 1.98 V, 10.5 uA |
-| iref_headroom | 0.757 V | sf with high passives, -40 C, 1.62 V, 10.5 uA |
+| rneg | 355.49 Ohm | ss, 125 C, 1.62 V, 9.5 uA |
+| core_current | 246.10 uA | fs, 125 C, 1.98 V, 10.5 uA |
+| iref_headroom | 0.757 V | sf, -40 C, 1.62 V, 10.5 uA |
 | startup (stretch) | 9.57 us, met | ss with high passives, -40 C, 1.62 V |
 
-In the two failing rneg runs, 10 of the 32 codes (sf) and one (tt) gave negative Rneg, and the other codes gave 502.55 and 554.56 Ohm at the least. The bench finds the operating point again after it sets each code, and at these crossings it found a state in which the Pierce nfet gives no gain. The schematic held at the same crossings. The cause is not found yet, and the miss stands in pending row unbuilt:study:crossings.
+In the first run of these crossings, with the shunt, the rneg bench fell into a false operating point with negative Rneg at 10 of the 32 codes at sf with high passives and at one code at tt with low passives, both at -40 C, 1.62 V and 9.5 uA (-215.03 and -185.13 Ohm). Without the shunt every code held there (section Shunt to ground).
 
 
 ## Rows on the schematic
@@ -137,7 +141,7 @@ The buffer alone missed its 45 to 55% in 3 of the 176 cases, all at sf, -40 C an
 
 ## Start-up from power-up
 
-The powerup bench (`benches/powerup.sp`) ramps VDDA and VDD together from 0 V over the row's ramp time, 10 us or 1 ms, and takes the current from VDDA 100 us after the ramp. The IREF sink is a behavioural source of IREF times tanh(V / 50 mV) on its pin. It stops sinking as the pin reaches 0 V, as the chip's bias generator does. No crystal is connected, so the core does not oscillate. The step was first allowed to grow to 1 us. With trapezoidal integration and that step, one crossing of the schematic (ss with low passives, -40 C, 1.62 V, 10.5 uA, 10 us ramp) ran away numerically, with XI rising to 12 kV. Gear's method held it, but on the block's twin it ran away too, with XI at -201 V at tt, 9.5 uA, as the 1 ms ramp ended. With steps of 0.1 us, gear still ran away on the buffer's input (39 kV at ff, 10.5 uA, 10 us ramp) while the buffer toggled CLKOUT with no signal on XI. The deck now integrates trapezoidally with steps of 0.1 us at most and a truncation tolerance of 1 (ngspice's trtol, 7 by default), which gave 245.03 uA for that case, as the schematic did (245.04 uA).
+The powerup bench (`benches/powerup.sp`) ramps VDDA and VDD together from 0 V over the row's ramp time, 10 us or 1 ms, and takes the current from VDDA 100 us after the ramp. The IREF sink is a behavioural source of IREF times tanh(V / 50 mV) on its pin. It stops sinking as the pin reaches 0 V, as the chip's bias generator does. No crystal is connected, so the core does not oscillate. The step was first allowed to grow to 1 us. With trapezoidal integration and that step, one crossing of the schematic (ss with low passives, -40 C, 1.62 V, 10.5 uA, 10 us ramp) ran away numerically, with XI rising to 12 kV. Gear's method held it, but on the block's twin it ran away too, with XI at -201 V at tt, 9.5 uA, as the 1 ms ramp ended. With steps of 0.1 us, gear still ran away on the buffer's input (39 kV at ff, 10.5 uA, 10 us ramp) while the buffer toggled CLKOUT with no signal on XI. The deck now integrates trapezoidally with steps of 0.1 us at most and a truncation tolerance of 1 (ngspice's trtol, 7 by default), which gave 245.03 uA for that case, as the schematic did (245.04 uA). Those runs had 1 TOhm from every node to ground in the block's configuration. When that shunt left the configuration (section Shunt to ground), KLU let XI jump by 1.26 V in one step of 2.8 ns on the twin at ff, 9.5 uA and the 10 us ramp, and run to -202 V. The powerup deck now sets the shunt for itself. It starts at 0 V and follows the ramp, so it does not search for an operating point the way an .op does. With the shunt that case gave 221.85 uA, and with Sparse 1.3 in place of KLU and no shunt 221.83 uA (probe runs of 2026-12-24, not committed).
 
 On the first schematic the bench reproduced the review's dead state. At tt the core drew 0.011 uA after both ramps and both IREF values, with the pin at 0 V (signoff sim on 2026-12-24). PG follows VDDA up through the 14 pF of P1 and P2 gate, so P1, P2 and XP3 stay off, XMS copies XP3 and is off too, and XMF can only pull PG up.
 
@@ -151,7 +155,7 @@ A first inverter of 0.42/2 and 2/0.5 um tripped at 0.52 to 0.66 V. The pfet was 
 
 At the operating point the pin holds SU at VSS. `tests/test_core.py` runs the block at 125 C and 10.5 uA, at ss with 1.62 V and at ff with 1.98 V, and requires the block to run and both XSW and the inverter to carry under 10 nA, 0.1% of IREF. XSW carried 0.007 and 0.016 nA and the inverter 0.39 and 0.41 nA in the run of 2026-12-24.
 
-In `signoff run signoff/xosc.toml` on 2026-12-24, on the schematic, the row bias_start was met at tt, ss and ff, both IREF values and both ramps, with 221.44 to 245.01 uA, the same currents as the supply bench at each corner within 0.01 uA. On the twin it was met with 221.45 to 248.52 uA (section Rows on the extracted block). At the crossings of `make crossings` the least was 220.27 uA (sf, -40 C, 1.62 V, 9.5 uA, 10 us ramp) over 208 cases.
+In `signoff run signoff/xosc.toml` on 2026-12-24, on the schematic, the row bias_start was met at tt, ss and ff, both IREF values and both ramps, with 221.44 to 245.01 uA, the same currents as the supply bench at each corner within 0.01 uA. On the twin it was met with 221.45 to 248.52 uA once the deck set its own shunt to ground (section Rows on the extracted block). At the crossings of `make crossings` the least was 220.27 uA (sf, -40 C, 1.62 V, 9.5 uA, 10 us ramp) over 208 cases.
 
 ## Negative resistance
 
@@ -228,19 +232,19 @@ Without the loop, code 0 breaks swing_dg and node_floor at every corner. The loo
 
 ## Simulation time
 
-Each transient runs with ngspice's KLU solver, selected in `[spice]` of `signoff/xosc.toml`. With the default solver, the first microsecond of the duty bench on the rc-extracted bank of release 2 under the schematic core of that day took 161 s, and 33 s with KLU. Magic's rc netlist of the whole block is too slow for the transients (57.6 s per simulated us in `make twin-check`), so they run on the twin `xosc_tr`, extracted with "c" (section Twin and second simulation). In the sign-off of 2026-12-24 on the block each bench of `signoff/xosc.toml` took, as one run a corner and on 8 cores shared by all runs:
+Each transient runs with ngspice's KLU solver, selected in `[spice]` of `signoff/xosc.toml`. With the default solver, the first microsecond of the duty bench on the rc-extracted bank of release 2 under the schematic core of that day took 161 s, and 33 s with KLU. Magic's rc netlist of the whole block is too slow for the transients (57.6 and 67.0 s per simulated us in the two runs of `make twin-check`), so they run on the twin `xosc_tr`, extracted with "c" (section Twin and second simulation). In the sign-off of 2026-12-24 (the run started at 20:14 UTC) each bench of `signoff/xosc.toml` took, as one run a corner and on 8 cores shared by all runs, the times below. The powerup times are from the second run of that bench with its own shunt, while `make twin-check` shared the cores.
 
 | Bench | Netlist | Runs | Longest run | All runs | Budget |
 |---|---|---|---|---|---|
-| rneg | `xosc`, "rc" | 6 | 68 s | 68 s | 1 min a configuration |
-| supply | `xosc`, "rc" | 14 | 5 s | 25 s | 1 min a configuration |
-| mirror | `xosc`, "rc" | 40 | 6 s | 44 s | 4 min |
-| load | `bank`, "rc" | 5 | 39 s | 57 s | |
-| powerup | `xosc_tr`, "c" | 12 | 501 s | 830 s | 5 min |
-| duty | `xosc_tr`, "c" | 3, two codes each | 251 s | 251 s | 20 min with start-up |
-| startup | `xosc_tr`, "c" | 3 | 266 s | 489 s | see duty |
+| rneg | `xosc`, "rc" | 6 | 64 s | 64 s | 1 min a configuration |
+| supply | `xosc`, "rc" | 14 | 4 s | 21 s | 1 min a configuration |
+| mirror | `xosc`, "rc" | 40 | 6 s | 41 s | 4 min |
+| load | `bank`, "rc" | 5 | 45 s | 56 s | |
+| powerup | `xosc_tr`, "c" | 12 | 562 s | 906 s | 5 min |
+| duty | `xosc_tr`, "c" | 3, two codes each | 274 s | 276 s | 20 min with start-up |
+| startup | `xosc_tr`, "c" | 3 | 290 s | 516 s | see duty |
 
-The spec checks took 1,029 s in all. Duty and start-up together stayed within 8.2 min of wall time. The powerup bench misses its budget of 5 min. Its step is held to 0.1 us with a truncation tolerance of 1, because at 1 us, and at 0.1 us with the default tolerance, the twin's solution ran away numerically on XI or on the buffer's input (section Start-up from power-up). The runs at ff took longest, while the buffer toggled CLKOUT with no signal on XI. The miss stands in pending row unbuilt:layout:xosc.
+The spec checks took 1,074 s in all. Duty and start-up together stayed within 8.7 min of wall time. The powerup bench misses its budget of 5 min. Its step is held to 0.1 us with a truncation tolerance of 1, because at 1 us, and at 0.1 us with the default tolerance, the twin's solution ran away numerically on XI or on the buffer's input (section Start-up from power-up). The runs at ff took longest, while the buffer toggled CLKOUT with no signal on XI. The miss stands in pending row unbuilt:layout:xosc.
 
 ## Layout
 
@@ -268,39 +272,45 @@ The first block placed the buffer's XI and CLKOUT ports on facing sides, and the
 
 The areas, and drc, lvs and pex clean on all five cells, are from `signoff run signoff/xosc.toml` on 2026-12-24.
 
+### Geometric check of the block
+
+`make check-layout` checks the block three times: P1 and P2 (the pfet_24x3 units), the bank's whole and half units (mim_14p3x14p3 and mim_7p15x14p3), and the rings of every other device. In the run of 2026-12-24 on the block as now drawn, all three passed: P1 and P2 kept their 23 active units and 26 dummies with centroids 0.0 nm apart, the bank its 92 active units and 48 dummies with all twelve groups 0.0 nm apart, and each of the 226 MOS gates, 45 resistor bodies and 140 bank units lay in a ring of its own. The core's three coupling capacitors are not units of a matched structure and need no ring. With the planted fault guard_ring_deleted applied to a copy, the block's check failed on each of the 140 bank units: the innermost ring around them was then the block's, which also holds the core's resistors and the rings of the core and the buffer.
+
 ### Wiring
 
-`make block-wiring` extracts the block with `signoff extract` and measures Magic's rc netlist with `isoplate/measure/blockwiring.py`, which reuses the nodal solver of `wiring.py`. The budget is 3 Ohm a path, and the XI and XO routes between the bank and the core must agree within 2% in R and in C. The effective figure shares 1 A among the end terminals in proportion to device size, and the worst figure is one terminal on its own. The returns are taken from the Pierce nfet's source, where the loop through the load closes. The run of 2026-12-24, on the block before the buffer's ports moved to opposite corners, gave:
+`make block-wiring` extracts the block with `signoff extract` and measures Magic's rc netlist with `isoplate/measure/blockwiring.py`, which reuses the nodal solver of `wiring.py`. The budget is 3 Ohm a path, and the XI and XO routes between the bank and the core must agree within 2% in R and in C. The effective figure shares 1 A among the end terminals in proportion to device size, and the worst figure is one terminal on its own. The returns are taken from the Pierce nfet's source, where the loop through the load closes. The run of 2026-12-24 on the block as now drawn gave:
 
 | Path | Effective | Worst terminal |
 |---|---|---|
 | XI to the bank's plates | 1.53 Ohm | 11.3 Ohm |
 | XO to the bank's plates | 1.50 Ohm | 11.2 Ohm |
-| XI to the Pierce gate | 272 Ohm | 2,568 Ohm |
-| XO to the Pierce drain | 43.4 Ohm | 53.8 Ohm |
-| Pierce source to the XI-side switches | 38.8 Ohm | 134 Ohm |
-| Pierce source to the XO-side switches | 38.8 Ohm | 134 Ohm |
+| XI to the Pierce gate | 262.7 Ohm | 2,558 Ohm |
+| XO to the Pierce drain | 43.6 Ohm | 54.0 Ohm |
+| Pierce source to the XI-side switches | 35.06 Ohm | 130.6 Ohm |
+| Pierce source to the XO-side switches | 35.03 Ohm | 130.6 Ohm |
 
-The bank meets the budget on both nets, and the paths into the core miss it. Magic puts every transistor terminal at the middle of its gate, so the paths to the Pierce nfet and the returns hold the nfet's own gate poly and diffusion as well as the wiring. The routes across the 8 um gap hold no node of Magic's inside the gap. On XI one resistor of 4.68 Ohm runs from the core's pad to the bank's line end, most of it the single via3 cut at the pad (3.41 Ohm in Magic's rules for sky130A). On XO the route is folded into one resistor of 16.29 Ohm that ends 53 um inside the core, and XI reaches a point at the same depth through 16.19 Ohm, within 0.6%. Route C cannot be separated from this extraction, so the 2% match in C is not decided. The target exits with an error on these misses, which stand in pending row unbuilt:layout:xosc. The core's XI and XO run on single tracks with single cuts, and the Pierce gate is fed from one end of its strap. That is where Rneg loses most of its margin (section Rows on the extracted block).
+The first run, on the block before the buffer's ports moved to opposite corners, gave 272 Ohm to the Pierce gate, 43.4 Ohm to its drain and 38.8 Ohm on each return, with the bank's paths the same.
+
+The bank meets the budget on both nets, and the paths into the core miss it. Magic puts every transistor terminal at the middle of its gate, so the paths to the Pierce nfet and the returns hold the nfet's own gate poly and diffusion as well as the wiring. The routes across the 8 um gap hold no node of Magic's inside the gap. On XI one resistor of 4.68 Ohm runs from the core's pad to the bank's line end, most of it the single via3 cut at the pad (3.41 Ohm in Magic's rules for sky130A). On XO the route is folded into one resistor of 16.38 Ohm that ends 53 um inside the core. In the first run XI reached a point at the same depth through 16.19 Ohm against 16.29 Ohm on XO, within 0.6%; that comparison was not made again. Route C cannot be separated from this extraction, so the 2% match in C is not decided. The target exits with an error on these misses, which stand in pending row unbuilt:layout:xosc. The core's XI and XO run on single tracks with single cuts, and the Pierce gate is fed from one end of its strap. That is where Rneg loses most of its margin (section Rows on the extracted block).
 
 `tests/test_blockwiring.py` holds the target against a hand calculation on a met4 strip of 10 by 3.2 um at 0.047 Ohm a square (0.146875 Ohm), with swapped ports, each limit just passed on both sides and missing or garbled inputs.
 
 ### Twin and second simulation
 
-`make twin-check` runs the duty bench at tt on Magic's rc netlist of `xosc` (a copy of the deck that instantiates `xosc`, with `minutes = 150`) beside the bench on the twin, and holds the twin to it: duty within 0.2 points, and the drain-gate peak, the floor and the drive each on the safe side of the rc figure or within 1%, 10 mV and 2%. The run of 2026-12-24, on the block before the buffer's ports moved to opposite corners, passed:
+`make twin-check` runs the duty bench at tt on Magic's rc netlist of `xosc` (a copy of the deck that instantiates `xosc`, with `minutes = 150`) beside the bench on the twin, and holds the twin to it: duty within 0.2 points, and the drain-gate peak, the floor and the drive each on the safe side of the rc figure or within 1%, 10 mV and 2%. The run of 2026-12-24 on the block as now drawn, without the shunt to ground, passed:
 
 | Code | Figure | Twin ("c") | Block ("rc") |
 |---|---|---|---|
-| 0 | duty | 49.466% | 49.554% |
-| 0 | drain-gate peak | 1.2339 V | 1.22271 V |
-| 0 | floor | -0.15433 V | -0.13215 V |
-| 0 | drive | 21.8085 uW | 21.3547 uW |
-| 31 | duty | 50.364% | 50.331% |
-| 31 | drain-gate peak | 0.87007 V | 0.8715 V |
-| 31 | floor | -0.005 V | -0.00148 V |
-| 31 | drive | 39.4147 uW | 37.888 uW |
+| 0 | duty | 49.345% | 49.443% |
+| 0 | drain-gate peak | 1.23394 V | 1.22282 V |
+| 0 | floor | -0.15416 V | -0.13206 V |
+| 0 | drive | 21.8121 uW | 21.3571 uW |
+| 31 | duty | 50.275% | 50.267% |
+| 31 | drain-gate peak | 0.87003 V | 0.8714 V |
+| 31 | floor | -0.00502 V | -0.00147 V |
+| 31 | drive | 39.4121 uW | 37.8849 uW |
 
-The twin's duty lies 0.088 and 0.033 points from the rc figure. Its peak is 0.9% higher at code 0 and 0.16% lower at code 31, and its floor and drive are on the safe side at both codes. The rc run took 1,556 s for the 27 us of both codes (57.6 s per simulated us) and the twin 232 s (8.6 s per us), with other runs sharing the 8 cores. `tests/test_twin.py` holds the comparison at each allowance just passed on both sides.
+The twin's duty lies 0.098 and 0.008 points from the rc figure. Its peak is 0.91% higher at code 0 and 0.16% lower at code 31, and its floor and drive are on the safe side at both codes. The rc run took 1,809 s for the 27 us of both codes (67.0 s per simulated us) and the twin 246 s (9.1 s per us), with other runs sharing the 8 cores. The first run, on the block before the buffer's ports moved and with the shunt, passed as well (duty within 0.088 points, 57.6 and 8.6 s per simulated us). `tests/test_twin.py` holds the comparison at each allowance just passed on both sides.
 
 ### Early extracted run
 
@@ -449,7 +459,7 @@ The block uses 440/0.25 um, the largest Rneg at ss, drawn since the core repair 
 
 ## Planted fault
 
-`tests/faults/pierce_w_third.patch` cuts each of the 20 fingers of XMN to a third, 7.335 um on the 5 nm grid and 146.7 um in all, and the fault's entry rebuilds the block, so the cut is drawn and extracted. On the schematic the row rneg did not catch it. In `signoff run signoff/xosc.toml` on 2026-12-24, before the block was laid out, the faulted block gave 399.50 Ohm at ss and 9.5 uA against 414.87 Ohm of the design. On the extracted block it gave 343.98 Ohm at ss against 355.63 Ohm, again above the 300 Ohm limit, and signoff counted it as caught only through a run whose operating point fell into another state (section Rows on the extracted block). At this size the nfet is in moderate inversion (gm/ID of 17.4 at ss), and a third of the width loses little gm at the same current, as the plan expects of the cut. The nfet is not resized to catch the fault. The first schematic's 80/0.15 um nfet in 16 fingers caught the same cut with 290.43 Ohm.
+`tests/faults/pierce_w_third.patch` cuts each of the 20 fingers of XMN to a third, 7.335 um on the 5 nm grid and 146.7 um in all, and the fault's entry rebuilds the block, so the cut is drawn and extracted. On the schematic the row rneg did not catch it. In `signoff run signoff/xosc.toml` on 2026-12-24, before the block was laid out, the faulted block gave 399.50 Ohm at ss and 9.5 uA against 414.87 Ohm of the design. On the extracted block it gave 343.78 Ohm at ss and code 31 against 355.49 Ohm, again above the 300 Ohm limit, in the sign-off of 2026-12-24 without the shunt to ground, and it stands in pending row xosc:faults:pierce_w_third (section Rows on the extracted block). At this size the nfet is in moderate inversion (gm/ID of 17.4 at ss), and a third of the width loses little gm at the same current, as the plan expects of the cut. The nfet is not resized to catch the fault. The first schematic's 80/0.15 um nfet in 16 fingers caught the same cut with 290.43 Ohm.
 
 ## Crystal
 

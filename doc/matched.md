@@ -130,7 +130,7 @@ It also prints every group's centroid in nm, the distance of every pair, and the
 
 `tests/test_check.py` builds the same cells and checks that each passes. It also plants one fault at a time, and each must fail with its own message alone: the ring's tap removed from `mirror_cc`, one dummy beside an active unit removed, an A unit moved one place on a spare dummy column, and an active unit mirrored about its own centre line (first and last in the pattern). An interdigitated pattern of 1 : 2 (ABB) fails the symmetry test. The hand calculations are the centroid of `mirror_cc` from its unit pitches (17.64 by 6.3 um) and that of a group of a 10 x 10 um plate and a 10 x 5 um plate, 11.667 by 4.167 um with the area weights against 15 by 3.75 um without.
 
-The ring test is only that a closed ring of the right tap lies around each device. A device inside a larger ring as well as its own, like a switch of the bank, would still pass with its own ring deleted. Its tap distance is then left to the latch-up rules in signoff's DRC. The check does not look for contacts on a ring's tap either, which the same rules measure from.
+The ring test is that each device lies in a closed ring of the right tap that is its own. For a MOS device or a resistor body that is the innermost such ring, and its opening may hold no other tap, so a switch of the bank with its own ring deleted fails inside the bank's ring. For a MIM unit it is the innermost closed p-tap ring, which may hold, besides MIM units, only rings of MOS devices with a source or drain on a plate net that touches no tap (the switches, with the bias pfets and their divider in the same rings). A block's ring around the bank, the core and the buffer is therefore no unit's own ring. A second ring drawn around the bank alone holds the same things and still stands in for the bank's ring; `tests/test_check.py` keeps that case as an expected failure. The tap distance is left to the latch-up rules in signoff's DRC, and the check does not look for contacts on a ring's tap, which the same rules measure from.
 
 ## Planted faults
 
