@@ -151,15 +151,16 @@ bank-schematic: $(VENV)/done
 # commas) as a fourth field in a cell that holds other groups beside it; RINGED cells are checked for their rings
 # alone. check-matched holds the structures of signoff/matched.toml, whose planted fault breaks the mirror
 # generator that the core also draws with. In the block, P1 and P2 and the bank's units (whole and half) are
-# checked again, so that a ring deleted inside the block's ring fails there as well.
+# checked again, so that a ring deleted inside the block's ring fails there as well. check-layout runs every
+# check before it fails, so that a fault of the bank is reported by the bank's check and the block's.
 MATCHED := mirror_cc:mos:common-centroid mirror_id:mos:interdigitated mirror_bias:mos:common-centroid \
 	mirror_bias_24x3:mos:common-centroid bank:mim:common-centroid
 BLOCK_MATCHED := core:mos:common-centroid:pfet_24x3 xosc:mos:common-centroid:pfet_24x3 \
 	xosc:mim:common-centroid:mim_14p3x14p3,mim_7p15x14p3
 RINGED := $(RES_CELLS) route_mos buffer xosc
 
-check-layout: check-matched $(GDS)/core.gds $(RINGED:%=$(GDS)/%.gds)
-	@status=0; for entry in $(BLOCK_MATCHED); do \
+check-layout: $(MIRROR_CELLS:%=$(GDS)/%.gds) $(GDS)/bank.gds $(GDS)/core.gds $(RINGED:%=$(GDS)/%.gds)
+	@status=0; for entry in $(MATCHED) $(BLOCK_MATCHED); do \
 		set -- $$(echo $$entry | tr : ' '); \
 		$(RUN) -m isoplate.check $(GDS)/$$1.gds --units $$2 --pattern $$3 $${4:+--select $$4} \
 			--report build/check/$$1_$$2.txt || status=1; \
@@ -172,7 +173,7 @@ check-matched: $(MIRROR_CELLS:%=$(GDS)/%.gds) $(GDS)/bank.gds
 	@status=0; for entry in $(MATCHED); do \
 		set -- $$(echo $$entry | tr : ' '); \
 		$(RUN) -m isoplate.check $(GDS)/$$1.gds --units $$2 --pattern $$3 $${4:+--select $$4} \
-			--report build/check/$$1.txt || status=1; \
+			--report build/check/$$1_$$2.txt || status=1; \
 	done; exit $$status
 
 # SIGN-OFF
