@@ -12,6 +12,11 @@ Vxo xo_hold 0 0
 Rxi xi xi_hold 1e12
 Rxo xo xo_hold 1e12
 
+* The operating point starts with gmin stepping. Magic orders the rc netlist differently at each extraction,
+* and on one order the direct Newton step drove a res_xhigh_po body to 1e192 V, so ngspice printed an error
+* before gmin stepping found the point (mirror sample 40 in CI on 2026-12-24).
+.option noopiter
+
 .control
 * A shell variable carries the level into the plot of the second operating point.
 op

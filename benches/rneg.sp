@@ -14,6 +14,11 @@ Vt2 trim2 0 0
 Vt3 trim3 0 0
 Vt4 trim4 0 0
 
+* The operating point starts with gmin stepping. Magic orders the rc netlist differently at each extraction,
+* and on one order the direct Newton step drove a res_xhigh_po body to 1e192 V, so ngspice printed an error
+* before gmin stepping found the point (mirror sample 40 in CI on 2026-12-24).
+.option noopiter
+
 .control
 * Shell variables carry values across the plots that each analysis opens.
 op

@@ -7,6 +7,11 @@ Vdda vdda 0 {vdd}
 Vdd vdd 0 {vdd}
 Iref iref 0 {iref}
 
+* The operating point starts with gmin stepping. Magic orders the rc netlist differently at each extraction,
+* and on one order the direct Newton step drove a res_xhigh_po body to 1e192 V, so ngspice printed an error
+* before gmin stepping found the point (mirror sample 40 in CI on 2026-12-24).
+.option noopiter
+
 .control
 op
 let core = -i(vdda)*1e6

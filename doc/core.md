@@ -78,6 +78,8 @@ The planted fault pierce_w_third, the Pierce nfet cut to a third of its width, i
 
 The block's configuration first added 1 TOhm from every node to ground (`rshunt`), because one .op of the rneg bench at ff on an earlier layout hit a floating piece of a bank net. On the block as now drawn that shunt gave the .op a second, false solution. In CI on 2026-12-24 the supply bench at sf and 10.5 uA gave 937.25 uA of core current, and two of the 40 mirror samples gave ratio errors of -82.2% and +309.5%. In the supply run the detector's gate DG sat at -2.5e8 V and VB at 2.13 V, above VDDA. DG is biased only through the 2 MOhm chain of res_xhigh_po from VB, and the kit's model of that resistor grows a voltage coefficient that shrinks its body resistance at hundreds of volts, so with the shunt the chain and the shunt can balance far from any real state. The same decks without the shunt gave 243.70 uA and -1.84% and -1.35%, and the rneg decks at ff ran without a singular matrix. The configuration now adds no shunt, and the rows above ran without it.
 
+Magic orders the nodes of the rc netlist differently at each extraction of the same GDS, so the path of ngspice's direct Newton step changes from run to run. In the CI run of 2026-12-24 at 22:05 UTC, mirror sample 40 drove the body of one res_xhigh_po segment to 1e192 V in that step. ngspice printed an error, and its gmin stepping then found the right point (-0.77%), but signoff counts a run with an error as giving no value. The rneg, supply and mirror decks therefore start their operating point with gmin stepping (`noopiter`). The same sample then gave -0.77% without the error. On a fresh extraction, `signoff sim signoff/xosc.toml rneg supply mirror` gave the same worst figures as the sign-off above, and on the schematic the same figures as before (2026-12-24).
+
 ### Crossings on the extracted block
 
 `make crossings-extracted` runs the rneg and supply benches on `xosc` and the powerup bench on the twin at the 52 crossings of `make crossings`, both IREF values, and the start-up bench on the twin at ss with high passives, -40 C and 1.62 V. Its rneg and supply part ran again on 2026-12-24 without the shunt to ground (`signoff sim signoff/studies.toml rneg supply` at the same crossings, 208 runs, 9 min 23 s on 8 cores) and held at every crossing. The start-up figure is from the run of the same day with the shunt, and the powerup bench was not run at the crossings on the twin.
