@@ -159,22 +159,21 @@ BLOCK_MATCHED := core:mos:common-centroid:pfet_24x3 xosc:mos:common-centroid:pfe
 	xosc:mim:common-centroid:mim_14p3x14p3,mim_7p15x14p3
 RINGED := $(RES_CELLS) route_mos buffer xosc
 
+# the shell loop over cell:units:pattern[:sizes] entries; a failed check sets status and the loop goes on
+check-entries = for entry in $(1); do \
+	set -- $$(echo $$entry | tr : ' '); \
+	$(RUN) -m isoplate.check $(GDS)/$$1.gds --units $$2 --pattern $$3 $${4:+--select $$4} \
+		--report build/check/$$1_$$2.txt || status=1; \
+	done
+
 check-layout: $(MIRROR_CELLS:%=$(GDS)/%.gds) $(GDS)/bank.gds $(GDS)/core.gds $(RINGED:%=$(GDS)/%.gds)
-	@status=0; for entry in $(MATCHED) $(BLOCK_MATCHED); do \
-		set -- $$(echo $$entry | tr : ' '); \
-		$(RUN) -m isoplate.check $(GDS)/$$1.gds --units $$2 --pattern $$3 $${4:+--select $$4} \
-			--report build/check/$$1_$$2.txt || status=1; \
-	done; \
+	@status=0; $(call check-entries,$(MATCHED) $(BLOCK_MATCHED)); \
 	for cell in $(RINGED); do \
 		$(RUN) -m isoplate.check $(GDS)/$$cell.gds --rings-only --report build/check/$${cell}_rings.txt || status=1; \
 	done; exit $$status
 
 check-matched: $(MIRROR_CELLS:%=$(GDS)/%.gds) $(GDS)/bank.gds
-	@status=0; for entry in $(MATCHED); do \
-		set -- $$(echo $$entry | tr : ' '); \
-		$(RUN) -m isoplate.check $(GDS)/$$1.gds --units $$2 --pattern $$3 $${4:+--select $$4} \
-			--report build/check/$$1_$$2.txt || status=1; \
-	done; exit $$status
+	@status=0; $(call check-entries,$(MATCHED)); exit $$status
 
 # SIGN-OFF
 signoff: all

@@ -722,8 +722,9 @@ def check(path, units="mos", pattern="common-centroid", gradient=1.0, select=Non
     if select is not None:
         if rings_only:
             raise CheckError("a unit size picks a matched structure, and a check of the rings alone has none")
-        sizes = [parse_size(text) for text in select.split(",")]
-        for text, size in zip(select.split(","), sizes):
+        texts = select.split(",")
+        sizes = [parse_size(text) for text in texts]
+        for text, size in zip(texts, sizes):
             if (size[0] == "MIM") != (units == "mim"):
                 raise CheckError(f"unit size {text} selects {'MIM' if size[0] == 'MIM' else 'MOS'} units, "
                                  f"not {units} units")
